@@ -6,8 +6,8 @@
 // outputs leave in two words. Ports keep their declared order in the shim.
 module albite_ctrl_cosim (
     input  logic [12:0] in_vec,     // clk rst_n start x_sign x[3:0] y[3:0] dec
-    output logic [24:0] out_high,   // z_sign z[6:0] done err, res zf hold cc clamp xtop ytop[3:2]
-    output logic [31:0] out_low     // ytop[1:0] xin xcm ycm yo1 zref zss fcm fo1
+    output logic [24:0] out_high,   // z_sign z[6:0] done err res zf hold cc clamp xtop ytop xin[3:2]
+    output logic [31:0] out_low     // xin[1:0] xcm ycm yo1 zref zss fcm fo1
 );
 
   logic [46:0] drives;

@@ -1,0 +1,56 @@
+PYTHON ?= python3
+VECTOR ?= 1
+CORNER ?= typical
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+RTL := rtl/albite_ctrl.sv
+VVP := build/rtl/albite_ctrl.vvp
+
+.PHONY: all rtl rtl-test arrays-check budget pytest convert signoff test clean
+
+all: rtl
+
+# LOGIC
+rtl: $(VVP)
+
+$(VVP): rtl/albite_ctrl_cosim.sv $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ rtl/albite_ctrl_cosim.sv $(RTL)
+
+build/rtl/albite_ctrl_tb.vvp: rtl/albite_ctrl_tb.sv $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ rtl/albite_ctrl_tb.sv $(RTL)
+
+rtl-test: build/rtl/albite_ctrl_tb.vvp
+	vvp -n $< | tee build/rtl/albite_ctrl_tb.log
+	grep -q '^failures = 0$$' build/rtl/albite_ctrl_tb.log
+	grep -q '^reset_unknowns = 0$$' build/rtl/albite_ctrl_tb.log
+
+# CELLS
+arrays-check:
+	mkdir -p build/arrays
+	cp cells/make_arrays.py build/arrays/
+	$(PYTHON) build/arrays/make_arrays.py
+	diff -q build/arrays/xy_array.spice cells/xy_array.spice
+	diff -q build/arrays/zf_array.spice cells/zf_array.spice
+
+budget:
+	$(PYTHON) budget/budget.py
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# SIMULATION
+convert: rtl
+	signoff sim signoff/albite.toml convert --corner $(CORNER) --at vector=$(VECTOR)
+
+signoff: rtl
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: rtl rtl-test arrays-check budget pytest signoff
+
+clean:
+	rm -rf build

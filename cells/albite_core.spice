@@ -1,0 +1,85 @@
+.subckt albite_core VDDA VDDD VSS VIN VCM VREF IBIAS DEC
++ RES ZF HOLD CC CLAMP XT3 XT2 XT1 XT0 YT3 YT2 YT1
++ YT0 XI3 XI2 XI1 XI0 XC3 XC2 XC1 XC0 YC3 YC2 YC1
++ YC0 YO3 YO2 YO1 YO0 ZR7 ZR6 ZR5 ZR4 ZR3 ZR2 ZR1
++ ZR0 ZS7 ZS6 ZS5 ZS4 ZS3 ZS2 ZS1 ZS0 FC FO
+
+* BIAS
+xbias IBIAS ib_a1 ib_a2 VDDA VSS bias
+
+* A1 AND THE ARRAYS
+* INN is tied to SN here; the loop bench opens this join.
+xa1 sn sn o1 VCM g_res g_res_b ib_a1 VDDA VSS a1_ota
+xxy sn VIN VCM o1
++ g_xt0 g_xt0_b g_xt1 g_xt1_b g_xt2 g_xt2_b g_xt3 g_xt3_b
++ g_xi0 g_xi0_b g_xi1 g_xi1_b g_xi2 g_xi2_b g_xi3 g_xi3_b
++ g_xc0 g_xc0_b g_xc1 g_xc1_b g_xc2 g_xc2_b g_xc3 g_xc3_b
++ g_yt0 g_yt0_b g_yt1 g_yt1_b g_yt2 g_yt2_b g_yt3 g_yt3_b
++ g_yc0 g_yc0_b g_yc1 g_yc1_b g_yc2 g_yc2_b g_yc3 g_yc3_b
++ g_yo0 g_yo0_b g_yo1 g_yo1_b g_yo2 g_yo2_b g_yo3 g_yo3_b
++ VDDA VSS xy_array
+xzf sn o1 VCM VREF g_zf g_zf_b g_fc g_fc_b g_fo g_fo_b
++ g_zr0 g_zr0_b g_zs0 g_zr1 g_zr1_b g_zs1 g_zr2 g_zr2_b g_zs2 g_zr3 g_zr3_b g_zs3
++ g_zr4 g_zr4_b g_zs4 g_zr5 g_zr5_b g_zs5 g_zr6 g_zr6_b g_zs6 g_zr7 g_zr7_b g_zs7
++ VDDA VSS zf_array
+
+* A2 AND THE DECISION
+xa2 o1 VCM a2_out g_hold g_hold_b g_cc g_cc_b g_clamp g_clamp_b ib_a2 VDDA VSS a2_cmp
+xdown a2_out DEC VDDD VDDA VSS ls_down
+
+* SHIFTERS
+* Early shifters drive Sres and the A2 switches, late ones every bottom plate. Top
+* gates and Szf switch only in reset or after the g_hold, so they take the early kind.
+xls_res RES g_res g_res_b VDDD VDDA VSS ls_up
+xls_zf ZF g_zf g_zf_b VDDD VDDA VSS ls_up
+xls_hold HOLD g_hold g_hold_b VDDD VDDA VSS ls_up
+xls_cc CC g_cc g_cc_b VDDD VDDA VSS ls_up
+xls_clamp CLAMP g_clamp g_clamp_b VDDD VDDA VSS ls_up
+xls_xt3 XT3 g_xt3 g_xt3_b VDDD VDDA VSS ls_up
+xls_xt2 XT2 g_xt2 g_xt2_b VDDD VDDA VSS ls_up
+xls_xt1 XT1 g_xt1 g_xt1_b VDDD VDDA VSS ls_up
+xls_xt0 XT0 g_xt0 g_xt0_b VDDD VDDA VSS ls_up
+xls_yt3 YT3 g_yt3 g_yt3_b VDDD VDDA VSS ls_up
+xls_yt2 YT2 g_yt2 g_yt2_b VDDD VDDA VSS ls_up
+xls_yt1 YT1 g_yt1 g_yt1_b VDDD VDDA VSS ls_up
+xls_yt0 YT0 g_yt0 g_yt0_b VDDD VDDA VSS ls_up
+xls_xi3 XI3 g_xi3 g_xi3_b VDDD VDDA VSS ls_up_late
+xls_xi2 XI2 g_xi2 g_xi2_b VDDD VDDA VSS ls_up_late
+xls_xi1 XI1 g_xi1 g_xi1_b VDDD VDDA VSS ls_up_late
+xls_xi0 XI0 g_xi0 g_xi0_b VDDD VDDA VSS ls_up_late
+xls_xc3 XC3 g_xc3 g_xc3_b VDDD VDDA VSS ls_up_late
+xls_xc2 XC2 g_xc2 g_xc2_b VDDD VDDA VSS ls_up_late
+xls_xc1 XC1 g_xc1 g_xc1_b VDDD VDDA VSS ls_up_late
+xls_xc0 XC0 g_xc0 g_xc0_b VDDD VDDA VSS ls_up_late
+xls_yc3 YC3 g_yc3 g_yc3_b VDDD VDDA VSS ls_up_late
+xls_yc2 YC2 g_yc2 g_yc2_b VDDD VDDA VSS ls_up_late
+xls_yc1 YC1 g_yc1 g_yc1_b VDDD VDDA VSS ls_up_late
+xls_yc0 YC0 g_yc0 g_yc0_b VDDD VDDA VSS ls_up_late
+xls_yo3 YO3 g_yo3 g_yo3_b VDDD VDDA VSS ls_up_late
+xls_yo2 YO2 g_yo2 g_yo2_b VDDD VDDA VSS ls_up_late
+xls_yo1 YO1 g_yo1 g_yo1_b VDDD VDDA VSS ls_up_late
+xls_yo0 YO0 g_yo0 g_yo0_b VDDD VDDA VSS ls_up_late
+xls_zr7 ZR7 g_zr7 g_zr7_b VDDD VDDA VSS ls_up_late
+xls_zr6 ZR6 g_zr6 g_zr6_b VDDD VDDA VSS ls_up_late
+xls_zr5 ZR5 g_zr5 g_zr5_b VDDD VDDA VSS ls_up_late
+xls_zr4 ZR4 g_zr4 g_zr4_b VDDD VDDA VSS ls_up_late
+xls_zr3 ZR3 g_zr3 g_zr3_b VDDD VDDA VSS ls_up_late
+xls_zr2 ZR2 g_zr2 g_zr2_b VDDD VDDA VSS ls_up_late
+xls_zr1 ZR1 g_zr1 g_zr1_b VDDD VDDA VSS ls_up_late
+xls_zr0 ZR0 g_zr0 g_zr0_b VDDD VDDA VSS ls_up_late
+xls_zs7 ZS7 g_zs7 g_zs7_b VDDD VDDA VSS ls_up_late
+xls_zs6 ZS6 g_zs6 g_zs6_b VDDD VDDA VSS ls_up_late
+xls_zs5 ZS5 g_zs5 g_zs5_b VDDD VDDA VSS ls_up_late
+xls_zs4 ZS4 g_zs4 g_zs4_b VDDD VDDA VSS ls_up_late
+xls_zs3 ZS3 g_zs3 g_zs3_b VDDD VDDA VSS ls_up_late
+xls_zs2 ZS2 g_zs2 g_zs2_b VDDD VDDA VSS ls_up_late
+xls_zs1 ZS1 g_zs1 g_zs1_b VDDD VDDA VSS ls_up_late
+xls_zs0 ZS0 g_zs0 g_zs0_b VDDD VDDA VSS ls_up_late
+xls_fc FC g_fc g_fc_b VDDD VDDA VSS ls_up_late
+xls_fo FO g_fo g_fo_b VDDD VDDA VSS ls_up_late
+
+* wire load estimate, removed when drawn
+cwo1 o1 VSS 200f
+cwsn sn VSS 60f
+cwa2 a2_out VSS 20f
+.ends albite_core
