@@ -1,32 +1,32 @@
 * SUPPLIES AND REFERENCES
 * VDDA comes up first, with the references and the input.
-vdda vdda 0 pwl(0 0 1u {vdd})
-vddd vddd 0 pwl(0 0 0.2u 0 1.2u {vddd})
-vcm_source vcm_s 0 pwl(0 0 1u 1.5)
+vdda vdda 0 pwl(0 0 0.5u {vdd})
+vddd vddd 0 pwl(0 0 0.1u 0 0.6u {vddd})
+vcm_source vcm_s 0 pwl(0 0 0.5u 1.5)
 rcm vcm_s vcm 100
 ccm vcm 0 1n
-vref_source vref_s 0 pwl(0 0 1u 1.0)
+vref_source vref_s 0 pwl(0 0 0.5u 1.0)
 rref vref_s vref 100
 cref vref 0 1n
-vin_source vin_s 0 pwl(0 0 1u {1.5 + vdiff})
+vin_source vin_s 0 pwl(0 0 0.5u {1.5 + vdiff})
 rin vin_s vin 1k
-ibias_source 0 ibias pwl(0 0 1u 10u)
+ibias_source 0 ibias pwl(0 0 0.5u 10u)
 rbias 0 ibias 10meg
 
 * LOGIC INPUTS
-* CLK rises at every whole microsecond; START is taken at 2 us and DONE rises at 12 us.
+* CLK rises at every whole microsecond; START is taken at 1 us and DONE rises at 11 us.
 vclk clk 0 pulse(0 {vddd} 0.999u 2n 2n 498n 1u)
-vrst rst_n 0 pwl(0 0 1.3u 0 1.302u {vddd})
-vstart start 0 pwl(0 0 1.4u 0 1.402u {vddd} 2.4u {vddd} 2.402u 0)
-vxs x_sign 0 pwl(0 0 1.2u {xneg * vddd})
-vx3 x3 0 pwl(0 0 1.2u {(floor(xmag / 8) - 2 * floor(xmag / 16)) * vddd})
-vx2 x2 0 pwl(0 0 1.2u {(floor(xmag / 4) - 2 * floor(xmag / 8)) * vddd})
-vx1 x1 0 pwl(0 0 1.2u {(floor(xmag / 2) - 2 * floor(xmag / 4)) * vddd})
-vx0 x0 0 pwl(0 0 1.2u {(xmag - 2 * floor(xmag / 2)) * vddd})
-vy3 y3 0 pwl(0 0 1.2u {(floor(ymag / 8) - 2 * floor(ymag / 16)) * vddd})
-vy2 y2 0 pwl(0 0 1.2u {(floor(ymag / 4) - 2 * floor(ymag / 8)) * vddd})
-vy1 y1 0 pwl(0 0 1.2u {(floor(ymag / 2) - 2 * floor(ymag / 4)) * vddd})
-vy0 y0 0 pwl(0 0 1.2u {(ymag - 2 * floor(ymag / 2)) * vddd})
+vrst rst_n 0 pwl(0 0 0.7u 0 0.702u {vddd})
+vstart start 0 pwl(0 0 0.75u 0 0.752u {vddd} 1.75u {vddd} 1.752u 0)
+vxs x_sign 0 pwl(0 0 0.6u {xneg * vddd})
+vx3 x3 0 pwl(0 0 0.6u {(floor(xmag / 8) - 2 * floor(xmag / 16)) * vddd})
+vx2 x2 0 pwl(0 0 0.6u {(floor(xmag / 4) - 2 * floor(xmag / 8)) * vddd})
+vx1 x1 0 pwl(0 0 0.6u {(floor(xmag / 2) - 2 * floor(xmag / 4)) * vddd})
+vx0 x0 0 pwl(0 0 0.6u {(xmag - 2 * floor(xmag / 2)) * vddd})
+vy3 y3 0 pwl(0 0 0.6u {(floor(ymag / 8) - 2 * floor(ymag / 16)) * vddd})
+vy2 y2 0 pwl(0 0 0.6u {(floor(ymag / 4) - 2 * floor(ymag / 8)) * vddd})
+vy1 y1 0 pwl(0 0 0.6u {(floor(ymag / 2) - 2 * floor(ymag / 4)) * vddd})
+vy0 y0 0 pwl(0 0 0.6u {(ymag - 2 * floor(ymag / 2)) * vddd})
 
 * CONVERTER
 xlogic clk rst_n start x_sign x3 x2 x1 x0 y3 y2 y1 y0 dec

@@ -22,19 +22,19 @@ albite-ratio one conversion from 0 V supplies, vector {vector}
 
 .control
 save v(z_sign) v(z6) v(z5) v(z4) v(z3) v(z2) v(z1) v(z0) v(done) v(err) i(vdda) v(xcore.o1)
-tran 2n 12.3u
+tran 2n 11.3u
 meas tran t_done when v(done) = vddd_level rise = 1
-meas tran idda avg i(vdda) from = 2u to = 12u
+meas tran idda avg i(vdda) from = 1u to = 11u
 let code = 0
 let weight = 64
 foreach bit z6 z5 z4 z3 z2 z1 z0
-  meas tran level_$bit find v($bit) at = 12.2u
+  meas tran level_$bit find v($bit) at = 11.2u
   if level_$bit gt vddd_level
     let code = code + weight
   end
   let weight = weight / 2
 end
-meas tran level_sign find v(z_sign) at = 12.2u
+meas tran level_sign find v(z_sign) at = 11.2u
 if level_sign gt vddd_level
   let code = -code
 end

@@ -14,9 +14,9 @@ BAND = 0.5 / 128          # 0.5 LSB at O1, VREF = 1 V
 
 # clock edge, and the instant the phase's value is taken (just before the next edge)
 EVENTS = {
-    "sample_transfer": (2.5e-6, 2.995e-6),
-    "polarity_reset": (4.0e-6, 4.995e-6),
-    "msb_trial": (5.0e-6, 5.495e-6),
+    "sample_transfer": (1.5e-6, 1.995e-6),
+    "polarity_reset": (3.0e-6, 3.995e-6),
+    "msb_trial": (4.0e-6, 4.495e-6),
 }
 
 

@@ -14,7 +14,7 @@ albite-ratio A1 settling in a conversion at x = -15, y = 1
 
 .control
 save v(xcore.o1)
-tran 1n 5.6u
+tran 1n 4.6u
 wrdata o1.txt v(xcore.o1)
 .endc
 .end

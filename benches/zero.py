@@ -31,8 +31,8 @@ DECK = """albite-ratio sign decision at VIN - VCM = {vdiff:.9e}
 .param vdiff = {vdiff:.9e}
 .control
 save v(dec)
-tran 2n 3.99u
-meas tran dec_level find v(dec) at = 3.98u
+tran 2n 2.99u
+meas tran dec_level find v(dec) at = 2.98u
 let unit_z_ff = @c.xcore.xzf.xcf_0.c1[capacitance] * 1e15
 let unit_y_ff = @c.xcore.xxy.xcy0_0.c1[capacitance] * 1e15
 print unit_z_ff

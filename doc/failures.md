@@ -1,0 +1,49 @@
+# Design failures
+
+Each entry is a failure met while building the converter, with its cause and the fix that
+went in.
+
+## Co-simulated logic hung ngspice
+
+- Seen: the first whole-circuit deck never left the initial transient point. Bisecting the
+  sequencer down to constant outputs showed that it hung whenever one of output bits 25 to
+  31 of the 57-bit vector was set, and that bits above 31 never reached SPICE at all.
+- Cause: ngspice's Icarus shim keeps one 32-bit word (aval, bval) for each port, so a
+  port wider than 32 bits is cut, and the shim waits for bits that it cannot deliver.
+- Fix: the co-simulation wrapper passes the outputs in two ports of 25 and 32 bits, in
+  declared order. A port of the wrapper must never be wider than 32 bits.
+
+## The logic went dead after a reset
+
+- Seen: the first zero bench searched the sign decision with alterparam and reset in one
+  ngspice run. Every step after the first read the same sign, and the log said
+  "mismatched XSPICE/co-simulator input counts: 13/0".
+- Cause: reset reloads the circuit, and d_cosim's Icarus instance comes back without
+  ports, so the sequencer no longer runs.
+- Fix: the zero bench is a command (benches/zero.py) that runs each step as an ngspice
+  process of its own. Each process loads the sample's header, so the seed and with it the
+  mismatch draw are the same in every step, and every step prints two MIM units so that a
+  changed draw stops the sample.
+
+## Comparisons in the control language wrote files
+
+- Seen: the first zero search stopped after one step with a wrong bracket.
+- Cause: in ngspice's control language, `>` and `<` in a `let` or `if` line redirect output
+  to a file, so `let positive = level > vddd_level` assigned the level and wrote a file.
+- Fix: the decks compare with `gt`, `lt` and `ne`.
+
+## A logic input and a switch gate shared a node
+
+- Seen: while writing albite_core, the port RES (the logic-level input) and the internal
+  gate net res would have been one node.
+- Cause: ngspice node names are not case sensitive.
+- Fix: every gate net inside albite_core carries the prefix g_ (g_res, g_res_b).
+
+## A longer time step upset the co-simulated logic
+
+- Seen: with the transient's largest step raised from 2 ns to 10 ns to save time, DONE
+  rose one clock early and the code was wrong, while the same deck with 2 ns converted
+  correctly.
+- Cause: not traced inside ngspice. The co-simulated sequencer and its bridges only
+  behaved with the step bounded near the 2 ns edges of the bench.
+- Fix: every whole-circuit deck keeps the largest step at 2 ns or less.
