@@ -28,6 +28,8 @@ aout [d_z_sign d_z6 d_z5 d_z4 d_z3 d_z2 d_z1 d_z0 d_done d_err d_res d_zf
 + YO2 YO1 YO0 ZR7 ZR6 ZR5 ZR4 ZR3 ZR2 ZR1 ZR0 ZS7
 + ZS6 ZS5 ZS4 ZS3 ZS2 ZS1 ZS0 FC FO] albite_out_bridge
 
-.model albite_in_bridge adc_bridge in_low={0.35*vddd} in_high={0.65*vddd}
+* One threshold, so that no input passes through the unknown state on an edge: Icarus
+* takes 0 to x and x to 1 as two rising edges, and the sequencer would step twice.
+.model albite_in_bridge adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 .model albite_out_bridge dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 .ends albite_logic

@@ -47,3 +47,13 @@ went in.
 - Cause: not traced inside ngspice. The co-simulated sequencer and its bridges only
   behaved with the step bounded near the 2 ns edges of the bench.
 - Fix: every whole-circuit deck keeps the largest step at 2 ns or less.
+
+## The sequencer skipped trial bits
+
+- Seen: at typical, vector 5 read -126 and DONE rose at 10 us instead of 11 us. Vector 6
+  finished at 9 us. Tracing the clamp drive showed BIT1 and BIT0 missing.
+- Cause: the input bridges had two thresholds (0.35 and 0.65 VDDD) and report the unknown
+  state between them. When a time point fell inside a 2 ns clock edge, Icarus saw 0 to x
+  and then x to 1, which are two rising edges, and the state machine stepped twice.
+- Fix: the input bridges have one threshold at VDDD/2, so an input never passes through
+  the unknown state.
