@@ -102,7 +102,7 @@ meas tran fall_time trig v(o1) val=1.29 fall=1 td=4.5u targ v(o1) val=0.66 fall=
 let slew_rise = 0.63/rise_time/1e6
 let slew_fall = 0.63/fall_time/1e6
 let slew_v_per_us = slew_rise
-if slew_fall < slew_rise
+if slew_fall lt slew_rise
   let slew_v_per_us = slew_fall
 end
 

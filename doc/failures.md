@@ -28,7 +28,7 @@ went in.
 ## Comparisons in the control language wrote files
 
 - Seen: the first zero search stopped after one step with a wrong bracket.
-- Cause: in ngspice's control language, `>` and `<` in a `let` or `if` line redirect output
+- Cause: in ngspice's control language, `>` and `<` in a `let` line redirect output
   to a file, so `let positive = level > vddd_level` assigned the level and wrote a file.
 - Fix: the decks compare with `gt`, `lt` and `ne`.
 
