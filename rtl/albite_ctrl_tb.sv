@@ -86,6 +86,17 @@ module albite_ctrl_tb;
   assign dec = vx_held > o1;
 
   // CHECKS
+  // Sc may only open at the clamp release, at least half a clock after the hold opened.
+  realtime hold_opened = 0;
+  always @(negedge hold) hold_opened = $realtime;
+  always @(negedge cc) begin
+    if (hold || clamp || $realtime - hold_opened < 400.0) begin
+      failures++;
+      $display("FAIL Sc opened at %0t, hold %b, clamp %b, %0t after the hold", $time, hold,
+               clamp, $realtime - hold_opened);
+    end
+  end
+
   task automatic convert(input logic s, input int xm, input int ym, input real vdiff,
                          input int expected);
     int got;

@@ -14,7 +14,7 @@ zft_parasitic_pf = 0.2    # ZFT wiring and Szf junctions (estimate until drawn)
 [a1]
 gbw_mhz = 60              # into the SAMPLE load at the slow corners (design target)
 offset_mv_3sigma = 15     # input offset at 3 sigma, cancelled to first order
-noise_nv_rthz = 25        # input-referred white noise, estimate until A1's .noise run
+noise_nv_rthz = 16.4        # input-referred white noise, estimate until A1's .noise run
 reset_charge_fc = 0.5     # net Sres charge onto SN, design limit
 
 [a2]
