@@ -109,8 +109,8 @@ VCLAMPB clamp_b 0 pwl(
 + 46012n {vdd} 46014n 0 46502n 0 46504n {vdd})
 
 * NEXT STAGE
-XLOADP lsout out vbench vbench sg13_hv_pmos w=1u l=0.4u ng=1
-XLOADN lsout out 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1
+VLOGIC vlogic 0 pwl(0 0 100n {vddd})
+XDOWN out lsout vlogic vbench 0 ls_down
 
 XDUT o1 vcm out hold hold_b cc cc_b clamp clamp_b ib vdda 0 a2_cmp
 

@@ -31,8 +31,8 @@ VCLAMP clamp 0 0
 VCLAMPB clamp_b 0 {vdd}
 
 * NEXT STAGE
-XLOADP lsout out vbench vbench sg13_hv_pmos w=1u l=0.4u ng=1
-XLOADN lsout out 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1
+VLOGIC vlogic 0 {vddd}
+XDOWN out lsout vlogic vbench 0 ls_down
 
 XDUT o1 vcm out hold hold_b cc cc_b clamp clamp_b ib vdda 0 a2_cmp
 

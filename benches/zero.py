@@ -9,14 +9,13 @@ of two MIM units; the sample fails if they change between steps.
 """
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
+from spicerun import MeasureError, run_deck
+
 LSB = 1.0 / 128           # at VIN for x = y = 1, VREF = 1 V
 HALVINGS = 5
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
 DECK = """albite-ratio sign decision at VIN - VCM = {vdiff:.9e}
 .include {header}
@@ -40,26 +39,6 @@ print unit_y_ff
 .endc
 .end
 """
-
-
-class MeasureError(RuntimeError):
-    pass
-
-
-def parse_figures(text, names):
-    """The last value printed under each name; a missing or garbled one is an error."""
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError as error:
-                raise MeasureError(f"unparsed value in: {line.strip()}") from error
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise MeasureError("not printed: " + ", ".join(missing))
-    return values
 
 
 def search(decide, lsb=LSB, halvings=HALVINGS):
@@ -99,18 +78,11 @@ class Runner:
         self.steps = 0
 
     def __call__(self, vdiff):
-        step_folder = self.folder / f"step{self.steps}"
-        step_folder.mkdir(parents=True, exist_ok=True)
+        folder = self.folder / f"step{self.steps}"
         self.steps += 1
-        deck = step_folder / "run.sp"
-        deck.write_text(DECK.format(vdiff=vdiff, header=self.header, netlist=self.netlist,
-                                    root=self.root))
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=step_folder,
-                                capture_output=True, text=True, timeout=1800)
-        (step_folder / "run.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise MeasureError(f"ngspice failed at VIN - VCM = {vdiff:.4e} V, see {step_folder}")
-        values = parse_figures(result.stdout, ["dec_level", "unit_z_ff", "unit_y_ff"])
+        deck = DECK.format(vdiff=vdiff, header=self.header, netlist=self.netlist,
+                           root=self.root)
+        values = run_deck(folder, deck, ["dec_level", "unit_z_ff", "unit_y_ff"])
         draw = (values["unit_z_ff"], values["unit_y_ff"])
         if self.draw is None:
             self.draw = draw

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import spicerun  # noqa: E402
 import zero  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -45,7 +46,7 @@ def test_threshold_beyond_the_bracket_is_reported_at_its_edge():
 
 def test_parse_takes_named_values():
     text = (CASES / "zero_step_log.txt").read_text()
-    values = zero.parse_figures(text, ["dec_level", "unit_z_ff", "unit_y_ff"])
+    values = spicerun.parse_figures(text, ["dec_level", "unit_z_ff", "unit_y_ff"])
     assert values["dec_level"] == pytest.approx(1.2)
     assert values["unit_z_ff"] == pytest.approx(25.643041369)
     assert values["unit_y_ff"] == pytest.approx(700.125)
@@ -53,13 +54,13 @@ def test_parse_takes_named_values():
 
 def test_parse_fails_on_a_missing_value():
     text = (CASES / "zero_step_log.txt").read_text()
-    with pytest.raises(zero.MeasureError, match="unit_q_ff"):
-        zero.parse_figures(text, ["dec_level", "unit_q_ff"])
+    with pytest.raises(spicerun.MeasureError, match="unit_q_ff"):
+        spicerun.parse_figures(text, ["dec_level", "unit_q_ff"])
 
 
 def test_parse_fails_on_a_garbled_value():
-    with pytest.raises(zero.MeasureError, match="unparsed"):
-        zero.parse_figures("dec_level = 1.2.3e\n", ["dec_level"])
+    with pytest.raises(spicerun.MeasureError, match="unparsed"):
+        spicerun.parse_figures("dec_level = 1.2.3e\n", ["dec_level"])
 
 
 def test_changed_draw_stops_the_search(tmp_path, monkeypatch):
@@ -70,10 +71,10 @@ def test_changed_draw_stops_the_search(tmp_path, monkeypatch):
         def __init__(self, text):
             self.stdout, self.stderr, self.returncode = text, "", 0
 
-    monkeypatch.setattr(zero.subprocess, "run", lambda *a, **k: Done(next(logs)))
+    monkeypatch.setattr(spicerun.subprocess, "run", lambda *a, **k: Done(next(logs)))
     runner = zero.Runner(tmp_path, "header.spice", "cells.spice", tmp_path, 1.2)
     assert runner(-LSB) is False
-    with pytest.raises(zero.MeasureError, match="changed"):
+    with pytest.raises(spicerun.MeasureError, match="changed"):
         runner(LSB)
 
 
@@ -81,7 +82,7 @@ def test_failed_simulation_is_an_error(tmp_path, monkeypatch):
     class Failed:
         stdout, stderr, returncode = "", "error", 1
 
-    monkeypatch.setattr(zero.subprocess, "run", lambda *a, **k: Failed())
+    monkeypatch.setattr(spicerun.subprocess, "run", lambda *a, **k: Failed())
     runner = zero.Runner(tmp_path, "header.spice", "cells.spice", tmp_path, 1.2)
-    with pytest.raises(zero.MeasureError, match="ngspice failed"):
+    with pytest.raises(spicerun.MeasureError, match="ngspice failed"):
         runner(0.0)

@@ -1,9 +1,8 @@
-albite-ratio A1 loop gain in every configuration, with the arrays, A2 and the bias
-
-* One stage a configuration: A1 with both arrays, A2 on O1 and the bias cell, its
-* switches held by DC gate drives. The loop is opened at the INN-SN join. A 1e12 H
-* choke from O1 to SN stands for the charge held on SN once Sres is open; it sets the
-* operating point and is open at every frequency of the sweep.
+* A1 with both arrays, A2 on O1 and the bias cell, their switches held by DC gate drives
+* in one configuration of the conversion. INN is a port of its own, so that the loop can
+* be opened at the INN-SN join. A 1e12 H choke from O1 to SN stands for the charge held
+* on SN once Sres is open; it sets the operating point and is open at every frequency
+* of the sweep.
 .subckt a1_config INN SN O1 VDDA VSS res=1 zf=0 hold=1 cc=1 clamp=0 xt=0 yt=0 xi=0 yo=0 fo=0 zs=1
 xa1 INN SN o1 vcm g_res g_res_b ib_a1 VDDA VSS a1_ota
 xxy SN vin vcm o1
@@ -135,135 +134,3 @@ vzs7_b g_zs7_b VSS {(1 - (floor(zs / 128) - 2 * floor(zs / 256))) * vdd}
 vzr7 g_zr7 VSS {(1 - (floor(zs / 128) - 2 * floor(zs / 256))) * vdd}
 vzr7_b g_zr7_b VSS {(1 - (1 - (floor(zs / 128) - 2 * floor(zs / 256)))) * vdd}
 .ends a1_config
-
-* Nodes that only capacitors and open switches reach (unselected top plates, ZFT in
-* SAMPLE, A2's held inputs) leave the operating point to junction leakage. It then fails
-* and falls back to a transient one that leaves O1 off its rest level in the transfer and
-* charge-balance configurations. 1e12 ohm to ground on every node settles it and is far
-* above every impedance of the sweep.
-.option rshunt = 1e12
-
-.param vzac = 1 izac = 0
-vdd vdda 0 {vdd}
-
-* CONFIGURATIONS
-* SAMPLE phase 1, x = y = 1
-xstage_reset_x1_y1 inn_reset_x1_y1 sn_reset_x1_y1 o1_reset_x1_y1 vdda 0 a1_config res=1 zf=0 hold=1 cc=1 clamp=0
-+ xt=1 yt=1 xi=1 yo=0 fo=0 zs=1
-vz_reset_x1_y1 inn_reset_x1_y1 sn_reset_x1_y1 dc 0 ac {vzac}
-iz_reset_x1_y1 0 sn_reset_x1_y1 dc 0 ac {izac}
-
-* SAMPLE phase 1, x = 15, y = 1
-xstage_reset_x15_y1 inn_reset_x15_y1 sn_reset_x15_y1 o1_reset_x15_y1 vdda 0 a1_config res=1 zf=0 hold=1 cc=1 clamp=0
-+ xt=15 yt=1 xi=15 yo=0 fo=0 zs=1
-vz_reset_x15_y1 inn_reset_x15_y1 sn_reset_x15_y1 dc 0 ac {vzac}
-iz_reset_x15_y1 0 sn_reset_x15_y1 dc 0 ac {izac}
-
-* SAMPLE phase 1, x = 1, y = 15
-xstage_reset_x1_y15 inn_reset_x1_y15 sn_reset_x1_y15 o1_reset_x1_y15 vdda 0 a1_config res=1 zf=0 hold=1 cc=1 clamp=0
-+ xt=1 yt=15 xi=1 yo=0 fo=0 zs=1
-vz_reset_x1_y15 inn_reset_x1_y15 sn_reset_x1_y15 dc 0 ac {vzac}
-iz_reset_x1_y15 0 sn_reset_x1_y15 dc 0 ac {izac}
-
-* SAMPLE phase 1, x = y = 15
-xstage_reset_x15_y15 inn_reset_x15_y15 sn_reset_x15_y15 o1_reset_x15_y15 vdda 0 a1_config res=1 zf=0 hold=1 cc=1 clamp=0
-+ xt=15 yt=15 xi=15 yo=0 fo=0 zs=1
-vz_reset_x15_y15 inn_reset_x15_y15 sn_reset_x15_y15 dc 0 ac {vzac}
-iz_reset_x15_y15 0 sn_reset_x15_y15 dc 0 ac {izac}
-
-* SAMPLE phase 2, x = 15, y = 1
-xstage_transfer_x15_y1 inn_transfer_x15_y1 sn_transfer_x15_y1 o1_transfer_x15_y1 vdda 0 a1_config res=0 zf=0 hold=1 cc=1 clamp=0
-+ xt=15 yt=1 xi=0 yo=1 fo=0 zs=1
-vz_transfer_x15_y1 inn_transfer_x15_y1 sn_transfer_x15_y1 dc 0 ac {vzac}
-iz_transfer_x15_y1 0 sn_transfer_x15_y1 dc 0 ac {izac}
-
-* SAMPLE phase 2, x = 1, y = 15
-xstage_transfer_x1_y15 inn_transfer_x1_y15 sn_transfer_x1_y15 o1_transfer_x1_y15 vdda 0 a1_config res=0 zf=0 hold=1 cc=1 clamp=0
-+ xt=1 yt=15 xi=0 yo=15 fo=0 zs=1
-vz_transfer_x1_y15 inn_transfer_x1_y15 sn_transfer_x1_y15 dc 0 ac {vzac}
-iz_transfer_x1_y15 0 sn_transfer_x1_y15 dc 0 ac {izac}
-
-* ZERO phase 1, A2 holding and clamped
-xstage_reset_zero inn_reset_zero sn_reset_zero o1_reset_zero vdda 0 a1_config res=1 zf=1 hold=0 cc=1 clamp=1
-+ xt=0 yt=0 xi=0 yo=0 fo=0 zs=1
-vz_reset_zero inn_reset_zero sn_reset_zero dc 0 ac {vzac}
-iz_reset_zero 0 sn_reset_zero dc 0 ac {izac}
-
-* POLARITY, negative zero state
-xstage_reset_polarity inn_reset_polarity sn_reset_polarity o1_reset_polarity vdda 0 a1_config res=1 zf=1 hold=0 cc=0 clamp=1
-+ xt=0 yt=0 xi=0 yo=0 fo=0 zs=254
-vz_reset_polarity inn_reset_polarity sn_reset_polarity dc 0 ac {vzac}
-iz_reset_polarity 0 sn_reset_polarity dc 0 ac {izac}
-
-* IDLE and DONE, A2 a follower
-xstage_reset_idle inn_reset_idle sn_reset_idle o1_reset_idle vdda 0 a1_config res=1 zf=1 hold=1 cc=1 clamp=0
-+ xt=0 yt=0 xi=0 yo=0 fo=0 zs=1
-vz_reset_idle inn_reset_idle sn_reset_idle dc 0 ac {vzac}
-iz_reset_idle 0 sn_reset_idle dc 0 ac {izac}
-
-* charge balance at the MSB trial
-xstage_balance inn_balance sn_balance o1_balance vdda 0 a1_config res=0 zf=1 hold=0 cc=0 clamp=1
-+ xt=0 yt=0 xi=0 yo=0 fo=1 zs=128
-vz_balance inn_balance sn_balance dc 0 ac {vzac}
-iz_balance 0 sn_balance dc 0 ac {izac}
-
-.control
-save v(inn_reset_x1_y1) v(sn_reset_x1_y1) v(o1_reset_x1_y1) i(vz_reset_x1_y1)
-save v(inn_reset_x15_y1) v(sn_reset_x15_y1) v(o1_reset_x15_y1) i(vz_reset_x15_y1)
-save v(inn_reset_x1_y15) v(sn_reset_x1_y15) v(o1_reset_x1_y15) i(vz_reset_x1_y15)
-save v(inn_reset_x15_y15) v(sn_reset_x15_y15) v(o1_reset_x15_y15) i(vz_reset_x15_y15)
-save v(inn_transfer_x15_y1) v(sn_transfer_x15_y1) v(o1_transfer_x15_y1) i(vz_transfer_x15_y1)
-save v(inn_transfer_x1_y15) v(sn_transfer_x1_y15) v(o1_transfer_x1_y15) i(vz_transfer_x1_y15)
-save v(inn_reset_zero) v(sn_reset_zero) v(o1_reset_zero) i(vz_reset_zero)
-save v(inn_reset_polarity) v(sn_reset_polarity) v(o1_reset_polarity) i(vz_reset_polarity)
-save v(inn_reset_idle) v(sn_reset_idle) v(o1_reset_idle) i(vz_reset_idle)
-save v(inn_balance) v(sn_balance) v(o1_balance) i(vz_balance)
-
-* Voltage injection, then current injection at the same point (Tian): with
-* Tv = -v(SN)/v(INN) and Ti = (1 - i)/i, T = (Tv Ti - 1)/(Tv + Ti + 2).
-ac dec 40 10 10g
-alterparam vzac = 0
-alterparam izac = 1
-reset
-ac dec 40 10 10g
-
-setplot ac1
-foreach k reset_x1_y1 reset_x15_y1 reset_x1_y15 reset_x15_y15 transfer_x15_y1 transfer_x1_y15 reset_zero reset_polarity reset_idle balance
-  let tv_$k = -v(sn_$k) / v(inn_$k)
-  let open_$k = db(v(o1_$k) / v(inn_$k))
-end
-let open_db = db(v(o1_transfer_x15_y1) / v(inn_transfer_x15_y1))
-meas ac gbw_hz when open_db = 0
-
-setplot ac2
-let pm_deg = 1000
-let gain_db = 1000
-foreach k reset_x1_y1 reset_x15_y1 reset_x1_y15 reset_x15_y15 transfer_x15_y1 transfer_x1_y15 reset_zero reset_polarity reset_idle balance
-  let ib = -i(vz_$k)
-  let ti = (1 - ib) / ib
-  let tv = ac1.tv_$k
-  let t = (tv * ti - 1) / (tv + ti + 2)
-  let tdb = db(t)
-  let tph = 180 / pi * cph(t)
-  meas ac ugf_$k when tdb = 0
-  meas ac phase_$k find tph when tdb = 0
-  let pm_$k = 180 + phase_$k
-  let ugf_mhz_$k = ugf_$k / 1e6
-  let open = ac1.open_$k
-  let gain_db_$k = open[0]
-  if pm_$k lt pm_deg
-    let pm_deg = pm_$k
-  end
-  if gain_db_$k lt gain_db
-    let gain_db = gain_db_$k
-  end
-  print pm_$k ugf_mhz_$k gain_db_$k
-end
-
-* A1's open-loop unity-gain frequency into the SAMPLE transfer load
-let gbw_mhz = ac1.gbw_hz / 1e6
-print gbw_mhz
-print gain_db
-print pm_deg
-.endc
-.end
