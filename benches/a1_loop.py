@@ -44,9 +44,11 @@ DECK = """albite-ratio A1 loop gain, {comment}
 .include {root}/benches/a1_config.inc
 
 * Nodes that only capacitors and open switches reach (unselected top plates, ZFT in
-* SAMPLE, A2's held inputs) leave the operating point to junction leakage. 1e12 ohm to
-* ground on every node settles it and is far above every impedance of the sweep.
-.option rshunt = 1e12
+* SAMPLE, A2's held inputs) leave the operating point to junction leakage, and at the
+* fast corner it failed with 1e12 ohm. 1e11 ohm to ground on every node settles it. It
+* also loads O1's very high output resistance, so the gain reads about 3 dB low (101.9
+* against 104.8 dB at typical), and it is far above every impedance at the crossover.
+.option rshunt = 1e11
 
 .param vzac = 1 izac = 0
 vdd vdda 0 {{vdd}}

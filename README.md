@@ -36,24 +36,27 @@ carry its switch drives from the 1.2 V logic to the 3.3 V switches.
 
 ## Results
 
-All figures come from the schematic (transistors, kit capacitors, estimated wire loads)
-in `signoff sim` runs of signoff/albite.toml at the corner named. Nothing here is
-extracted yet, and the model is not built yet.
+Every figure below comes from the schematic (kit transistors and capacitors, estimated
+wire loads), in the `signoff run signoff/albite.toml` of this version, unless a row names
+another run. Nothing is extracted yet, and the model is not built yet. The full table,
+with the project's own block rows, is spec/table.md of that run.
 
 | figure | specification | result | bench, corner |
 | --- | --- | --- | --- |
-| conversion error, vectors 1 to 8 | <= 1 LSB | 0.25 LSB worst (codes 63, 126, -126, -12, -125, 1, -1, 127) | convert, typical |
-| conversion error, vectors 1 to 8 | <= 1 LSB | see below | convert, slow |
+| conversion error, vectors 1 to 8 | <= 1 LSB | 0.25 LSB worst, every code exact to the rounding (63, 126, -126, -12, -125, 1, -1, 127) | convert, typical |
+| conversion error, vectors 1 to 8 | <= 1 LSB | 0.25 LSB worst, the same codes at every corner | convert, slow, slow_cold, fast |
 | VDDA current over a conversion | <= 400 uA | 213 to 235 uA | convert, typical |
-| A1 phase margin, worst configuration | >= 60 deg | 84.2 deg (charge balance) | a1_loop, typical |
-| A1 open-loop DC gain | >= 66 dB | 104.8 dB | a1_loop, typical |
-| A1 settling to 0.5 LSB | <= 500 ns | 354 ns (SAMPLE transfer at x = 15, y = 1) | settle, slow |
-| A2 follower phase margin | >= 60 deg | 69.2 deg | a2_loop, typical |
-| code at VIN = VCM, mean and sigma | within 0.5 LSB, <= 0.3 LSB | not run yet | zero, typical with mismatch |
+| code at VIN = VCM, mean of 16 samples | within +-0.5 LSB | 0.00 LSB | zero, typical with mismatch |
+| code at VIN = VCM, sigma of 16 samples | <= 0.3 LSB (stretch 0.1) | 0.032 LSB, every sample within the search's 1/16 LSB step of zero | zero, typical with mismatch |
+| A1 phase margin, worst configuration | >= 60 deg | 80.8 deg, worst of the ten configurations | a1_loop, slow (`signoff sim`) |
+| A1 open-loop DC gain, lowest configuration | >= 66 dB | 100.3 dB, reading about 3 dB low (see doc/failures.md) | a1_loop, slow_cold (`signoff sim`) |
+| A1 settling to 0.5 LSB | <= 500 ns | 354 ns (SAMPLE transfer, x = -15, y = 1) | settle, slow |
+| A2 follower phase margin | >= 60 deg | 67.8 deg | a2_loop, slow |
+| DNL of the model, model against transistors | <= 0.5 LSB, <= 1 LSB | not built yet | |
 
-The project's own rows on the blocks (shifter margins, A2 decision time and hold residue,
-A1 current, slew, swing and reset charge, the bias currents) are listed with their
-figures in the sign-off report, spec/table.md.
+The two a1_loop figures come from `signoff sim` runs of the bench at each corner after
+the bench was split into one process a configuration; the whole run before that split
+read a false 66.4 dB at the slow corner.
 
 ## Using it
 
@@ -87,14 +90,15 @@ error budget, pytest, and `signoff run` on every configuration):
 
 ## Benches and their cost
 
-One core each, at typical unless said; the slow corners take longer.
+One core each. The whole `signoff run` took 56 minutes on 8 cores, against the 30
+minutes planned, most of it in the 32 conversions and the 16 zero samples.
 
 | bench | form | cost |
 | --- | --- | --- |
-| convert | whole circuit with the logic, one conversion from 0 V supplies | about 4 minutes (the plan's 3 minutes is missed, see signoff/pending) |
-| zero | command, seven runs to the ZERO decision, one ngspice process each | about 8 minutes a sample |
-| settle | whole circuit, x = -15, y = 1, to the MSB decision | about 3 minutes |
-| a1_loop | AC, ten configurations with the arrays, A2 and the bias | about 2 minutes |
+| convert | whole circuit with the logic, one conversion from 0 V supplies | about 4 minutes at typical and fast, 8 at slow, 17 at slow_cold (the plan's 3 minutes is missed, see signoff/pending) |
+| zero | command, seven runs to the ZERO decision, one ngspice process each | about 10 minutes a sample |
+| settle | whole circuit, x = -15, y = 1, to the MSB decision | about 8 minutes at the slow corners |
+| a1_loop | command, ten AC runs with the arrays, A2 and the bias | about 1 minute |
 | a1_ota | A1 in a SAMPLE loop | under 1 minute |
 | a2_loop, a2_decide | A2 follower loop, A2 through four conversions | seconds, 30 seconds |
 | ls_up, ls_down, bias | shifter timing, decision shifter, mirrors | seconds |

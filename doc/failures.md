@@ -42,11 +42,10 @@ went in.
 ## A longer time step upset the co-simulated logic
 
 - Seen: with the transient's largest step raised from 2 ns to 10 ns to save time, DONE
-  rose one clock early and the code was wrong, while the same deck with 2 ns converted
-  correctly.
-- Cause: not traced inside ngspice. The co-simulated sequencer and its bridges only
-  behaved with the step bounded near the 2 ns edges of the bench.
-- Fix: every whole-circuit deck keeps the largest step at 2 ns or less.
+  rose one clock early and the code was wrong.
+- Cause: the same as the skipped trial bits below. With the bridges' single threshold in
+  place, 10 ns steps convert correctly, but they save no time, so the decks keep 2 ns.
+- Fix: see below.
 
 ## The sequencer skipped trial bits
 
@@ -57,3 +56,16 @@ went in.
   and then x to 1, which are two rising edges, and the state machine stepped twice.
 - Fix: the input bridges have one threshold at VDDD/2, so an input never passes through
   the unknown state.
+
+## A1's loop bench found no operating point
+
+- Seen: with all ten configurations in one deck, the operating point failed at the slow
+  and fast corners and ngspice fell back to a transient one. O1 then sat at 2.6 V in the
+  charge-balance configuration, and the gain read 66.4 dB instead of about 100 dB.
+- Cause: each configuration leaves some nodes reached only by capacitors and open
+  switches, whose level only junction leakage sets. Ten such circuits in one matrix
+  defeated gmin and source stepping, and reset_x1_y1 alone still failed at the fast
+  corner.
+- Fix: a1_loop runs each configuration as an ngspice process of its own, with 1e11 ohm
+  from every node to ground (option rshunt), and fails any run that needed the transient
+  fallback. The shunt loads O1's output resistance, so the gain reads about 3 dB low.
