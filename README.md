@@ -34,6 +34,26 @@ carry its switch drives from the 1.2 V logic to the 3.3 V switches.
    albite_ctrl --> ls_up, ls_up_late (one per switch) --> every gate   IBIAS --> bias --> A1, A2
 ```
 
+## Ports
+
+| port | dir | domain | function |
+| --- | --- | --- | --- |
+| VDDA, VSS | supply | 3.0 to 3.6 V | analog supply and the common ground |
+| VDDD | supply | 1.08 to 1.32 V | logic and level-shifter inputs |
+| VIN | in | 0 to VDDA | sensed rail, converted about VCM |
+| VCM, VREF | in | 1.5 V, 1.0 V | common mode and conversion reference |
+| IBIAS | in | 10 uA | bias current sunk by the IP |
+| CLK, RST_N, START | in | VDDD | 1 MHz clock, asynchronous reset, start (held high converts back to back) |
+| X_SIGN, X[3:0], Y[3:0] | in | VDDD | numerator and denominator, captured at START; Y = 0 is refused |
+| Z_SIGN, Z[6:0], DONE, ERR | out | VDDD | result, held until the next DONE; ERR comes with DONE when Y = 0 |
+
+VDDA must be up before or with VIN, VCM and VREF. VDDD may come first or last, because
+every shifter holds its switch open while VDDD is absent at power-up.
+
+In the benches the sequencer runs in ngspice through d_cosim on Icarus. ngspice's Icarus
+shim carries one 32-bit word a port, so the wrapper (rtl/albite_ctrl_cosim.sv) has one
+input vector and two output words instead of a single output vector.
+
 ## Results
 
 Every figure below comes from the schematic (kit transistors and capacitors, estimated
@@ -100,5 +120,6 @@ minutes planned, most of it in the 32 conversions and the 16 zero samples.
 | settle | whole circuit, x = -15, y = 1, to the MSB decision | about 8 minutes at the slow corners |
 | a1_loop | command, ten AC runs with the arrays, A2 and the bias | about 1 minute |
 | a1_ota | A1 in a SAMPLE loop | under 1 minute |
+| a1_noise | A1's input noise for the budget's estimate; no row uses it, so it runs only by `signoff sim` | seconds |
 | a2_loop, a2_decide | A2 follower loop, A2 through four conversions | seconds, 30 seconds |
 | ls_up, ls_down, bias | shifter timing, decision shifter, mirrors | seconds |
