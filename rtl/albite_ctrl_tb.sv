@@ -145,7 +145,7 @@ module albite_ctrl_tb;
       $display("FAIL idle switches after reset");
     end
 
-    // the eight vectors of the specification
+    // the eight reference vectors
     convert(0, 1, 1, 0.494140625, 63);
     convert(0, 15, 1, 0.065755208, 126);
     convert(1, 15, 1, 0.065494792, -126);
