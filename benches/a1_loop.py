@@ -8,11 +8,10 @@ injection (Tian). Prints each configuration's margin, crossover and open-loop ga
 the worst margin as pm_deg and the lowest open-loop DC gain as gain_db.
 """
 
-import os
 import sys
 from pathlib import Path
 
-from spicerun import MeasureError, run_deck
+from spicerun import MeasureError, run_deck, signoff_environment
 
 # name: switch state words of a1_config, and what the configuration is
 CONFIGS = {
@@ -94,12 +93,11 @@ def worst(results, figure):
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as error:
-        print(f"a1_loop: signoff environment incomplete: {error}", file=sys.stderr)
+        env = signoff_environment(["HEADER", "NETLIST", "DIR"])
+    except MeasureError as error:
+        print(f"a1_loop: {error}", file=sys.stderr)
         return 2
+    header, netlist, folder = env["HEADER"], env["NETLIST"], Path(env["DIR"])
     root = Path.cwd()
     results = {}
     try:

@@ -6,9 +6,10 @@ the time from each event's clock edge until O1 stays within the band around its 
 at the end of the phase, and the worst of them as t_settle_ns.
 """
 
-import os
 import sys
 from pathlib import Path
+
+from spicerun import MeasureError, signoff_environment
 
 BAND = 0.5 / 128          # 0.5 LSB at O1, VREF = 1 V
 
@@ -18,10 +19,6 @@ EVENTS = {
     "polarity_reset": (3.0e-6, 3.995e-6),
     "msb_trial": (4.0e-6, 4.495e-6),
 }
-
-
-class MeasureError(RuntimeError):
-    pass
 
 
 def read_wave(path):
@@ -91,9 +88,10 @@ def worst(settles):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("settle: SIGNOFF_DIR is not set", file=sys.stderr)
+    try:
+        folder = signoff_environment(["DIR"])["DIR"]
+    except MeasureError as error:
+        print(f"settle: {error}", file=sys.stderr)
         return 2
     try:
         times, values = read_wave(Path(folder) / "o1.txt")

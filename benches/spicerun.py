@@ -1,5 +1,6 @@
 """Running ngspice decks from the project's command benches and reading what they print."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -47,3 +48,12 @@ def run_deck(folder, text, names, timeout=1800):
         raise MeasureError(f"the operating point needed ngspice's transient fallback, "
                            f"see {folder}/run.log")
     return parse_figures(result.stdout, names)
+
+
+def signoff_environment(names):
+    """The SIGNOFF_* variables that a command bench needs; a missing one is an error."""
+    missing = [name for name in names if not os.environ.get(f"SIGNOFF_{name}")]
+    if missing:
+        raise MeasureError("signoff environment incomplete: "
+                           + ", ".join(f"SIGNOFF_{name}" for name in missing))
+    return {name: os.environ[f"SIGNOFF_{name}"] for name in names}

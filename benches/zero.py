@@ -12,7 +12,7 @@ import os
 import sys
 from pathlib import Path
 
-from spicerun import MeasureError, run_deck
+from spicerun import MeasureError, run_deck, signoff_environment
 
 LSB = 1.0 / 128           # at VIN for x = y = 1, VREF = 1 V
 HALVINGS = 5
@@ -93,10 +93,11 @@ class Runner:
 
 def main():
     try:
-        runner = Runner(os.getcwd(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                        os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDDD"]))
-    except (KeyError, ValueError) as error:
-        print(f"zero: signoff environment incomplete: {error}", file=sys.stderr)
+        env = signoff_environment(["HEADER", "NETLIST", "DIR", "VDDD"])
+        runner = Runner(os.getcwd(), env["HEADER"], env["NETLIST"], env["DIR"],
+                        float(env["VDDD"]))
+    except (MeasureError, ValueError) as error:
+        print(f"zero: {error}", file=sys.stderr)
         return 2
     try:
         threshold, bracketed = search(runner)

@@ -92,8 +92,8 @@ module albite_ctrl_tb;
   always @(negedge cc) begin
     if (hold || clamp || $realtime - hold_opened < 400.0) begin
       failures++;
-      $display("FAIL Sc opened at %0t, hold %b, clamp %b, %0t after the hold", $time, hold,
-               clamp, $realtime - hold_opened);
+      $display("FAIL Sc opened at %0t, hold %b, clamp %b, %0.1f ns after the hold", $time,
+               hold, clamp, $realtime - hold_opened);
     end
   end
 

@@ -53,3 +53,11 @@ def test_failed_or_silent_run_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setattr(spicerun.subprocess, "run", lambda *a, **k: Finished("pm = 70\n"))
     with pytest.raises(spicerun.MeasureError, match="gain"):
         spicerun.run_deck(tmp_path, "deck", ["pm", "gain"])
+
+
+def test_missing_signoff_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp")
+    with pytest.raises(spicerun.MeasureError, match="SIGNOFF_HEADER"):
+        spicerun.signoff_environment(["HEADER", "DIR"])
+    assert a1_loop.main() == 2
