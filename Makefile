@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/albite_ctrl.sv
 VVP := build/rtl/albite_ctrl.vvp
 
-.PHONY: all rtl rtl-test arrays-check budget pytest convert signoff test clean
+.PHONY: all rtl rtl-test arrays-check layout budget pytest convert signoff test clean
 
 all: rtl
 
@@ -34,6 +34,19 @@ arrays-check:
 	diff -q build/arrays/xy_array.spice cells/xy_array.spice
 	diff -q build/arrays/zf_array.spice cells/zf_array.spice
 
+# LAYOUT
+# Each script runs in build/layout and writes CELL.gds there.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*_array.tcl))
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 \
+	  || { tail -20 $*.log; exit 1; }
+	test -s $@
+
 budget:
 	$(PYTHON) budget/budget.py
 
@@ -50,7 +63,7 @@ signoff: rtl
 	  signoff run $$config || exit 1; \
 	done
 
-test: rtl rtl-test arrays-check budget pytest signoff
+test: rtl rtl-test arrays-check layout budget pytest signoff
 
 clean:
 	rm -rf build

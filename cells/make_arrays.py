@@ -58,12 +58,7 @@ def xy_array():
                                                weight, 3 * weight, weight))
                 lines.append(transmission_gate(f"{side}o{bit}", bottom, "O1", f"YO{bit}", f"YO{bit}_B",
                                                weight, 3 * weight, weight))
-            lines.append("* wire load estimate, removed when drawn\n")
-            lines.append(f"cw{side}t{bit} {top} VSS {2 + weight:g}f\n")
-            lines.append(f"cw{side}b{bit} {bottom} VSS {3 * weight:g}f\n")
 
-    lines.append("\n* wire load estimate, removed when drawn\n")
-    lines.append("cwsn SN VSS 40f\n")
     lines.append(".ends xy_array\n")
     return "".join(lines)
 
@@ -106,12 +101,7 @@ def zf_array():
         lines.append(transmission_gate(f"zr{element}", bottom, "VREF", f"ZR{element}", f"ZR{element}_B",
                                        width, 3 * width))
         lines.append(f"xnzs{element} {bottom} ZS{element} VSS VSS sg13_hv_nmos w={width:g}u l=0.45u\n")
-        lines.append("* wire load estimate, removed when drawn\n")
-        lines.append(f"cwzb{element} {bottom} VSS {1 + units * 0.1:g}f\n")
 
-    lines.append("\n* wire load estimate, removed when drawn\n")
-    lines.append("cwzft zft VSS 150f\n")
-    lines.append("cwfb fbot VSS 20f\n")
     lines.append(".ends zf_array\n")
     return "".join(lines)
 
