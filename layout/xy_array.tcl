@@ -1,16 +1,15 @@
-# Draws xy_array (Cx, Cy, their gates) with the kit's Magic generators and writes xy_array.gds.
-
 # GRID
 # Units of 22.8 um Metal5 sit on a 29 um pitch. The 6.2 um gap holds a VSS mesh on
 # TopMetal1, Metal5 and Metal4, so no top plate sees another bit's bottom plate.
 set pitch 29.0
 set gap 6.2
 set half 11.4
-set cover 0.6
+set slot 0.6               ;# Metal5 plate to Metal5 mesh, and the TopMetal1 overhang
+set topmetal_space 1.64
 set columns 8
 set rows 7
 
-# Core map, north row first; the outer ring of the 8 x 7 grid is dummies.
+# Core map, north row first. The outer ring of the 8 x 7 grid holds the dummies.
 set core {
   {x3 y3 x2 y2 x3 y3}
   {y3 x1 y3 x3 y1 x3}
@@ -45,10 +44,10 @@ load xy_unit -force
 box values 0 0 0 0
 sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 21.6 l 21.6 doports 0}]
 
-# One transmission gate a weight: N of 1 um and P of 3 um fingers, one finger a unit.
-# The generator's own source/drain vias come too close to its gate bars, so each finger
-# gets a Via1/Via2 stack of our own: even strips onto the A strap (plate side), odd ones
-# onto the row's B bus, both Metal3 across the fingers.
+# One transmission gate a weight, N of 1 um and P of 3 um fingers, one finger a unit.
+# The generator's source and drain vias come too close to its gate bars, so each finger
+# gets a Via1/Via2 stack of our own. Even strips land on the A strap (plate side) and odd
+# ones on the row's B bus, both on Metal3 across the fingers.
 set finger_n 0.83
 set finger_p 0.78
 set strap_a -0.215
@@ -113,6 +112,15 @@ proc line_at {index} {
   return [expr {($index - 0.5) * $pitch}]
 }
 
+proc top_collector {index} {
+  global rows
+  return [expr {[line_at $rows] + 6.0 + 4.0 * $index}]
+}
+
+proc bottom_collector {index} {
+  return [expr {[line_at 0] - 6.0 - 2.0 * $index}]
+}
+
 set west [expr {[line_at 0] - $gap / 2.0}]
 set east [expr {[line_at $columns] + $gap / 2.0}]
 set south [expr {[line_at 0] - $gap / 2.0}]
@@ -120,7 +128,7 @@ set north [expr {[line_at $rows] + $gap / 2.0}]
 
 # Per core column, the bits present, each on its own track
 set tracks {}
-for {set column 1} {$column <= 6} {incr column} {
+for {set column 1} {$column < $columns - 1} {incr column} {
   set present {}
   foreach line $core {
     set bit [lindex $line [expr {$column - 1}]]
@@ -139,28 +147,28 @@ for {set column 0} {$column < $columns} {incr column} {
     set y [centre $row]
     place xy_unit $x $y
     if {$column == 0 || $row == 0 || $column == $columns - 1 || $row == $rows - 1} {
-      # Dummy: both plates join the mesh
-      set edge [expr {$half + $cover + 1.64}]
+      # Dummy with both plates on the mesh
+      set edge [expr {$half + $slot + $topmetal_space}]
       rect m6 [expr {$x - $edge}] [expr {$y - $edge}] [expr {$x + $edge}] [expr {$y + $edge}]
-      rect m5 [expr {$x - $half - 0.6}] [expr {$y - $half - 0.6}] [expr {$x + $half + 0.6}] [expr {$y + $half + 0.6}]
+      set edge [expr {$half + $slot}]
+      rect m5 [expr {$x - $edge}] [expr {$y - $edge}] [expr {$x + $edge}] [expr {$y + $edge}]
       continue
     }
-    set bit [lindex $core [expr {5 - $row}] [expr {$column - 1}]]
+    set bit [lindex $core [expr {$rows - 2 - $row}] [expr {$column - 1}]]
+    set index [lsearch $bits $bit]
     set track [dict get $tracks $column $bit]
 
     # TopMetal1 overhangs the plate's Metal5 by the slot to the Metal5 mesh, so a
     # TopMetal2 track passing over another bit's unit sees no edge of its bottom plate.
-    set edge [expr {$half + $cover}]
+    set edge [expr {$half + $slot}]
     rect m6 [expr {$x - $edge}] [expr {$y - $edge}] [expr {$x + $edge}] [expr {$y + $edge}]
     square via6 $track $y 1.9
-    set collector [expr {[line_at $rows] + 6.0 + 4.0 * [lsearch $bits $bit]}]
-    rect m7 [expr {$track - 1.0}] [expr {$y - 1.0}] [expr {$track + 1.0}] [expr {$collector + 1.0}]
+    rect m7 [expr {$track - 1.0}] [expr {$y - 1.0}] [expr {$track + 1.0}] [expr {[top_collector $index] + 1.0}]
 
     square m4 $track $y 1.4
     square via4 $track $y 1.0
     square via3 $track $y 1.0
-    set collector [expr {[line_at 0] - 6.0 - 2.0 * [lsearch $bits $bit]}]
-    rect m3 [expr {$track - 0.5}] [expr {$collector - 0.5}] [expr {$track + 0.5}] $y
+    rect m3 [expr {$track - 0.5}] [expr {[bottom_collector $index] - 0.5}] [expr {$track + 0.5}] $y
   }
 }
 
@@ -168,14 +176,14 @@ for {set column 0} {$column < $columns} {incr column} {
 for {set index 0} {$index <= $columns} {incr index} {
   set x [line_at $index]
   rect m4 [expr {$x - $gap / 2.0 - 0.5}] [expr {$south - 0.5}] [expr {$x + $gap / 2.0 + 0.5}] [expr {$north + 0.5}]
-  rect m5 [expr {$x - $gap / 2.0 + 0.6}] $south [expr {$x + $gap / 2.0 - 0.6}] $north
-  rect m6 [expr {$x - $gap / 2.0 + $cover + 1.64}] $south [expr {$x + $gap / 2.0 - $cover - 1.64}] $north
+  rect m5 [expr {$x - $gap / 2.0 + $slot}] $south [expr {$x + $gap / 2.0 - $slot}] $north
+  rect m6 [expr {$x - $gap / 2.0 + $slot + $topmetal_space}] $south [expr {$x + $gap / 2.0 - $slot - $topmetal_space}] $north
 }
 for {set index 0} {$index <= $rows} {incr index} {
   set y [line_at $index]
   rect m4 [expr {$west - 0.5}] [expr {$y - $gap / 2.0 - 0.5}] [expr {$east + 0.5}] [expr {$y + $gap / 2.0 + 0.5}]
-  rect m5 $west [expr {$y - $gap / 2.0 + 0.6}] $east [expr {$y + $gap / 2.0 - 0.6}]
-  rect m6 $west [expr {$y - $gap / 2.0 + $cover + 1.64}] $east [expr {$y + $gap / 2.0 - $cover - 1.64}]
+  rect m5 $west [expr {$y - $gap / 2.0 + $slot}] $east [expr {$y + $gap / 2.0 - $slot}]
+  rect m6 $west [expr {$y - $gap / 2.0 + $slot + $topmetal_space}] $east [expr {$y + $gap / 2.0 - $slot - $topmetal_space}]
 }
 for {set i 0} {$i <= $columns} {incr i} {
   for {set j 0} {$j <= $rows} {incr j} {
@@ -197,21 +205,19 @@ proc drops {index} {
 }
 
 # TOP-PLATE HEADER
-# TopMetal1 collectors over a Metal5 comb on VSS; TopMetal2 columns drop onto them.
-set first [expr {[line_at $rows] + 6.0}]
+# TopMetal1 collectors lie over a Metal5 comb on VSS, and the TopMetal2 tracks drop onto them.
 for {set index 0} {$index < 8} {incr index} {
-  set y [expr {$first + 4.0 * $index}]
+  set y [top_collector $index]
   rect m5 $west [expr {$y - 1.5}] $east [expr {$y + 1.5}]
   set xs [drops $index]
   rect m6 [expr {[lindex $xs 0] - 1.0}] [expr {$y - 1.0}] [expr {[lindex $xs end] + 1.0}] [expr {$y + 1.0}]
   foreach x $xs {square via6 $x $y 1.9}
 }
-rect m5 $west [line_at $rows] [expr {$west + 3.0}] [expr {$first + 29.5}]
+rect m5 $west [line_at $rows] [expr {$west + 3.0}] [expr {[top_collector 7] + 1.5}]
 
 # BOTTOM-PLATE HEADER
-set first [expr {[line_at 0] - 6.0}]
 for {set index 0} {$index < 8} {incr index} {
-  set y [expr {$first - 2.0 * $index}]
+  set y [bottom_collector $index]
   set xs [drops $index]
   rect m2 [expr {[lindex $xs 0] - 0.5}] [expr {$y - 0.5}] [expr {[lindex $xs end] + 0.5}] [expr {$y + 0.5}]
   foreach x $xs {square via2 $x $y 0.6}
@@ -220,8 +226,8 @@ for {set index 0} {$index < 8} {incr index} {
 
 # GATE ROWS
 # North: top gates to SN. South: VCM row, then the VIN and O1 row.
-set row_top [expr {[line_at $rows] + 6.0 + 28.0 + 14.0}]
-set row_vcm [expr {[line_at 0] - 6.0 - 14.0 - 8.0}]
+set row_top [expr {[top_collector 7] + 14.0}]
+set row_vcm [expr {[bottom_collector 7] - 8.0}]
 set row_out [expr {$row_vcm - 14.0}]
 set spine_vss -30.0
 set spine_vdda -34.0
@@ -254,21 +260,19 @@ pin VIN m3 [expr {$first_slot + 1.0}] $bus
 rect m3 [expr {$middle + 0.5}] [expr {$bus - 0.1}] $last_slot [expr {$bus + 0.1}]
 pin O1 m3 [expr {$last_slot - 1.0}] $bus
 
-# Plates to gates
+# PLATES TO GATES
 for {set index 0} {$index < 8} {incr index} {
   set x [line_at [expr {$index + 1}]]
-  set from [expr {[line_at $rows] + 6.0 + 4.0 * $index}]
   set to [expr {$row_top + $strap_a}]
-  rect m7 [expr {$x - 1.0}] [expr {$from - 1.0}] [expr {$x + 1.0}] [expr {$to + 1.0}]
+  rect m7 [expr {$x - 1.0}] [expr {[top_collector $index] - 1.0}] [expr {$x + 1.0}] [expr {$to + 1.0}]
   square m6 $x $to 2.0
   square via6 $x $to 1.9
   square via5 $x $to 0.62
   square m5 $x $to 0.82
   square via4 $x $to 0.3
 
-  set from [expr {[line_at 0] - 6.0 - 2.0 * $index}]
   set to [expr {$row_out + $strap_a}]
-  rect m4 [expr {$x - 0.5}] [expr {$to - 0.5}] [expr {$x + 0.5}] [expr {$from + 0.5}]
+  rect m4 [expr {$x - 0.5}] [expr {$to - 0.5}] [expr {$x + 0.5}] [expr {[bottom_collector $index] + 0.5}]
 }
 
 # SUPPLIES
