@@ -1,21 +1,16 @@
 #!/usr/bin/env python3
-"""Code at VIN = VCM for x = y = 1, from a search of the sign decision.
-
-Each step is a short run of the whole converter from 0 V supplies to the end of ZERO
-phase 2, in an ngspice process of its own: d_cosim's Icarus instance does not come back
-after a reset, so alterparam and reset cannot serve. Every run loads the sample's own
-header, whose seed gives the same mismatch draw each time, and prints the capacitance
-of two MIM units; the sample fails if they change between steps.
-"""
-
 import os
 import sys
+import time
 from pathlib import Path
 
 from spicerun import MeasureError, run_deck, signoff_environment
 
-LSB = 1.0 / 128           # at VIN for x = y = 1, VREF = 1 V
+LSB = 1.0 / 128           # volts at VIN for x = y = 1, VREF = 1 V
+SPAN = 0.25               # LSB either side of zero
 HALVINGS = 5
+STEP = 2 * SPAN / 2 ** HALVINGS
+WIDENINGS = 3             # out to about 7 LSB from zero
 
 DECK = """albite-ratio sign decision at VIN - VCM = {vdiff:.9e}
 .include {header}
@@ -24,42 +19,60 @@ DECK = """albite-ratio sign decision at VIN - VCM = {vdiff:.9e}
 .include {root}/benches/albite_logic.inc
 .include {root}/benches/albite_bench.inc
 .model albite_ctrl_model d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/albite_ctrl.vvp"]
+.option klu
 .param xneg = 0
 .param xmag = 1
 .param ymag = 1
 .param vdiff = {vdiff:.9e}
+
+* DRAW PROBE
+* One Cz unit of the deck's own, off the converter. The draw is read here because the
+* extracted arrays renumber their devices.
+xprobe probe_top probe_bottom cap_cmim w=4.08u l=4.08u
+rprobe_top probe_top 0 1g
+rprobe_bottom probe_bottom 0 1g
+
 .control
 save v(dec)
 tran 2n 2.99u
 meas tran dec_level find v(dec) at = 2.98u
-let unit_z_ff = @c.xcore.xzf.xcf_0.c1[capacitance] * 1e15
-let unit_y_ff = @c.xcore.xxy.xcy0_0.c1[capacitance] * 1e15
-print unit_z_ff
-print unit_y_ff
+let probe_ff = @c.xprobe.c1[capacitance] * 1e15
+print probe_ff
 .endc
 .end
 """
 
 
-def search(decide, lsb=LSB, halvings=HALVINGS):
-    """Threshold of VIN - VCM where the decision turns positive.
+def search(decide, lsb=LSB, span=SPAN, halvings=HALVINGS, widenings=WIDENINGS):
+    """Threshold of VIN - VCM where decide(v) turns True, and the number of widenings.
 
-    decide(v) is True when the converter reads VIN - VCM = v as positive. The bracket is
-    one LSB either side of zero, checked at both ends first; a threshold outside it is
-    reported at the bracket's edge together with bracketed = False.
+    The first bracket is span LSB either side of zero, with no end checks. When every
+    decision in a bracket goes the same way, its far end was never tried, so the search
+    goes on in a bracket twice as wide beyond the last point tried, one more halving
+    each time, and the step stays 2 span / 2 ** halvings.
     """
-    low, high = -lsb, lsb
-    if decide(low):
-        return low, False
-    if not decide(high):
-        return high, False
-    for _ in range(halvings):
-        middle = (low + high) / 2
-        if decide(middle):
-            high = middle
+    low, high = -span * lsb, span * lsb
+    low_tried = high_tried = False
+    step = (high - low) / 2 ** halvings
+    widened = 0
+    while True:
+        while high - low > 1.5 * step:
+            middle = (low + high) / 2
+            if decide(middle):
+                high, high_tried = middle, True
+            else:
+                low, low_tried = middle, True
+        if low_tried and high_tried:
+            return (low + high) / 2, widened
+        widened += 1
+        if widened > widenings:
+            edge = high if high_tried else low
+            raise MeasureError(f"the decision never turned within {abs(edge) / lsb:.3f} LSB of zero")
+        width = 2 * span * lsb * 2 ** widened
+        if high_tried:
+            low, low_tried = high - width, False
         else:
-            low = middle
-    return (low + high) / 2, True
+            high, high_tried = low + width, False
 
 
 def code_at_vcm(threshold, lsb=LSB):
@@ -68,27 +81,41 @@ def code_at_vcm(threshold, lsb=LSB):
 
 
 class Runner:
+    """One ngspice process a step, from 0 V supplies to the ZERO decision.
+
+    d_cosim's Icarus instance comes back without ports after a reset, so alterparam and
+    reset cannot serve. Every step loads the sample's header, and a probe unit whose
+    capacitance changes between steps fails the sample.
+    """
+
     def __init__(self, root, header, netlist, folder, vddd):
         self.root = Path(root)
         self.header = header
         self.netlist = netlist
         self.folder = Path(folder)
         self.threshold = vddd / 2
-        self.draw = None
+        self.probe = None
         self.steps = 0
+        self.seconds = 0.0
 
     def __call__(self, vdiff):
         folder = self.folder / f"step{self.steps}"
         self.steps += 1
         deck = DECK.format(vdiff=vdiff, header=self.header, netlist=self.netlist,
                            root=self.root)
-        values = run_deck(folder, deck, ["dec_level", "unit_z_ff", "unit_y_ff"])
-        draw = (values["unit_z_ff"], values["unit_y_ff"])
-        if self.draw is None:
-            self.draw = draw
-        elif draw != self.draw:
-            raise MeasureError(f"mismatch draw changed between steps: {self.draw} then {draw}")
-        return values["dec_level"] > self.threshold
+        start = time.monotonic()
+        values = run_deck(folder, deck, ["dec_level", "probe_ff"])
+        seconds = time.monotonic() - start
+        self.seconds += seconds
+        if self.probe is None:
+            self.probe = values["probe_ff"]
+        elif values["probe_ff"] != self.probe:
+            raise MeasureError(f"mismatch draw changed between steps: probe unit "
+                               f"{self.probe} fF, then {values['probe_ff']} fF")
+        positive = values["dec_level"] > self.threshold
+        print(f"zero: step {self.steps} at {vdiff * 1000:+.6f} mV, dec {values['dec_level']:.3f} V,"
+              f" {'positive' if positive else 'negative'}, {seconds:.0f} s", file=sys.stderr)
+        return positive
 
 
 def main():
@@ -100,15 +127,17 @@ def main():
         print(f"zero: {error}", file=sys.stderr)
         return 2
     try:
-        threshold, bracketed = search(runner)
+        threshold, widened = search(runner)
     except MeasureError as error:
         print(f"zero: {error}", file=sys.stderr)
         return 1
-    print(f"code_lsb = {code_at_vcm(threshold):.4f}")
-    print(f"offset_mv = {threshold * 1000:.4f}")
-    print(f"unit_ff = {runner.draw[0]:.6f}")
-    print(f"bracketed = {int(bracketed)}")
+    print(f"code_lsb = {code_at_vcm(threshold):.7f}")
+    print(f"step_lsb = {STEP:.7f}")
+    print(f"offset_mv = {threshold * 1000:.6f}")
+    print(f"probe_ff = {runner.probe:.6f}")
+    print(f"widened = {widened}")
     print(f"runs = {runner.steps}")
+    print(f"zero: {runner.steps} runs in {runner.seconds:.0f} s", file=sys.stderr)
     return 0
 
 

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -9,80 +10,143 @@ import zero  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 LSB = zero.LSB
+PROBE_FF = 25.64429
 
 
-def comparator(threshold):
+def comparator(threshold_lsb):
     calls = []
 
     def decide(v):
         calls.append(v)
-        return v > threshold
+        return v > threshold_lsb * LSB
     return decide, calls
 
 
-@pytest.mark.parametrize("threshold_lsb", [0.3, -0.3, 0.71, -0.02])
-def test_search_finds_the_threshold_to_a_sixteenth(threshold_lsb):
-    decide, calls = comparator(threshold_lsb * LSB)
-    found, bracketed = zero.search(decide)
-    assert bracketed
-    assert abs(found / LSB - threshold_lsb) <= 1 / 32 + 1e-12
-    assert len(calls) == 7
+class Ngspice:
+    """Stands in for subprocess.run: a converter whose sign decision turns at threshold_lsb."""
+
+    def __init__(self, threshold_lsb, probe=lambda run: PROBE_FF, log=None, returncode=0):
+        self.threshold = threshold_lsb * LSB
+        self.probe = probe
+        self.log = log
+        self.returncode = returncode
+        self.vdiffs = []
+
+    def __call__(self, args, **kwargs):
+        deck = Path(args[-1]).read_text()
+        vdiff = float(re.search(r"(?m)^\.param vdiff = (\S+)$", deck)[1])
+        self.vdiffs.append(vdiff)
+        level = 1.2 if vdiff > self.threshold else 1e-6
+        text = self.log if self.log is not None else (
+            f"dec_level           =  {level:.6e}\n"
+            f"probe_ff = {self.probe(len(self.vdiffs)):.10e}\n")
+
+        class Done:
+            stdout, stderr, returncode = text, "", self.returncode
+        return Done()
+
+
+def run_bench(monkeypatch, tmp_path, ngspice):
+    monkeypatch.setattr(spicerun.subprocess, "run", ngspice)
+    for name, value in [("HEADER", "header.spice"), ("NETLIST", "cells.spice"),
+                        ("DIR", str(tmp_path)), ("VDDD", "1.2")]:
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    return zero.main()
+
+
+# SEARCH
+
+@pytest.mark.parametrize("threshold_lsb", [0.1, -0.137, 0.2, -0.23, 0.003])
+def test_search_finds_the_threshold_in_five_runs(threshold_lsb):
+    decide, calls = comparator(threshold_lsb)
+    found, widened = zero.search(decide)
+    assert abs(found / LSB - threshold_lsb) <= 1 / 128
+    assert widened == 0
+    assert len(calls) == 5
 
 
 def test_code_has_the_opposite_sign_of_the_threshold():
-    decide, _ = comparator(0.3 * LSB)
+    decide, _ = comparator(0.2)
     found, _ = zero.search(decide)
-    assert zero.code_at_vcm(found) == pytest.approx(-0.3, abs=1 / 32)
+    assert zero.code_at_vcm(found) == pytest.approx(-0.2, abs=1 / 128)
     assert zero.code_at_vcm(-0.5 * LSB) == pytest.approx(0.5)
 
 
-def test_threshold_beyond_the_bracket_is_reported_at_its_edge():
-    decide, calls = comparator(2.5 * LSB)
-    assert zero.search(decide) == (LSB, False)
-    decide, calls = comparator(-2.5 * LSB)
-    assert zero.search(decide) == (-LSB, False)
-    assert len(calls) == 1
+@pytest.mark.parametrize("threshold_lsb, widened, runs",
+                         [(0.6, 1, 11), (-0.6, 1, 11), (0.245, 1, 11), (-0.245, 1, 11),
+                          (3.0, 2, 18), (-5.0, 3, 26)])
+def test_threshold_beyond_the_bracket_widens_it(threshold_lsb, widened, runs):
+    decide, calls = comparator(threshold_lsb)
+    found, times = zero.search(decide)
+    assert abs(found / LSB - threshold_lsb) <= 1 / 128
+    assert times == widened
+    assert len(calls) == runs
 
 
-def test_parse_takes_named_values():
+@pytest.mark.parametrize("threshold_lsb", [7.5, -7.5])
+def test_threshold_beyond_every_widening_is_an_error(threshold_lsb):
+    decide, _ = comparator(threshold_lsb)
+    with pytest.raises(spicerun.MeasureError, match="never turned"):
+        zero.search(decide)
+
+
+# BENCH
+
+def test_bench_prints_code_and_step(monkeypatch, tmp_path, capsys):
+    ngspice = Ngspice(0.12)
+    assert run_bench(monkeypatch, tmp_path, ngspice) == 0
+    values = spicerun.parse_figures(capsys.readouterr().out,
+                                    ["code_lsb", "step_lsb", "offset_mv", "probe_ff", "widened", "runs"])
+    assert values["code_lsb"] == pytest.approx(-0.12, abs=1 / 128)
+    assert values["step_lsb"] == 1 / 64
+    assert values["offset_mv"] == pytest.approx(0.12 * 7.8125, abs=7.8125 / 128)
+    assert values["probe_ff"] == pytest.approx(PROBE_FF)
+    assert values["widened"] == 0
+    assert values["runs"] == 5 == len(ngspice.vdiffs)
+
+
+def test_bench_says_when_it_widened(monkeypatch, tmp_path, capsys):
+    assert run_bench(monkeypatch, tmp_path, Ngspice(-0.8)) == 0
+    values = spicerun.parse_figures(capsys.readouterr().out, ["code_lsb", "widened", "runs"])
+    assert values["code_lsb"] == pytest.approx(0.8, abs=1 / 128)
+    assert values["widened"] == 1
+    assert values["runs"] == 11
+
+
+def test_deck_reads_the_draw_on_its_own_probe():
+    deck = zero.DECK.format(vdiff=0.0, header="header.spice", netlist="cells.spice", root="/root")
+    assert re.findall(r"@\w\.([\w.]+)\[", deck) == ["xprobe.c1"]
+    assert re.search(r"(?m)^xprobe probe_top probe_bottom cap_cmim ", deck)
+    assert re.search(r"(?m)^\.option klu$", deck)
+
+
+def test_changed_draw_fails_the_sample(monkeypatch, tmp_path, capsys):
+    ngspice = Ngspice(0.1, probe=lambda run: PROBE_FF + 0.01 * (run == 3))
+    assert run_bench(monkeypatch, tmp_path, ngspice) == 1
+    assert "changed" in capsys.readouterr().err
+    assert len(ngspice.vdiffs) == 3
+
+
+def test_failed_simulation_fails_the_sample(monkeypatch, tmp_path, capsys):
+    assert run_bench(monkeypatch, tmp_path, Ngspice(0.1, returncode=1)) == 1
+    output = capsys.readouterr()
+    assert "ngspice failed" in output.err
+    assert "code_lsb" not in output.out
+
+
+@pytest.mark.parametrize("log, message", [
+    ("dec_level = 1.2\n", "not printed: probe_ff"),
+    ("dec_level = 1.2.3e\nprobe_ff = 25.6\n", "unparsed"),
+])
+def test_missing_or_garbled_value_fails_the_sample(monkeypatch, tmp_path, capsys, log, message):
+    assert run_bench(monkeypatch, tmp_path, Ngspice(0.1, log=log)) == 1
+    output = capsys.readouterr()
+    assert message in output.err
+    assert "code_lsb" not in output.out
+
+
+def test_parse_takes_a_step_log():
     text = (CASES / "zero_step_log.txt").read_text()
-    values = spicerun.parse_figures(text, ["dec_level", "unit_z_ff", "unit_y_ff"])
-    assert values["dec_level"] == pytest.approx(1.2)
-    assert values["unit_z_ff"] == pytest.approx(25.643041369)
-    assert values["unit_y_ff"] == pytest.approx(700.125)
-
-
-def test_parse_fails_on_a_missing_value():
-    text = (CASES / "zero_step_log.txt").read_text()
-    with pytest.raises(spicerun.MeasureError, match="unit_q_ff"):
-        spicerun.parse_figures(text, ["dec_level", "unit_q_ff"])
-
-
-def test_parse_fails_on_a_garbled_value():
-    with pytest.raises(spicerun.MeasureError, match="unparsed"):
-        spicerun.parse_figures("dec_level = 1.2.3e\n", ["dec_level"])
-
-
-def test_changed_draw_stops_the_search(tmp_path, monkeypatch):
-    logs = iter(["dec_level = 0\nunit_z_ff = 25.1\nunit_y_ff = 700\n",
-                 "dec_level = 1.2\nunit_z_ff = 25.2\nunit_y_ff = 700\n"])
-
-    class Done:
-        def __init__(self, text):
-            self.stdout, self.stderr, self.returncode = text, "", 0
-
-    monkeypatch.setattr(spicerun.subprocess, "run", lambda *a, **k: Done(next(logs)))
-    runner = zero.Runner(tmp_path, "header.spice", "cells.spice", tmp_path, 1.2)
-    assert runner(-LSB) is False
-    with pytest.raises(spicerun.MeasureError, match="changed"):
-        runner(LSB)
-
-
-def test_failed_simulation_is_an_error(tmp_path, monkeypatch):
-    class Failed:
-        stdout, stderr, returncode = "", "error", 1
-
-    monkeypatch.setattr(spicerun.subprocess, "run", lambda *a, **k: Failed())
-    runner = zero.Runner(tmp_path, "header.spice", "cells.spice", tmp_path, 1.2)
-    with pytest.raises(spicerun.MeasureError, match="ngspice failed"):
-        runner(0.0)
+    values = spicerun.parse_figures(text, ["dec_level", "probe_ff"])
+    assert values["dec_level"] == pytest.approx(1.199993)
+    assert values["probe_ff"] == pytest.approx(25.6224)
