@@ -10,7 +10,7 @@ LSB = 1.0 / 128           # volts at VIN for x = y = 1, VREF = 1 V
 SPAN = 0.25               # LSB either side of zero
 HALVINGS = 5
 STEP = 2 * SPAN / 2 ** HALVINGS
-WIDENINGS = 3             # out to about 7 LSB from zero
+WIDENINGS = 2             # out to about 3 LSB from zero
 
 DECK = """albite-ratio sign decision at VIN - VCM = {vdiff:.9e}
 .include {header}

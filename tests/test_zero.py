@@ -74,7 +74,7 @@ def test_code_has_the_opposite_sign_of_the_threshold():
 
 @pytest.mark.parametrize("threshold_lsb, widened, runs",
                          [(0.6, 1, 11), (-0.6, 1, 11), (0.245, 1, 11), (-0.245, 1, 11),
-                          (3.0, 2, 18), (-5.0, 3, 26)])
+                          (3.0, 2, 18), (-2.0, 2, 18)])
 def test_threshold_beyond_the_bracket_widens_it(threshold_lsb, widened, runs):
     decide, calls = comparator(threshold_lsb)
     found, times = zero.search(decide)
@@ -83,11 +83,12 @@ def test_threshold_beyond_the_bracket_widens_it(threshold_lsb, widened, runs):
     assert len(calls) == runs
 
 
-@pytest.mark.parametrize("threshold_lsb", [7.5, -7.5])
+@pytest.mark.parametrize("threshold_lsb", [3.5, -3.5])
 def test_threshold_beyond_every_widening_is_an_error(threshold_lsb):
-    decide, _ = comparator(threshold_lsb)
+    decide, calls = comparator(threshold_lsb)
     with pytest.raises(spicerun.MeasureError, match="never turned"):
         zero.search(decide)
+    assert len(calls) == 18
 
 
 # BENCH
