@@ -59,7 +59,12 @@ def plain_capacitors(text):
     return capacitors
 
 
-def coupling(capacitors, top, bottom):
+def own_plates(a, b):
+    """True for a bit's top and bottom plate (xtop2 and xbot2): that is the capacitor, not coupling."""
+    return "top" in a.lower() and a.lower().replace("top", "bot", 1) == b.lower()
+
+
+def coupling(capacitors, top, bottom, skip_own=False):
     """Total coupling between the two net groups, and each top net's share, in farads."""
     top_net = re.compile(top, re.IGNORECASE)
     bottom_net = re.compile(bottom, re.IGNORECASE)
@@ -68,6 +73,8 @@ def coupling(capacitors, top, bottom):
     for first, second, farads in capacitors:
         for a, b in ((first, second), (second, first)):
             if top_net.fullmatch(a) and bottom_net.fullmatch(b) and not top_net.fullmatch(b):
+                if skip_own and own_plates(a, b):
+                    continue
                 total += farads
                 per_net[a] = per_net.get(a, 0.0) + farads
     return total, per_net
@@ -85,6 +92,7 @@ def main():
     parser.add_argument("--top", required=True, help="regular expression of the summing nets")
     parser.add_argument("--bottom", required=True, help="regular expression of the switching nets")
     parser.add_argument("--require", default="", help="regular expression: some net must match it")
+    parser.add_argument("--skip-own", action="store_true", help="leave out each top plate's capacitance to its own bottom plate")
     arguments = parser.parse_args()
     try:
         netlist = Path(signoff_environment(["NETLIST"])["NETLIST"])
@@ -96,7 +104,7 @@ def main():
             wanted = re.compile(arguments.require, re.IGNORECASE)
             if not any(wanted.fullmatch(n) for c in capacitors for n in c[:2]):
                 raise MeasureError(f"{netlist}: no capacitor on a net matching {arguments.require}")
-        total, per_net = coupling(capacitors, arguments.top, arguments.bottom)
+        total, per_net = coupling(capacitors, arguments.top, arguments.bottom, arguments.skip_own)
     except (MeasureError, OSError) as error:
         print(f"array_coupling: {error}", file=sys.stderr)
         return 1

@@ -50,6 +50,17 @@ def test_coupling_sums_both_orders_and_skips_top_to_top():
     assert per_net["xtop1"] == pytest.approx(40e-18)
 
 
+def test_own_plates_left_out():
+    total, per_net = array_coupling.coupling(capacitors(), TOP, BOTTOM, skip_own=True)
+    # xbot0-xtop0 is that bit's capacitor; xtop1-xbot0 stays
+    assert total == pytest.approx(175e-18)
+    assert "xtop0" not in per_net
+    assert per_net["xtop1"] == pytest.approx(40e-18)
+    assert array_coupling.own_plates("ytop3", "ybot3")
+    assert not array_coupling.own_plates("ytop3", "xbot3")
+    assert not array_coupling.own_plates("SN", "VIN")
+
+
 def test_worst_net_in_either_order():
     assert array_coupling.worst({"a": 1.0, "b": 3.0}) == "b"
     assert array_coupling.worst({"b": 3.0, "a": 1.0}) == "b"
