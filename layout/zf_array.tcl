@@ -169,7 +169,7 @@ foreach entry [concat $switches $top_switch] {
 load zf_array -silent
 box values 0 0 0 0
 
-# Bus rows south of the array: the bottom plates first, then the sources under the switches.
+# Bus rows south of the array, for the bottom plates and then for the sources under the switches
 set far [expr {($sites - 1) * $pitch}]
 set band 3.0                                    ;# the dummy ring's Metal5 reaches this far out
 set rows [lmap row [split [string trim $pattern] \n] {string trim $row}]
