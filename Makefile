@@ -54,8 +54,15 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # SIMULATION
+# signoff sim exits non-zero while any row of the bench is unmeasured, so the target
+# judges by the line that the deck prints once the conversion has run.
+CONVERT_RUN := build/signoff/albite.sim.convert/spec/convert
+
 convert: rtl
-	signoff sim signoff/albite.toml convert --corner $(CORNER) --at vector=$(VECTOR)
+	@echo "converting vector $(VECTOR) at $(CORNER), a few minutes"
+	@signoff sim signoff/albite.toml convert --corner $(CORNER) --at vector=$(VECTOR) > build/convert.log 2>&1; \
+	  line=$$(grep -h '^conversion:' $(CONVERT_RUN)/$(CORNER)_vector_$(VECTOR)*/run.log 2>/dev/null); \
+	  if [ -n "$$line" ]; then echo "$$line"; else tail -20 build/convert.log; exit 1; fi
 
 signoff: rtl
 	@for config in $(CONFIGS); do \

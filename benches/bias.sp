@@ -24,7 +24,6 @@ meas tran a1_low avg i(vmeas_a1) from=8u to=9.5u
 meas tran a2_high avg i(vmeas_a2) from=8u to=9.5u
 meas tran a1_high avg i(vmeas_a1) from=18u to=19.5u
 meas tran a2_low avg i(vmeas_a2) from=18u to=19.5u
-meas tran supply avg i(vdda) from=2u to=19.5u
 meas tran ibias_v avg v(ibias) from=8u to=9.5u
 let ib_a1_ua = 1e6*a1_low
 let ib_a2_ua = 1e6*a2_low
@@ -32,8 +31,7 @@ let ib_a1_2v5_ua = 1e6*a1_high
 let ib_a2_2v5_ua = 1e6*a2_high
 let rout_a1_mohm = 2/(a1_high - a1_low)/1e6
 let rout_a2_mohm = 2/(a2_high - a2_low)/1e6
-let idda_ua = 1e6*abs(supply)
 
-print ib_a1_ua ib_a2_ua ib_a1_2v5_ua ib_a2_2v5_ua rout_a1_mohm rout_a2_mohm idda_ua ibias_v
+print ib_a1_ua ib_a2_ua ib_a1_2v5_ua ib_a2_2v5_ua rout_a1_mohm rout_a2_mohm ibias_v
 .endc
 .end

@@ -18,9 +18,14 @@ albite-ratio one conversion from 0 V supplies, vector {vector}
 .param ideal = {max(-127, min(127, ideal_raw))}
 
 .csparam ideal = {ideal}
+.csparam vector_number = {vector}
 .csparam vddd_level = {vddd / 2}
 
+.option klu
+
 .control
+* XSPICE lowers trtol to 1 for its event devices; 7 is ngspice's own default for analog
+set xtrtol=7
 save v(z_sign) v(z6) v(z5) v(z4) v(z3) v(z2) v(z1) v(z0) v(done) v(err) i(vdda) v(xcore.o1)
 tran 2n 11.3u
 meas tran t_done when v(done) = vddd_level rise = 1
@@ -43,5 +48,6 @@ let idda_ua = -idda * 1e6
 print code
 print err_lsb
 print idda_ua
+echo "conversion: vector $&vector_number, code $&code, ideal $&ideal, error $&err_lsb LSB"
 .endc
 .end

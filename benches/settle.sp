@@ -12,7 +12,11 @@ albite-ratio A1 settling in a conversion at x = -15, y = 1
 .param ymag = 1
 .param vdiff = 0.065494792
 
+.option klu
+
 .control
+* XSPICE lowers trtol to 1 for its event devices; 7 is ngspice's own default for analog
+set xtrtol=7
 save v(xcore.o1)
 tran 1n 4.6u
 wrdata o1.txt v(xcore.o1)

@@ -33,6 +33,8 @@ rprobe_top probe_top 0 1g
 rprobe_bottom probe_bottom 0 1g
 
 .control
+* XSPICE lowers trtol to 1 for its event devices; 7 is ngspice's own default for analog
+set xtrtol=7
 save v(dec)
 tran 2n 2.99u
 meas tran dec_level find v(dec) at = 2.98u

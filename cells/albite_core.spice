@@ -28,21 +28,22 @@ xa2 o1 VCM a2_out g_hold g_hold_b g_cc g_cc_b g_clamp g_clamp_b ib_a2 VDDA VSS a
 xdown a2_out DEC VDDD VDDA VSS ls_down
 
 * SHIFTERS
-* Early shifters drive Sres and the A2 switches, late ones every bottom plate. Top
-* gates and Szf switch only in reset or after the g_hold, so they take the early kind.
+* Early shifters drive Sres and the A2 switches, late ones every bottom plate and the xy
+* top gates, so that the hold is open before a top gate leaves SN floating. Szf switches
+* only in reset and takes the early kind.
 xls_res RES g_res g_res_b VDDD VDDA VSS ls_up
 xls_zf ZF g_zf g_zf_b VDDD VDDA VSS ls_up
 xls_hold HOLD g_hold g_hold_b VDDD VDDA VSS ls_up
 xls_cc CC g_cc g_cc_b VDDD VDDA VSS ls_up
 xls_clamp CLAMP g_clamp g_clamp_b VDDD VDDA VSS ls_up
-xls_xt3 XT3 g_xt3 g_xt3_b VDDD VDDA VSS ls_up
-xls_xt2 XT2 g_xt2 g_xt2_b VDDD VDDA VSS ls_up
-xls_xt1 XT1 g_xt1 g_xt1_b VDDD VDDA VSS ls_up
-xls_xt0 XT0 g_xt0 g_xt0_b VDDD VDDA VSS ls_up
-xls_yt3 YT3 g_yt3 g_yt3_b VDDD VDDA VSS ls_up
-xls_yt2 YT2 g_yt2 g_yt2_b VDDD VDDA VSS ls_up
-xls_yt1 YT1 g_yt1 g_yt1_b VDDD VDDA VSS ls_up
-xls_yt0 YT0 g_yt0 g_yt0_b VDDD VDDA VSS ls_up
+xls_xt3 XT3 g_xt3 g_xt3_b VDDD VDDA VSS ls_up_late
+xls_xt2 XT2 g_xt2 g_xt2_b VDDD VDDA VSS ls_up_late
+xls_xt1 XT1 g_xt1 g_xt1_b VDDD VDDA VSS ls_up_late
+xls_xt0 XT0 g_xt0 g_xt0_b VDDD VDDA VSS ls_up_late
+xls_yt3 YT3 g_yt3 g_yt3_b VDDD VDDA VSS ls_up_late
+xls_yt2 YT2 g_yt2 g_yt2_b VDDD VDDA VSS ls_up_late
+xls_yt1 YT1 g_yt1 g_yt1_b VDDD VDDA VSS ls_up_late
+xls_yt0 YT0 g_yt0 g_yt0_b VDDD VDDA VSS ls_up_late
 xls_xi3 XI3 g_xi3 g_xi3_b VDDD VDDA VSS ls_up_late
 xls_xi2 XI2 g_xi2 g_xi2_b VDDD VDDA VSS ls_up_late
 xls_xi1 XI1 g_xi1 g_xi1_b VDDD VDDA VSS ls_up_late

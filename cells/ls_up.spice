@@ -16,8 +16,8 @@ XCPRESET VSS CLOSED VSS VSS sg13_hv_nmos w=1.5u l=1.5u         ; about 7 fF, CLO
 * The delay node charges through both resistors and is discharged directly.
 * rhigh falls with temperature and offsets the slower hot transistors.
 XPCHARGE CHARGE OPEN VDDA VDDA sg13_hv_pmos w=6u l=0.4u        ; small against the resistors, so RC sets the delay
-XRPPD CHARGE MIDDLE VSS rppd w=0.5u l=55u                      ; about 29 kohm
-XRHIGH MIDDLE DELAY VSS rhigh w=0.5u l=5u                      ; about 14 kohm
+XRPPD CHARGE MIDDLE VSS rppd w=0.5u l=46u                      ; about 24 kohm
+XRHIGH MIDDLE DELAY VSS rhigh w=0.5u l=4.2u                    ; about 12 kohm
 XNDISCHARGE DELAY OPEN VSS VSS sg13_hv_nmos w=8u l=0.45u       ; empties DELAY in about 0.5 ns
 XCDELAY VSS DELAY VSS VSS sg13_hv_nmos w=10u l=10u             ; 0.3 pF gate, in inversion over the whole swing
 

@@ -17,8 +17,8 @@ XCPRESET VSS CLOSED VSS VSS sg13_hv_nmos w=1.5u l=1.5u         ; about 7 fF, CLO
 * which holds the opening edge back behind the early shifters.
 * rhigh falls with temperature and offsets the slower hot transistors.
 XPCHARGE CHARGE OPEN VDDA VDDA sg13_hv_pmos w=6u l=0.4u        ; small against the resistors, so RC sets the delay
-XRPPD CHARGE MIDDLE VSS rppd w=0.5u l=55u                      ; about 29 kohm
-XRHIGH MIDDLE DELAY VSS rhigh w=0.5u l=5u                      ; about 14 kohm
+XRPPD CHARGE MIDDLE VSS rppd w=0.5u l=46u                      ; about 24 kohm
+XRHIGH MIDDLE DELAY VSS rhigh w=0.5u l=4.2u                    ; about 12 kohm
 XRLATE DELAY DISCHARGE VSS rppd w=0.5u l=33u                   ; about 17 kohm, opening edge 4 ns after the early one
 XNDISCHARGE DISCHARGE OPEN VSS VSS sg13_hv_nmos w=8u l=0.45u   ; small against XRLATE
 XCDELAY VSS DELAY VSS VSS sg13_hv_nmos w=10u l=10u             ; 0.3 pF gate, in inversion over the whole swing
