@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/albite_ctrl.sv
 VVP := build/rtl/albite_ctrl.vvp
 
-.PHONY: all rtl rtl-test arrays-check layout budget pytest convert signoff test clean
+.PHONY: all rtl rtl-test arrays-check layout pictures budget pytest convert signoff crossings test clean
 
 all: rtl
 
@@ -47,6 +47,12 @@ build/layout/%.gds: layout/%.tcl
 	  || { tail -20 $*.log; exit 1; }
 	test -s $@
 
+# the layout pictures of doc/, committed
+pictures: layout
+	for cell in xy_array zf_array; do \
+	  klayout -zz -r layout/png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell.png -rd width=700 || exit 1; \
+	done
+
 budget:
 	$(PYTHON) budget/budget.py
 
@@ -69,6 +75,10 @@ signoff: rtl
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# The specification's crossings, outside CI; results go to doc/crossings.md.
+crossings: rtl layout
+	signoff run crossings/crossings.toml
 
 test: rtl rtl-test arrays-check layout budget pytest signoff
 

@@ -5,11 +5,11 @@ albite-ratio power-up in either supply order, then a sign decision, order {order
 .model albite_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/albite_ctrl.vvp"]
 
 * ORDERS
-* Order 1 raises VDDA with VIN, VCM and VREF from 0 to 2 us and VDDD from 3 to 5 us.
-* Order 2 raises VDDD first and VDDA with the inputs from 3 to 5 us. The inputs never
-* lead VDDA. RST_N stays low until VDDD is up, and START is taken at 6 us.
-.param t_analog = {order == 1 ? 0 : 3u}
-.param t_logic = {order == 1 ? 3u : 0}
+* Order 1 raises VDDA with VIN, VCM and VREF from 0 to 2 us and VDDD from 2 to 4 us.
+* Order 2 raises VDDD first and VDDA with the inputs from 2 to 4 us. The inputs never
+* lead VDDA. RST_N stays low until VDDD is up, and START is taken at 5 us.
+.param t_analog = {order == 1 ? 0 : 2u}
+.param t_logic = {order == 1 ? 2u : 0}
 .param vdiff = {(order == 1 ? 1 : -1) * 0.0078125}
 .csparam order_number = {order}
 .csparam vddd_level = {vddd / 2}
@@ -35,8 +35,8 @@ rbias 0 ibias 10meg
 * LOGIC INPUTS
 * x = y = 1. CLK runs from the start.
 vclk clk 0 pulse(0 {vddd} 0.999u 2n 2n 498n 1u)
-vrst rst_n 0 pwl(0 0 5.5u 0 5.502u {vddd})
-vstart start 0 pwl(0 0 5.75u 0 5.752u {vddd} 6.75u {vddd} 6.752u 0)
+vrst rst_n 0 pwl(0 0 4.3u 0 4.302u {vddd})
+vstart start 0 pwl(0 0 4.75u 0 4.752u {vddd} 5.75u {vddd} 5.752u 0)
 vxs x_sign 0 0
 vx3 x3 0 0
 vx2 x2 0 0
@@ -112,24 +112,29 @@ xcore vdda vddd 0 vin vcm vref ibias dec
 .option klu
 
 .control
+* XSPICE lowers trtol to 1 for its event devices; 7 is ngspice's own default for analog
+set xtrtol=7
 save v(dec) i(vdda) i(vddd) i(vin_pin) i(vcm_pin) i(vref_pin)
-tran 2n 8u
+tran 2n 7u
 if order_number eq 1
-  let input_peak = 0
-  foreach pin vin vcm vref
-    meas tran pin_high max i(${pin}_pin) from=0 to=3u
-    meas tran pin_low min i(${pin}_pin) from=0 to=3u
-    let input_peak = max(input_peak, max(abs(pin_high), abs(pin_low)))
-  end
-  let input_ua = 1e6 * input_peak
+  meas tran vin_high max i(vin_pin) from=0 to=2u
+  meas tran vin_low min i(vin_pin) from=0 to=2u
+  meas tran vcm_high max i(vcm_pin) from=0 to=2u
+  meas tran vcm_low min i(vcm_pin) from=0 to=2u
+  meas tran vref_high max i(vref_pin) from=0 to=2u
+  meas tran vref_low min i(vref_pin) from=0 to=2u
+  let vin_peak = max(abs(vin_high), abs(vin_low))
+  let vcm_peak = max(abs(vcm_high), abs(vcm_low))
+  let vref_peak = max(abs(vref_high), abs(vref_low))
+  let input_ua = 1e6 * max(vin_peak, max(vcm_peak, vref_peak))
   print input_ua
 else
-  meas tran vddd_high max i(vddd) from=0 to=3u
-  meas tran vddd_low min i(vddd) from=0 to=3u
+  meas tran vddd_high max i(vddd) from=0 to=2u
+  meas tran vddd_low min i(vddd) from=0 to=2u
   let iddd_ua = 1e6 * max(abs(vddd_high), abs(vddd_low))
   print iddd_ua
 end
-meas tran dec_level find v(dec) at = 7.98u
+meas tran dec_level find v(dec) at = 6.98u
 let decided = 0
 if dec_level gt vddd_level
   let decided = 1

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who saw only the requirements and
-the plan. A second review of the plan added cases S1 to S3. Each row gives the failing
+the plan. A second review of the plan added cases S1 to S3, and a third, of the built
+circuit and the plan for the corners and layout work, added F1 to F7 and P1 to P5. Each row gives the failing
 case, its severity, the fix, and the bench or run that covers it. Figures are from the
 schematic, in the runs named in the README's results unless a row says otherwise.
 
@@ -69,13 +70,14 @@ schematic, in the runs named in the README's results unless a row says otherwise
      - minor
      - VDDA must come up before or with VIN, VCM and VREF; each shifter holds its switch
        open while VDDD is absent.
-     - ls_up (off_on_v); the power-up order runs in the crossings pass are not run yet
+     - ls_up (off_on_v); powerup in both orders at slow and fast (see P3 and P4)
    * - S1
      - A zero search with alterparam and reset could redraw the mismatch at every step,
        which understates sigma.
      - serious
      - Each step is an ngspice process of its own that loads the sample's header and
-       seed; each prints two MIM units, and a changed draw fails the sample.
+       seed; each prints a probe MIM unit of the step deck's own, and a changed draw fails
+       the sample.
      - zero (benches/zero.py), tests/test_zero.py
    * - S2
      - The budget counted capacitor mismatch at one sigma; at three sigma the analog error
@@ -89,7 +91,86 @@ schematic, in the runs named in the README's results unless a row says otherwise
      - No configuration of kind analog covers the drawn arrays, so the extracted rows
        could pass on schematics.
      - serious
-     - Not built yet: the arrays are not drawn. settle and model_dnl must then take the
-       extracted netlists from configurations of kind analog for xy_array and zf_array,
-       and fail when these are missing.
-     - signoff/pending (the array layouts and a1_settle on extracted arrays)
+     - Both arrays are drawn, with configurations of kind analog of their own
+       (signoff/xy_array.toml, signoff/zf_array.toml), and signoff/albite.toml names
+       their layouts, so every bench there simulates the extracted netlists. model_dnl is
+       not built yet.
+     - xy_array and zf_array (DRC, LVS, extraction, coupling rows); settle and a1_loop on
+       the extracted arrays
+   * - F1
+     - A conversion cost about 4 minutes of one core at typical and 17 at slow_cold, and CI
+       about 420 core-minutes, so it cannot finish in 2 hours on a 2-core machine.
+     - serious
+     - KLU and trtol 7 in the transient decks. The shifters' transistors are 87% of the
+       cost (a measurement with behavioural shifters took 26 s); a shared timing block with
+       window-gated latches doubled the time points at each edge and was dropped. Not met:
+       a conversion still takes 3.4 to 4.4 minutes.
+     - doc/failures.md (attempts and times); signoff/pending (convert_cost, ci_cost); the
+       core-minutes that .ci/run prints
+   * - F2
+     - Every bench drove the shifter inputs from ideal bridges, while XNOPEN is
+       common-gate and sinks its current through the logic's output cell.
+     - moderate
+     - The ls_up bench drives both input polarities through sg13g2_buf_2 from the kit's
+       netlist on VDDD, at every corner. This raised the closing delay to 22.0 ns at
+       slow_cold, so the closing RC was cut (19.8 ns). The whole-circuit decks keep their
+       bridges behind 1.4 kohm, the buffer's output resistance at the slow corner.
+     - ls_up: open before close 5.7 ns, early before late 4.1 ns, hold before top gate
+       4.5 ns (all at fast), delay 19.8 ns (slow_cold)
+   * - F3
+     - The zero search ended at a 1/16 LSB step, so the sigma it gave was the quantisation.
+     - moderate
+     - Five halvings of a +-0.25 LSB bracket give 1/64 LSB, printed as step_lsb beside
+       code_lsb; the bracket widens only when the search ends on its edge. The solver's
+       tolerance is about the same size, so finer steps would not measure more.
+     - zero, tests/test_zero.py; signoff/pending (zero_resolution)
+   * - F4
+     - ``make convert VECTOR=2`` printed the code among thirty lines and stopped with
+       Error 1, because signoff sim exits non-zero while model_agreement is unmeasured.
+     - minor
+     - The deck prints one line with the vector, the code, the ideal and the error, and the
+       make target prints that line and exits 0 once the conversion has run.
+     - make convert
+   * - F7
+     - bias_supply read 0 uA at every corner, because the bias cell has no branch on VDDA.
+     - minor
+     - The row is replaced by the IBIAS pin voltage at 10 uA (at most 2.0 V, so the source
+       keeps 1 V at VDDA = 3.0 V) and by each output's current at 2.5 V on its pin.
+     - bias: pin 1.09 to 1.26 V, outputs 9.88 to 9.90 uA at 2.5 V
+   * - P1
+     - The cost plan could not close within 150 core-minutes.
+     - serious
+     - As F1. The crossings pass runs outside CI (make crossings), the power-up rows run at
+       slow and fast only, and the layout fault reruns only an extraction.
+     - signoff/pending (ci_cost); doc/crossings.md
+   * - P2
+     - Sf, Sb and the xy top gates opened from the same early flavour, so a top gate could
+       leave SN floating while Sf still stored O1.
+     - serious
+     - The xy top gates take the late flavour. ls_up prints the margin from the hold's full
+       opening to the widest top gate's first movement.
+     - ls_up (ls_hold_top, 4.5 ns at fast); one conversion with the hold drive 1 ns late
+       (HOLD_LATE_RESULT)
+   * - P3
+     - The power-up bench raised the inputs before VDDA, the case R8 forbids.
+     - serious
+     - The inputs ramp with VDDA in both orders, and each current is judged only while the
+       other supply is absent.
+     - powerup: inputs at most 0.58 uA (slow) and 1.17 uA (fast) while VDDD is absent
+   * - P4
+     - The bridges drove the shifter inputs to the VDDD parameter, not the VDDD node, so
+       VDDD could never be absent.
+     - moderate
+     - In powerup each drive passes sg13g2_buf_2 on the VDDD node, with RST_N low until
+       VDDD is up. With VDDA absent, every input that the reset state holds high passes
+       about 1.6 uA into the VDDA well through its shifter, 21 uA (slow) to 34 uA (fast) in
+       all, which the row bounds at 50 uA.
+     - powerup: VDDD current, and the sign at x = y = 1 right in both orders at slow and fast
+   * - P5
+     - zero read the mismatch draw by device names inside the arrays, which extraction
+       renumbers.
+     - moderate
+     - The step deck owns a probe MIM unit and checks its draw; no figure names a device
+       inside an array.
+     - zero on the extracted arrays (2 samples at typical, code -0.0078 LSB each)
+

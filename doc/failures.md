@@ -22,8 +22,8 @@ went in.
   ports, so the sequencer no longer runs.
 - Fix: the zero bench is a command (benches/zero.py) that runs each step as an ngspice
   process of its own. Each process loads the sample's header, so the seed and with it the
-  mismatch draw are the same in every step, and every step prints two MIM units so that a
-  changed draw stops the sample.
+  mismatch draw are the same in every step, and every step prints the capacitance of a
+  probe MIM unit of the step deck's own, so that a changed draw stops the sample.
 
 ## Comparisons in the control language wrote files
 
@@ -69,3 +69,74 @@ went in.
 - Fix: a1_loop runs each configuration as an ngspice process of its own, with 1e11 ohm
   from every node to ground (option rshunt), and fails any run that needed the transient
   fallback. The shunt loads O1's output resistance, so the gain reads about 3 dB low.
+
+## A conversion cost twice its budget
+
+- Seen: one conversion (vector 2) took 305 s of one core at typical and far longer at
+  -40 C, against 2 minutes a conversion in the cost plan, so CI needed about 420
+  core-minutes.
+- Cause: the 47 level shifters. A measurement run with each shifter replaced by a
+  behavioural source (never part of the design) converted the same vector in 26 s, so
+  their transistors are about 87% of the cost. Every kit MOS is evaluated at every Newton
+  iteration, and ngspice runs about 3.5 iterations a time point.
+- Attempts, all on vector 2 at typical with other runs sharing the machine:
+  - KLU solver (`.option klu` in the transient decks, never in [spice], because it
+    breaks .noise): 312 s against 305 s at typical. Kept, since it removes the -40 C
+    pivoting that had cost 872 s there.
+  - trtol back to 7, ngspice's default for analog circuits (`set xtrtol=7`; XSPICE lowers
+    trtol to 1 whenever event devices are present): 204 s, 9674 accepted time points
+    instead of 13449, the same code. Kept; reltol stays at 1e-4.
+  - Largest step 10 ns on top of that: 193 s. The time points fell to 5639, but each took
+    4.6 iterations. Not kept.
+  - Timing built once: a shared block took CLK into VDDA and opened two windows after each
+    clock edge, LATE and CLOSE, through three RC stages. Each shifter became a latch whose
+    pull-downs conduct only inside its window (12 and 13 MOS against 15 and two or three
+    resistors). Every ls_up row held at the four corners and two crossings (margins 5.2
+    to 8.5 ns and 3.5 to 5.5 ns, delay at most 19 ns), but every clock edge cost about
+    800 time points instead of 400 to 500, and the conversion took 406 s against 204 s
+    with the same options. Not kept.
+  - MIM capacitors in place of the two MOS gate capacitors of each shifter: the MIM does
+    not track the transistors over the corners, and with the buffer cell driving the input
+    the early-late margin fell to 2.4 ns at fast and the delay rose to 22.8 ns at
+    slow_cold. Not kept in this form.
+- Best figure: 204 s at typical on the schematic arrays. With the extracted arrays the
+  four corners of vector 2 took 17.5 core-minutes together, about 4.4 minutes each. The
+  miss stays in signoff/pending (convert_cost).
+
+## The buffer cell slowed the shifters
+
+- Seen: with each shifter input driven by sg13g2_buf_2 from the kit's netlist instead of
+  an ideal bridge, the closing delay at slow_cold rose from 18.3 ns to 22.0 ns, past the
+  20 ns of ls_up_delay.
+- Cause: XNOPEN is common-gate, so its current flows through the buffer, and XNCLOSE's
+  gate is charged by it. At 1.08 V, ss and -40 C the buffer's output is slow into that load.
+- Fix: the closing RC went from about 43 kohm to 36 kohm (rppd 46 um, rhigh 4.2 um). The
+  delay is 19.8 ns at slow_cold and the open-to-close margin 5.7 ns at fast. The
+  whole-circuit decks keep their bridges behind 1.4 kohm, the buffer's output resistance at
+  the slow corner.
+
+## A window switch flipped its latch by charge sharing
+
+- Seen: in the shared-timing attempt above, every shifter closed about 1 ns after its input
+  rose instead of in its window.
+- Cause: the enable device sat between the input device and ground. While it was off, the
+  node between them was left at 0 V, and when the input device turned on that node took
+  charge from OPEN, enough to flip the latch.
+- Fix: the enable device was moved to the latch side, so the node between is charged from
+  OPEN during each window. The attempt was later dropped for its cost.
+
+## A latch held one state only dynamically
+
+- Seen: in the same attempt, a late shifter sat with OPEN at 1.2 V and CLOSED at 3.2 V,
+  half on, before the first clock edge.
+- Cause: with its pull-down gated by a window, nothing held OPEN low in the closed state
+  between windows, and leakage set it.
+- Fix: a weak NMOS on OPEN, gated by CLOSED, made the latch static.
+
+## The power-up bench's first measures failed
+
+- Seen: `meas tran ... max abs(i(vin_pin))` stopped the power-up run with "no such vector".
+- Cause: ngspice's measure takes a vector, not an expression, and a foreach variable in
+  `${pin}` form is not expanded inside a vector name.
+- Fix: the bench measures the maximum and the minimum of each current and takes the larger
+  magnitude.

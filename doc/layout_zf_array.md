@@ -2,6 +2,8 @@
 
 We draw zf_array with one Magic script, layout/zf_array.tcl. It calls the kit's generators for cap_cmim and the hv MOS, places the units on a common-centroid grid and wires them with straight lines on fixed tracks. `make layout` writes build/layout/zf_array.gds. The block is 139.0 um wide and 134.6 um tall (18 711 um²). The capacitor array fills a 111 um square in the north-west, the bottom-plate switches sit in one row under it, and Szf ends that row in the east.
 
+![zf_array](zf_array.png)
+
 ## Pattern
 
 The array is a grid of 18 by 18 MIM sites at a 5.88 um pitch. Each site holds a 4.08 um unit on a 5.28 um Metal5 bottom plate. The 16 by 16 core holds the 128 units of CF, the 127 units of Cz elements 1 to 7 and the half element, and a ring of 68 dummies surrounds it. North is up:
