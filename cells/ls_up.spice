@@ -7,7 +7,7 @@ XNCLOSE OPEN IN VSS VSS sg13_hv_nmos w=6u l=0.45u              ; beats XPOPEN at
 XNOPEN CLOSED VDDD IN VSS sg13_hv_nmos w=12u l=0.45u           ; fast fall of CLOSED starts the opening edge
 XPOPEN OPEN CLOSED VDDA VDDA sg13_hv_pmos w=1u l=0.5u          ; strong, raises OPEN quickly on the opening edge
 XPCLOSED CHARGE OPEN VDDA VDDA sg13_hv_pmos w=1u l=0.4u        ; small against the resistors, so RC sets the delay
-XRLIMIT CHARGE CLOSED VSS rppd w=0.5u l=115u                   ; about 60 kohm, so XNOPEN wins without a long fight
+XRLIMIT CHARGE CLOSED VSS rppd w=0.5u l=230u                   ; about 120 kohm, so XNOPEN wins without a long fight
 
 * CLOSING DELAY
 * The delay node hangs off CHARGE rather than CLOSED. XNOPEN precharges its drain
@@ -15,6 +15,8 @@ XRLIMIT CHARGE CLOSED VSS rppd w=0.5u l=115u                   ; about 60 kohm, 
 * closing delay with VDDD.
 * While VDDD is absent CLOSED is held low through both resistors and XNDISCHARGE,
 * and the delay capacitance behind them makes the latch power up open.
+* While VDDA is absent CLOSED still rises to VDDD - Vt, and XRLIMIT limits what then
+* flows from VDDD through XPCLOSED into the VDDA node.
 XRDELAY CHARGE DELAY VSS rppd w=0.5u l=351u                    ; about 180 kohm, its own capacitance near that of XCDELAY
 XNDISCHARGE DELAY OPEN VSS VSS sg13_hv_nmos w=8u l=0.45u       ; empties DELAY in about 0.3 ns
 XCDELAY DELAY VSS cap_cmim w=5u l=5u                           ; 38 fF

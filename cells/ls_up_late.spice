@@ -7,7 +7,7 @@ XNCLOSE OPEN IN VSS VSS sg13_hv_nmos w=6u l=0.45u              ; beats XPOPEN at
 XNOPEN CLOSED VDDD IN VSS sg13_hv_nmos w=12u l=0.45u           ; fast fall of CLOSED starts the opening edge
 XPOPEN OPEN CLOSED VDDA VDDA sg13_hv_pmos w=1u l=0.5u          ; strong, raises OPEN quickly on the opening edge
 XPCLOSED CHARGE OPEN VDDA VDDA sg13_hv_pmos w=1u l=0.4u        ; small against the resistors, so RC sets the delay
-XRLIMIT CHARGE CLOSED VSS rppd w=0.5u l=115u                   ; about 60 kohm, so XNOPEN wins without a long fight
+XRLIMIT CHARGE CLOSED VSS rppd w=0.5u l=230u                   ; about 120 kohm, so XNOPEN wins without a long fight
 
 * CLOSING AND OPENING DELAYS
 * The delay node hangs off CHARGE rather than CLOSED. XNOPEN precharges its drain
@@ -15,8 +15,9 @@ XRLIMIT CHARGE CLOSED VSS rppd w=0.5u l=115u                   ; about 60 kohm, 
 * closing delay with VDDD.
 * On the opening edge DELAY empties through XRLATE and, in parallel, through XRDELAY
 * and XRLIMIT into CLOSED, which together hold the edge back behind the early shifters.
-XRDELAY CHARGE DELAY VSS rppd w=0.5u l=280u                    ; about 145 kohm, shorter than in ls_up for the capacitance of XRLATE
-XRLATE DELAY DISCHARGE VSS rppd w=0.5u l=320u                  ; about 165 kohm, opening edge 5 ns after the early one
+* While VDDA is absent XRLIMIT also limits the current from VDDD, as in ls_up.
+XRDELAY CHARGE DELAY VSS rppd w=0.5u l=302u                    ; about 155 kohm, shorter than in ls_up for the capacitance of XRLATE
+XRLATE DELAY DISCHARGE VSS rppd w=0.5u l=240u                  ; about 125 kohm, opening edge 5 ns after the early one
 XNDISCHARGE DISCHARGE OPEN VSS VSS sg13_hv_nmos w=3u l=0.45u   ; small against XRLATE
 XCDELAY DELAY VSS cap_cmim w=5u l=5u                           ; 38 fF
 
