@@ -103,8 +103,9 @@ schematic, in the runs named in the README's results unless a row says otherwise
      - serious
      - KLU and trtol 7 in the transient decks. The shifters' transistors are 87% of the
        cost (a measurement with behavioural shifters took 26 s); a shared timing block with
-       window-gated latches doubled the time points at each edge and was dropped. Not met:
-       a conversion still takes 3.4 to 4.4 minutes.
+       window-gated latches doubled the time points at each edge and was dropped; shifters
+       of 11 MOS instead of 15 cut a conversion from 213 s to 166 s. Not met: a conversion
+       still takes about 2.8 minutes.
      - doc/failures.md (attempts and times); signoff/pending (convert_cost, ci_cost); the
        core-minutes that .ci/run prints
    * - F2
@@ -113,10 +114,11 @@ schematic, in the runs named in the README's results unless a row says otherwise
      - moderate
      - The ls_up bench drives both input polarities through sg13g2_buf_2 from the kit's
        netlist on VDDD, at every corner. This raised the closing delay to 22.0 ns at
-       slow_cold, so the closing RC was cut (19.8 ns). The whole-circuit decks keep their
-       bridges behind 1.4 kohm, the buffer's output resistance at the slow corner.
-     - ls_up: open before close 5.7 ns, early before late 4.1 ns, hold before top gate
-       4.5 ns (all at fast), delay 19.8 ns (slow_cold)
+       slow_cold, so the closing RC was retuned, and again in the 11-MOS shifters. The
+       whole-circuit decks keep their bridges behind 1.4 kohm, the buffer's output
+       resistance at the slow corner.
+     - ls_up: open before close 6.1 ns, early before late 4.3 ns, hold before top gate
+       4.5 ns (all at fast), delay 18.8 ns (slow); the six crossings in doc/crossings.md
    * - F3
      - The zero search ended at a 1/16 LSB step, so the sigma it gave was the quantisation.
      - moderate
@@ -150,7 +152,8 @@ schematic, in the runs named in the README's results unless a row says otherwise
      - The xy top gates take the late flavour. ls_up prints the margin from the hold's full
        opening to the widest top gate's first movement.
      - ls_up (ls_hold_top, 4.5 ns at fast); one conversion with the hold drive 1 ns late
-       (HOLD_LATE_RESULT)
+       (vector 6 at typical read 1, its ideal 0.75, as without the skew; a 1 ns lossless
+       line delayed HOLD behind its bridge in a copy of the bench)
    * - P3
      - The power-up bench raised the inputs before VDDA, the case R8 forbids.
      - serious

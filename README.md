@@ -48,7 +48,9 @@ carry its switch drives from the 1.2 V logic to the 3.3 V switches.
 | Z_SIGN, Z[6:0], DONE, ERR | out | VDDD | result, held until the next DONE; ERR comes with DONE when Y = 0 |
 
 VDDA must be up before or with VIN, VCM and VREF. VDDD may come first or last, because
-every shifter holds its switch open while VDDD is absent at power-up.
+every shifter holds its switch open while VDDD is absent at power-up. With VDDD first, each
+shifter input that the reset state holds high leaks a little current into the absent VDDA
+rail, which the powerup bench bounds.
 
 In the benches the sequencer runs in ngspice through d_cosim on Icarus. ngspice's Icarus
 shim carries one 32-bit word a port, so the wrapper (rtl/albite_ctrl_cosim.sv) has one
@@ -56,68 +58,84 @@ input vector and two output words instead of a single output vector.
 
 ## Results
 
-Every figure below comes from the schematic (kit transistors and capacitors, estimated
-wire loads), in the `signoff run signoff/albite.toml` of this version, unless a row names
-another run. Nothing is extracted yet, and the model is not built yet. The full table,
-with the project's own block rows, is spec/table.md of that run.
+The figures come from `signoff sim` and `signoff run` in this version's work tree, each
+naming its bench and corner. The arrays are drawn and simulated extracted (capacitance
+only) in every bench of signoff/albite.toml; the other blocks are schematics (kit
+transistors and capacitors, estimated wire loads). The model is not built yet.
+doc/datasheet.md does not exist yet; CI's `signoff run` writes the full table as
+spec/table.md.
 
-| figure | specification | result | bench, corner |
-| --- | --- | --- | --- |
-| conversion error, vectors 1 to 8 | <= 1 LSB | 0.25 LSB worst, every code exact to the rounding (63, 126, -126, -12, -125, 1, -1, 127) | convert, typical |
-| conversion error, vectors 1 to 8 | <= 1 LSB | 0.25 LSB worst, the same codes at every corner | convert, slow, slow_cold, fast |
-| VDDA current over a conversion | <= 400 uA | 213 to 235 uA | convert, typical |
-| code at VIN = VCM, mean of 16 samples | within +-0.5 LSB | 0.00 LSB | zero, typical with mismatch |
-| code at VIN = VCM, sigma of 16 samples | <= 0.3 LSB (stretch 0.1) | 0.032 LSB, every sample within the search's 1/16 LSB step of zero | zero, typical with mismatch |
-| A1 phase margin, worst configuration | >= 60 deg | 80.8 deg, worst of the ten configurations | a1_loop, slow |
-| A1 open-loop DC gain, lowest configuration | >= 66 dB | 100.3 dB, reading about 3 dB low (see doc/failures.md) | a1_loop, slow_cold |
-| A1 settling to 0.5 LSB | <= 500 ns | 354 ns (SAMPLE transfer, x = -15, y = 1) | settle, slow |
-| A2 follower phase margin | >= 60 deg | 67.8 deg | a2_loop, slow |
-| DNL of the model, model against transistors | <= 0.5 LSB, <= 1 LSB | not built yet | |
+| figure | specification | result | source | bench, corner |
+| --- | --- | --- | --- | --- |
+| conversion error, vectors 1 to 8 | <= 1 LSB | CONVERT_TYP | extracted arrays | convert, typical |
+| conversion error, vectors 1 to 8 | <= 1 LSB | CONVERT_ALL | extracted arrays | convert, slow, slow_cold, fast |
+| VDDA current over a conversion | <= 400 uA | SUPPLY | extracted arrays | convert, typical |
+| code at VIN = VCM, mean of 16 samples | within +-0.5 LSB | ZERO_MEAN | extracted arrays | zero, typical with mismatch |
+| code at VIN = VCM, sigma of 16 samples | <= 0.3 LSB (stretch 0.1) | ZERO_SIGMA | extracted arrays | zero, typical with mismatch |
+| A1 phase margin, worst configuration | >= 60 deg | A1_PM | extracted arrays | a1_loop, slow |
+| A1 open-loop DC gain, lowest configuration | >= 66 dB | A1_GAIN, reading about 3 dB low (see doc/failures.md) | extracted arrays | a1_loop, slow_cold |
+| A1 settling to 0.5 LSB | <= 500 ns | SETTLE | extracted arrays | settle, slow and slow_cold |
+| A2 follower phase margin | >= 60 deg | A2_PM | schematic | a2_loop, slow |
+| DNL of the model, model against transistors | <= 0.5 LSB, <= 1 LSB | not built yet | | |
 
-The whole run took 56 minutes on 8 cores (.ci/run on a clean clone).
+The arrays on their own (signoff/xy_array.toml and signoff/zf_array.toml): no DRC error in
+the kit's KLayout decks, LVS matched, and the extracted coupling from the summing nets to
+the switching nets is 0.00 aF in xy_array (at most 270 aF; Magic stops a fringe field at the first shape of
+its own layer, and no field solver was run) and 269 aF in zf_array (at most 380 aF), at
+every corner.
+doc/layout_xy_array.md and doc/layout_zf_array.md describe the drawings. The block rows of
+the shifters, A1, A2 and the bias hold at the four corners and at the six crossings of
+doc/crossings.md.
 
 ## Using it
 
 The machine needs `signoff`, the project's sign-off command. It is not part of this
 repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also
-needs ngspice 45 with d_cosim and Icarus's libvvp, Icarus Verilog, Python 3.11 with pytest,
-and the IHP SG13G2 kit under PDK_ROOT.
+needs ngspice 45 with d_cosim and Icarus's libvvp, Icarus Verilog, Magic, KLayout, Python
+3.11 with pytest, and the IHP SG13G2 kit under PDK_ROOT.
 
-One conversion, printing the code, at a vector of the specification's table:
+One conversion at a vector of the specification's table, printing its code and ideal on
+one line (about three minutes):
 
     make convert VECTOR=2
 
 Every test (the sequencer's testbench, the array netlists against their generator, the
-error budget, pytest, and `signoff run` on every configuration):
+array layouts, the error budget, pytest, and `signoff run` on every configuration):
 
     make test
 
-.ci/run installs what is missing, calls `make test` and prints signoff/pending.
+.ci/run installs what is missing, calls `make test`, prints signoff/pending and ends with
+the core-minutes it used. `make crossings` runs the specification's crossings outside CI.
 
 ## Layout of the repository
 
 | folder | contents |
 | --- | --- |
 | cells/ | one leaf subcircuit a file, albite_core.spice on top; make_arrays.py writes the two arrays |
+| layout/ | Magic Tcl for xy_array and zf_array, and the PNG script |
 | rtl/ | albite_ctrl.sv (sequencer, SAR register, switch decode), its testbench, the d_cosim wrapper |
 | benches/ | ngspice decks, the logic glue and stimulus they share, and the measurement scripts |
 | budget/ | the error budget from the expanded charge-balance equation and its inputs |
 | tests/ | pytest for the measurement code, with cases/ and faults/ |
-| doc/ | design review, design failures, error budget |
-| signoff/ | albite.toml, the copied limits, pending |
+| doc/ | design review, design failures, error budget, crossings, layout notes and pictures |
+| signoff/ | albite.toml, the copied limits, the arrays' own configurations, pending |
+| crossings/ | the configuration of the crossings pass, outside CI |
 
 ## Benches and their cost
 
-One core each. The whole `signoff run` took 56 minutes on 8 cores, against the 30
-minutes planned, most of it in the 32 conversions and the 16 zero samples.
+One core each, on the extracted arrays. CI took CI_WALL on 8 cores and CI_CORE
+core-minutes, against the 150 planned, so it would not fit 2 hours on a 2-core machine (see
+signoff/pending, convert_cost and ci_cost).
 
 | bench | form | cost |
 | --- | --- | --- |
-| convert | whole circuit with the logic, one conversion from 0 V supplies | about 4 minutes at typical and fast, 8 at slow, 17 at slow_cold (the plan's 3 minutes is missed, see signoff/pending) |
-| zero | command, seven runs to the ZERO decision, one ngspice process each | about 10 minutes a sample |
-| settle | whole circuit, x = -15, y = 1, to the MSB decision | about 8 minutes at the slow corners |
+| convert | whole circuit with the logic, one conversion from 0 V supplies | about 2.8 minutes at typical (166 s, vector 2) |
+| zero | command, five runs to the ZERO decision (1/64 LSB), one ngspice process each | about 6 minutes a sample |
+| settle | whole circuit, x = -15, y = 1, to the MSB decision | about 4 minutes at the slow corners |
+| powerup | whole circuit with buffers on VDDD, both supply orders, to the ZERO decision | about 3 minutes a run, four runs |
 | a1_loop | command, ten AC runs with the arrays, A2 and the bias | about 1 minute |
 | a1_ota | A1 in a SAMPLE loop | under 1 minute |
 | a1_noise | A1's input noise for the budget's estimate; no row uses it, so it runs only by `signoff sim` | seconds |
 | a2_loop, a2_decide | A2 follower loop, A2 through four conversions | seconds, 30 seconds |
-| ls_up, ls_down, bias | shifter timing, decision shifter, mirrors | seconds |
+| ls_up, ls_down, bias | shifter timing through the kit's buffer, decision shifter, mirrors | seconds |
+| xy_coupling, zf_summing_coupling | extracted capacitances of each array | seconds, with DRC, LVS and extraction |

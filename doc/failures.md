@@ -95,13 +95,17 @@ went in.
     to 8.5 ns and 3.5 to 5.5 ns, delay at most 19 ns), but every clock edge cost about
     800 time points instead of 400 to 500, and the conversion took 406 s against 204 s
     with the same options. Not kept.
-  - MIM capacitors in place of the two MOS gate capacitors of each shifter: the MIM does
-    not track the transistors over the corners, and with the buffer cell driving the input
-    the early-late margin fell to 2.4 ns at fast and the delay rose to 22.8 ns at
-    slow_cold. Not kept in this form.
-- Best figure: 204 s at typical on the schematic arrays. With the extracted arrays the
-  four corners of vector 2 took 17.5 core-minutes together, about 4.4 minutes each. The
-  miss stays in signoff/pending (convert_cost).
+  - MIM capacitors in place of the two MOS gate capacitors of each shifter, nothing else
+    changed: the MIM does not track the transistors over the corners, and with the buffer
+    cell driving the input the early-late margin fell to 2.4 ns at fast and the delay rose
+    to 22.8 ns at slow_cold. Not kept in this form.
+  - Shifters of 11 MOS instead of 15: the latch's own pull-up feeds the delay through
+    rppd alone, the delay capacitor is a 38 fF MIM, and the keep and preset devices are
+    gone (the resistors and the delay capacitance land the latch open at power-up). Every
+    ls_up row holds at the four corners and the six crossings. The conversion took 166 s
+    against 213 s for the cell before, on the extracted arrays. Kept.
+- Best figure: 166 s at typical (vector 2, extracted arrays). The miss stays in
+  signoff/pending (convert_cost).
 
 ## The buffer cell slowed the shifters
 
@@ -110,10 +114,12 @@ went in.
   20 ns of ls_up_delay.
 - Cause: XNOPEN is common-gate, so its current flows through the buffer, and XNCLOSE's
   gate is charged by it. At 1.08 V, ss and -40 C the buffer's output is slow into that load.
-- Fix: the closing RC went from about 43 kohm to 36 kohm (rppd 46 um, rhigh 4.2 um). The
-  delay is 19.8 ns at slow_cold and the open-to-close margin 5.7 ns at fast. The
-  whole-circuit decks keep their bridges behind 1.4 kohm, the buffer's output resistance at
-  the slow corner.
+- Fix: the closing RC went from about 43 kohm to 36 kohm (rppd 46 um, rhigh 4.2 um), which
+  gave 19.8 ns at slow_cold. That left the open-to-close margin at 4.1 ns at one crossing
+  (ss, -40 C, bcs resistors; doc/crossings.md), because rhigh spreads by 25% over the
+  corners. The 11-MOS shifters delay through rppd alone, and read 18.8 ns at slow and at
+  least 5.6 ns of margin at every corner and crossing. The whole-circuit decks keep their
+  bridges behind 1.4 kohm, the buffer's output resistance at the slow corner.
 
 ## A window switch flipped its latch by charge sharing
 
