@@ -159,14 +159,14 @@ schematic, in the runs named in the README's results unless a row says otherwise
      - serious
      - The inputs ramp with VDDA in both orders, and each current is judged only while the
        other supply is absent.
-     - powerup: inputs at most 0.58 uA (slow) and 1.17 uA (fast) while VDDD is absent
+     - powerup: inputs at most 0.58 uA (slow) and 1.21 uA (fast) while VDDD is absent
    * - P4
      - The bridges drove the shifter inputs to the VDDD parameter, not the VDDD node, so
        VDDD could never be absent.
      - moderate
      - In powerup each drive passes sg13g2_buf_2 on the VDDD node, with RST_N low until
        VDDD is up. With VDDA absent, every input that the reset state holds high passes
-       about 1.6 uA into the VDDA well through its shifter, 21 uA (slow) to 34 uA (fast) in
+       about 1.4 uA into the VDDA well through its shifter, 21 uA (slow) to 31 uA (fast) in
        all, which the row bounds at 50 uA.
      - powerup: VDDD current, and the sign at x = y = 1 right in both orders at slow and fast
    * - P5
@@ -175,5 +175,5 @@ schematic, in the runs named in the README's results unless a row says otherwise
      - moderate
      - The step deck owns a probe MIM unit and checks its draw; no figure names a device
        inside an array.
-     - zero on the extracted arrays (2 samples at typical, code -0.0078 LSB each)
+     - zero on the extracted arrays (16 samples at typical in CI, mean -0.0078 LSB)
 

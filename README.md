@@ -58,24 +58,24 @@ input vector and two output words instead of a single output vector.
 
 ## Results
 
-The figures come from `signoff sim` and `signoff run` in this version's work tree, each
-naming its bench and corner. The arrays are drawn and simulated extracted (capacitance
-only) in every bench of signoff/albite.toml; the other blocks are schematics (kit
-transistors and capacitors, estimated wire loads). The model is not built yet.
-doc/datasheet.md does not exist yet; CI's `signoff run` writes the full table as
-spec/table.md.
+Every figure below comes from `signoff run signoff/albite.toml` in .ci/run on a clean clone
+of this version (31 minutes on 8 cores), unless a row names another run. The arrays are
+drawn and simulated extracted (capacitance only) in every bench; the other blocks are
+schematics (kit transistors and capacitors, estimated wire loads), which is why signoff
+prints "met on the schematic". The model is not built yet. The full table, with the
+project's own block rows, is spec/table.md of that run.
 
 | figure | specification | result | source | bench, corner |
 | --- | --- | --- | --- | --- |
-| conversion error, vectors 1 to 8 | <= 1 LSB | CONVERT_TYP | extracted arrays | convert, typical |
-| conversion error, vectors 1 to 8 | <= 1 LSB | CONVERT_ALL | extracted arrays | convert, slow, slow_cold, fast |
-| VDDA current over a conversion | <= 400 uA | SUPPLY | extracted arrays | convert, typical |
-| code at VIN = VCM, mean of 16 samples | within +-0.5 LSB | ZERO_MEAN | extracted arrays | zero, typical with mismatch |
-| code at VIN = VCM, sigma of 16 samples | <= 0.3 LSB (stretch 0.1) | ZERO_SIGMA | extracted arrays | zero, typical with mismatch |
-| A1 phase margin, worst configuration | >= 60 deg | A1_PM | extracted arrays | a1_loop, slow |
-| A1 open-loop DC gain, lowest configuration | >= 66 dB | A1_GAIN, reading about 3 dB low (see doc/failures.md) | extracted arrays | a1_loop, slow_cold |
-| A1 settling to 0.5 LSB | <= 500 ns | SETTLE | extracted arrays | settle, slow and slow_cold |
-| A2 follower phase margin | >= 60 deg | A2_PM | schematic | a2_loop, slow |
+| conversion error, vectors 1 to 8 | <= 1 LSB | 0.25 LSB worst, every code exact to the rounding (63, 126, -126, -12, -125, 1, -1, 127) | extracted arrays | convert, typical |
+| conversion error, vectors 1 to 8 | <= 1 LSB | 0.25 LSB worst, the same codes at every corner | extracted arrays | convert, slow, slow_cold, fast |
+| VDDA current over a conversion | <= 400 uA | 212 to 233 uA | extracted arrays | convert, typical |
+| code at VIN = VCM, mean of 16 samples | within +-0.5 LSB | -0.0078 LSB | extracted arrays | zero, typical with mismatch |
+| code at VIN = VCM, sigma of 16 samples | <= 0.3 LSB (stretch 0.1) | 0.0099 LSB at a 1/64 LSB step, so mostly the step (see signoff/pending) | extracted arrays | zero, typical with mismatch |
+| A1 phase margin, worst configuration | >= 60 deg | 84.5 deg, worst of the ten configurations | extracted arrays | a1_loop, slow |
+| A1 open-loop DC gain, lowest configuration | >= 66 dB | 100.3 dB, reading about 3 dB low (see doc/failures.md) | extracted arrays | a1_loop, slow_cold |
+| A1 settling to 0.5 LSB | <= 500 ns | 373 ns (slow), 318 ns (slow_cold) | extracted arrays | settle, slow and slow_cold |
+| A2 follower phase margin | >= 60 deg | 67.8 deg | schematic | a2_loop, slow |
 | DNL of the model, model against transistors | <= 0.5 LSB, <= 1 LSB | not built yet | | |
 
 The arrays on their own (signoff/xy_array.toml and signoff/zf_array.toml): no DRC error in
@@ -123,15 +123,15 @@ the core-minutes it used. `make crossings` runs the specification's crossings ou
 
 ## Benches and their cost
 
-One core each, on the extracted arrays. CI took CI_WALL on 8 cores and CI_CORE
-core-minutes, against the 150 planned, so it would not fit 2 hours on a 2-core machine (see
-signoff/pending, convert_cost and ci_cost).
+One core each, on the extracted arrays. .ci/run on a clean clone took 31.9 minutes on 8
+cores and 208 core-minutes, against the 150 planned (see signoff/pending, convert_cost and
+ci_cost). The times below are from that run, with eight runs sharing the machine.
 
 | bench | form | cost |
 | --- | --- | --- |
-| convert | whole circuit with the logic, one conversion from 0 V supplies | about 2.8 minutes at typical (166 s, vector 2) |
-| zero | command, five runs to the ZERO decision (1/64 LSB), one ngspice process each | about 6 minutes a sample |
-| settle | whole circuit, x = -15, y = 1, to the MSB decision | about 4 minutes at the slow corners |
+| convert | whole circuit with the logic, one conversion from 0 V supplies | 3.9 minutes on average, 4.5 at most (about 3 minutes alone at typical, vector 2) |
+| zero | command, five runs to the ZERO decision (1/64 LSB), one ngspice process each | five runs of about 1 minute each a sample |
+| settle | whole circuit, x = -15, y = 1, to the MSB decision | under 2 minutes at the slow corners |
 | powerup | whole circuit with buffers on VDDD, both supply orders, to the ZERO decision | about 3 minutes a run, four runs |
 | a1_loop | command, ten AC runs with the arrays, A2 and the bias | about 1 minute |
 | a1_ota | A1 in a SAMPLE loop | under 1 minute |
