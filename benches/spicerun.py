@@ -32,7 +32,7 @@ def run_deck(folder, text, names, timeout=1800):
     """Write run.sp in folder, run ngspice there and return the named figures.
 
     A non-zero exit, an operating point that only ngspice's transient fallback found,
-    or a missing figure is an error.
+    co-simulated logic that came up without its ports, or a missing figure is an error.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -46,6 +46,9 @@ def run_deck(folder, text, names, timeout=1800):
         raise MeasureError(f"ngspice failed, see {folder}/run.log")
     if "Transient op started" in log:
         raise MeasureError(f"the operating point needed ngspice's transient fallback, "
+                           f"see {folder}/run.log")
+    if "mismatched XSPICE/co-simulator" in log:
+        raise MeasureError(f"the co-simulated logic came up without its ports, "
                            f"see {folder}/run.log")
     return parse_figures(result.stdout, names)
 

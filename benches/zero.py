@@ -7,10 +7,10 @@ from pathlib import Path
 from spicerun import MeasureError, run_deck, signoff_environment
 
 LSB = 1.0 / 128           # volts at VIN for x = y = 1, VREF = 1 V
-SPAN = 0.25               # LSB either side of zero
-HALVINGS = 5
+SPAN = 0.125              # LSB either side of zero, five times the widest offset landed so far
+HALVINGS = 4
 STEP = 2 * SPAN / 2 ** HALVINGS
-WIDENINGS = 2             # out to about 3 LSB from zero
+WIDENINGS = 3             # out to about 3.5 LSB from zero
 
 DECK = """albite-ratio sign decision at VIN - VCM = {vdiff:.9e}
 .include {header}
@@ -18,7 +18,7 @@ DECK = """albite-ratio sign decision at VIN - VCM = {vdiff:.9e}
 .include {root}/cells/albite_core.spice
 .include {root}/benches/albite_logic.inc
 .include {root}/benches/albite_bench.inc
-.model albite_ctrl_model d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/albite_ctrl.vvp"]
+.model albite_ctrl_model d_cosim simulation="ivlng" sim_args=["albite_ctrl.vvp"]
 .option klu
 .param xneg = 0
 .param xmag = 1
@@ -36,7 +36,8 @@ rprobe_bottom probe_bottom 0 1g
 * XSPICE lowers trtol to 1 for its event devices; 7 is ngspice's own default for analog
 set xtrtol=7
 save v(dec)
-tran 2n 2.99u
+* steps of up to 10 ns between the clock edges; the edges set their own steps
+tran 2n 2.99u 0 10n
 meas tran dec_level find v(dec) at = 2.98u
 let probe_ff = @c.xprobe.c1[capacitance] * 1e15
 print probe_ff
@@ -105,6 +106,12 @@ class Runner:
         self.steps += 1
         deck = DECK.format(vdiff=vdiff, header=self.header, netlist=self.netlist,
                            root=self.root)
+        # ngspice lowers the case of the deck's text, quoted paths too, so the logic is
+        # linked into the step's folder under a lower-case name
+        folder.mkdir(parents=True, exist_ok=True)
+        link = folder / "albite_ctrl.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(self.root / "build/rtl/albite_ctrl.vvp")
         start = time.monotonic()
         values = run_deck(folder, deck, ["dec_level", "probe_ff"])
         seconds = time.monotonic() - start

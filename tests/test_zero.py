@@ -56,25 +56,25 @@ def run_bench(monkeypatch, tmp_path, ngspice):
 
 # SEARCH
 
-@pytest.mark.parametrize("threshold_lsb", [0.1, -0.137, 0.2, -0.23, 0.003])
-def test_search_finds_the_threshold_in_five_runs(threshold_lsb):
+@pytest.mark.parametrize("threshold_lsb", [0.1, -0.1, 0.05, -0.06, 0.003])
+def test_search_finds_the_threshold_in_four_runs(threshold_lsb):
     decide, calls = comparator(threshold_lsb)
     found, widened = zero.search(decide)
     assert abs(found / LSB - threshold_lsb) <= 1 / 128
     assert widened == 0
-    assert len(calls) == 5
+    assert len(calls) == 4
 
 
 def test_code_has_the_opposite_sign_of_the_threshold():
-    decide, _ = comparator(0.2)
+    decide, _ = comparator(0.1)
     found, _ = zero.search(decide)
-    assert zero.code_at_vcm(found) == pytest.approx(-0.2, abs=1 / 128)
+    assert zero.code_at_vcm(found) == pytest.approx(-0.1, abs=1 / 128)
     assert zero.code_at_vcm(-0.5 * LSB) == pytest.approx(0.5)
 
 
 @pytest.mark.parametrize("threshold_lsb, widened, runs",
-                         [(0.6, 1, 11), (-0.6, 1, 11), (0.245, 1, 11), (-0.245, 1, 11),
-                          (3.0, 2, 18), (-2.0, 2, 18)])
+                         [(0.3, 1, 9), (-0.3, 1, 9), (0.124, 1, 9), (-0.124, 1, 9),
+                          (1.5, 2, 15), (-1.5, 2, 15), (3.0, 3, 22), (-3.4, 3, 22)])
 def test_threshold_beyond_the_bracket_widens_it(threshold_lsb, widened, runs):
     decide, calls = comparator(threshold_lsb)
     found, times = zero.search(decide)
@@ -83,35 +83,35 @@ def test_threshold_beyond_the_bracket_widens_it(threshold_lsb, widened, runs):
     assert len(calls) == runs
 
 
-@pytest.mark.parametrize("threshold_lsb", [3.5, -3.5])
+@pytest.mark.parametrize("threshold_lsb", [3.7, -3.7])
 def test_threshold_beyond_every_widening_is_an_error(threshold_lsb):
     decide, calls = comparator(threshold_lsb)
     with pytest.raises(spicerun.MeasureError, match="never turned"):
         zero.search(decide)
-    assert len(calls) == 18
+    assert len(calls) == 22
 
 
 # BENCH
 
 def test_bench_prints_code_and_step(monkeypatch, tmp_path, capsys):
-    ngspice = Ngspice(0.12)
+    ngspice = Ngspice(0.1)
     assert run_bench(monkeypatch, tmp_path, ngspice) == 0
     values = spicerun.parse_figures(capsys.readouterr().out,
                                     ["code_lsb", "step_lsb", "offset_mv", "probe_ff", "widened", "runs"])
-    assert values["code_lsb"] == pytest.approx(-0.12, abs=1 / 128)
+    assert values["code_lsb"] == pytest.approx(-0.1, abs=1 / 128)
     assert values["step_lsb"] == 1 / 64
-    assert values["offset_mv"] == pytest.approx(0.12 * 7.8125, abs=7.8125 / 128)
+    assert values["offset_mv"] == pytest.approx(0.1 * 7.8125, abs=7.8125 / 128)
     assert values["probe_ff"] == pytest.approx(PROBE_FF)
     assert values["widened"] == 0
-    assert values["runs"] == 5 == len(ngspice.vdiffs)
+    assert values["runs"] == 4 == len(ngspice.vdiffs)
 
 
 def test_bench_says_when_it_widened(monkeypatch, tmp_path, capsys):
     assert run_bench(monkeypatch, tmp_path, Ngspice(-0.8)) == 0
     values = spicerun.parse_figures(capsys.readouterr().out, ["code_lsb", "widened", "runs"])
     assert values["code_lsb"] == pytest.approx(0.8, abs=1 / 128)
-    assert values["widened"] == 1
-    assert values["runs"] == 11
+    assert values["widened"] == 2
+    assert values["runs"] == 15
 
 
 def test_deck_reads_the_draw_on_its_own_probe():
@@ -133,6 +133,27 @@ def test_failed_simulation_fails_the_sample(monkeypatch, tmp_path, capsys):
     output = capsys.readouterr()
     assert "ngspice failed" in output.err
     assert "code_lsb" not in output.out
+
+
+def test_logic_without_ports_fails_the_sample(monkeypatch, tmp_path, capsys):
+    log = ("Instance: a.xlogic.actrl   Message: Warning: mismatched XSPICE/co-simulator"
+           " input counts: 13/0.\ndec_level = 3.3e-10\nprobe_ff = 25.6\n")
+    assert run_bench(monkeypatch, tmp_path, Ngspice(0.1, log=log)) == 1
+    output = capsys.readouterr()
+    assert "without its ports" in output.err
+    assert "code_lsb" not in output.out
+
+
+def test_step_links_the_logic_under_a_lower_case_name(monkeypatch, tmp_path, capsys):
+    root = tmp_path / "Clone"
+    root.mkdir()
+    monkeypatch.chdir(root)
+    assert run_bench(monkeypatch, tmp_path, Ngspice(0.1)) == 0
+    link = tmp_path / "step0" / "albite_ctrl.vvp"
+    assert link.is_symlink()
+    assert link.readlink() == root / "build/rtl/albite_ctrl.vvp"
+    deck = (tmp_path / "step0" / "run.sp").read_text()
+    assert 'sim_args=["albite_ctrl.vvp"]' in deck
 
 
 @pytest.mark.parametrize("log, message", [

@@ -104,8 +104,22 @@ went in.
     gone (the resistors and the delay capacitance land the latch open at power-up). Every
     ls_up row holds at the four corners and the six crossings. The conversion took 166 s
     against 213 s for the cell before, on the extracted arrays. Kept.
-- Best figure: 166 s at typical (vector 2, extracted arrays). The miss stays in
-  signoff/pending (convert_cost).
+  - Largest step 10 ns again, on the 11-MOS shifters and the extracted arrays (vector 2,
+    typical, four runs sharing the machine): 120 s against 207 s, 5711 accepted time points
+    instead of 9731 and 25571 iterations instead of 33393. Between the clock edges the
+    2 ns ceiling, not the error control, had set the step: 5269 of the 9731 points were
+    2 ns steps. Every code of vectors 1 to 8 at the four corners came out as before, the
+    supply currents at typical within 0.01 uA, both power-up orders at fast within 1%,
+    and the first two zero samples took the same decision at every step. Kept in
+    convert, zero and powerup; settle keeps 1 ns steps for its settling times.
+  - The zero search's first bracket narrowed from +-0.25 to +-0.125 LSB, five times the
+    widest offset landed so far, with one halving fewer and one widening more: the same
+    1/64 LSB step in four runs instead of five, and the same reach of about 3.5 LSB.
+  - Two further ways were measured and not kept: trapezoidal integration (105 s with the
+    10 ns step), because the kit's MOS models often stop with 'timestep too small'
+    without gear; and a 20 ns step (108 s), which saves a tenth more while the step
+    nears half the settling time constant of A1.
+- Best figure: 120 s at typical (vector 2, extracted arrays, four runs sharing the machine).
 
 ## The buffer cell slowed the shifters
 
@@ -146,3 +160,14 @@ went in.
   `${pin}` form is not expanded inside a vector name.
 - Fix: the bench measures the maximum and the minimum of each current and takes the larger
   magnitude.
+
+## The zero search ran with dead logic
+
+- Seen: in a clone whose path held capital letters, every zero run read DEC low, the
+  search widened out to 3.2 LSB and the sample failed after 18 runs of 10 s instead of 5
+  of about a minute. The log said "mismatched XSPICE/co-simulator input counts: 13/0".
+- Cause: ngspice lowers the case of a deck's text, the quoted d_cosim path too, so Icarus
+  found no file, and the logic came up without ports while the analog part ran on.
+  signoff's own decks link the logic into the run folder; zero.py wrote the absolute path.
+- Fix: zero.py links the logic into each step's folder under a lower-case name, and
+  run_deck fails any run whose co-simulated logic came up without its ports.
