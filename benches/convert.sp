@@ -27,7 +27,7 @@ albite-ratio one conversion from 0 V supplies, vector {vector}
 * XSPICE lowers trtol to 1 for its event devices; 7 is ngspice's own default for analog
 set xtrtol=7
 save v(z_sign) v(z6) v(z5) v(z4) v(z3) v(z2) v(z1) v(z0) v(done) v(err) i(vdda) v(xcore.o1)
-* steps of up to 10 ns between the clock edges; the edges set their own steps
+* largest step 10 ns; the error control takes finer steps at every edge
 tran 2n 11.3u 0 10n
 meas tran t_done when v(done) = vddd_level rise = 1
 meas tran idda avg i(vdda) from = 1u to = 11u

@@ -115,7 +115,7 @@ xcore vdda vddd 0 vin vcm vref ibias dec
 * XSPICE lowers trtol to 1 for its event devices; 7 is ngspice's own default for analog
 set xtrtol=7
 save v(dec) i(vdda) i(vddd) i(vin_pin) i(vcm_pin) i(vref_pin)
-* steps of up to 10 ns between the clock edges; the edges set their own steps
+* largest step 10 ns; the error control takes finer steps at every edge
 tran 2n 7u 0 10n
 if order_number eq 1
   meas tran vin_high max i(vin_pin) from=0 to=2u

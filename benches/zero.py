@@ -36,7 +36,7 @@ rprobe_bottom probe_bottom 0 1g
 * XSPICE lowers trtol to 1 for its event devices; 7 is ngspice's own default for analog
 set xtrtol=7
 save v(dec)
-* steps of up to 10 ns between the clock edges; the edges set their own steps
+* largest step 10 ns; the error control takes finer steps at every edge
 tran 2n 2.99u 0 10n
 meas tran dec_level find v(dec) at = 2.98u
 let probe_ff = @c.xprobe.c1[capacitance] * 1e15
