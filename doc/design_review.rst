@@ -104,8 +104,12 @@ schematic, in the runs named in the README's results unless a row says otherwise
      - KLU and trtol 7 in the transient decks. The shifters' transistors are 87% of the
        cost (a measurement with behavioural shifters took 26 s); a shared timing block with
        window-gated latches doubled the time points at each edge and was dropped; shifters
-       of 11 MOS instead of 15 cut a conversion from 213 s to 166 s. Not met: a conversion
-       still takes about 2.8 minutes.
+       of 11 MOS instead of 15 cut a conversion from 213 s to 166 s. A largest step of
+       10 ns in convert, zero and powerup, where 2 ns had set more than half of the time
+       points, cut vector 2 at typical from 207 s to 120 s, and the zero search takes four
+       runs a sample instead of five. .ci/run now takes 170.5 core-minutes, within the 180
+       allowed. Not met: the 150 aimed at, and 2 minutes a conversion in CI, where one
+       takes 2.65 minutes on average with eight runs sharing the machine.
      - doc/failures.md (attempts and times); signoff/pending (convert_cost, ci_cost); the
        core-minutes that .ci/run prints
    * - F2
@@ -122,9 +126,11 @@ schematic, in the runs named in the README's results unless a row says otherwise
    * - F3
      - The zero search ended at a 1/16 LSB step, so the sigma it gave was the quantisation.
      - moderate
-     - Five halvings of a +-0.25 LSB bracket give 1/64 LSB, printed as step_lsb beside
-       code_lsb; the bracket widens only when the search ends on its edge. The solver's
-       tolerance is about the same size, so finer steps would not measure more.
+     - Four halvings of a +-0.125 LSB bracket give 1/64 LSB, printed as step_lsb beside
+       code_lsb; the bracket widens only when the search ends on its edge. The first cut
+       took five halvings of +-0.25 LSB; every sample since has landed within 3/128 LSB.
+       The solver's tolerance is about the same size, so finer steps would not measure
+       more.
      - zero, tests/test_zero.py; signoff/pending (zero_resolution)
    * - F4
      - ``make convert VECTOR=2`` printed the code among thirty lines and stopped with

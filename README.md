@@ -59,7 +59,7 @@ input vector and two output words instead of a single output vector.
 ## Results
 
 Every figure below comes from `signoff run signoff/albite.toml` in .ci/run on a clean clone
-of this version (31 minutes on 8 cores), unless a row names another run. The arrays are
+of this version (25 minutes on 8 cores), unless a row names another run. The arrays are
 drawn and simulated extracted (capacitance only) in every bench; the other blocks are
 schematics (kit transistors and capacitors, estimated wire loads), which is why signoff
 prints "met on the schematic". The model is not built yet. The full table, with the
@@ -95,7 +95,7 @@ needs ngspice 45 with d_cosim and Icarus's libvvp, Icarus Verilog, Magic, KLayou
 3.11 with pytest, and the IHP SG13G2 kit under PDK_ROOT.
 
 One conversion at a vector of the specification's table, printing its code and ideal on
-one line (about three minutes):
+one line (about two minutes at typical):
 
     make convert VECTOR=2
 
@@ -123,16 +123,17 @@ the core-minutes it used. `make crossings` runs the specification's crossings ou
 
 ## Benches and their cost
 
-One core each, on the extracted arrays. .ci/run on a clean clone took 31.9 minutes on 8
-cores and 208 core-minutes, against the 150 planned (see signoff/pending, convert_cost and
-ci_cost). The times below are from that run, with eight runs sharing the machine.
+One core each, on the extracted arrays. .ci/run on a clean clone took 24.5 minutes on 8
+cores and 170.5 core-minutes, within the 180 allowed but above the 150 planned (see
+signoff/pending, convert_cost and ci_cost). The times below are from that run, with eight
+runs sharing the machine.
 
 | bench | form | cost |
 | --- | --- | --- |
-| convert | whole circuit with the logic, one conversion from 0 V supplies | 3.9 minutes on average, 4.5 at most (about 3 minutes alone at typical, vector 2) |
-| zero | command, five runs to the ZERO decision (1/64 LSB), one ngspice process each | five runs of about 1 minute each a sample |
-| settle | whole circuit, x = -15, y = 1, to the MSB decision | under 2 minutes at the slow corners |
-| powerup | whole circuit with buffers on VDDD, both supply orders, to the ZERO decision | about 3 minutes a run, four runs |
+| convert | whole circuit with the logic, one conversion from 0 V supplies | 2.65 minutes on average: about 2.1 at typical, 2.3 at slow, 2.7 at slow_cold, 3.5 at fast (3.8 at most); vector 2 at typical took 2 minutes with four runs sharing the machine |
+| zero | command, four runs to the ZERO decision (1/64 LSB), one ngspice process each | four runs of about 55 seconds a sample (3.4 to 4.1 minutes) |
+| settle | whole circuit, x = -15, y = 1, to the MSB decision | about 2 minutes at each slow corner |
+| powerup | whole circuit with buffers on VDDD, both supply orders, to the ZERO decision | 1.3 to 3.8 minutes a run, four runs |
 | a1_loop | command, ten AC runs with the arrays, A2 and the bias | about 1 minute |
 | a1_ota | A1 in a SAMPLE loop | under 1 minute |
 | a1_noise | A1's input noise for the budget's estimate; no row uses it, so it runs only by `signoff sim` | seconds |

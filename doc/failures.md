@@ -114,12 +114,18 @@ went in.
     convert, zero and powerup; settle keeps 1 ns steps for its settling times.
   - The zero search's first bracket narrowed from +-0.25 to +-0.125 LSB, five times the
     widest offset landed so far, with one halving fewer and one widening more: the same
-    1/64 LSB step in four runs instead of five, and the same reach of about 3.5 LSB.
+    1/64 LSB step in four runs instead of five, and a reach of 3.6 LSB instead of 3.2.
   - Two further ways were measured and not kept: trapezoidal integration (105 s with the
     10 ns step), because the kit's MOS models often stop with 'timestep too small'
-    without gear; and a 20 ns step (108 s), which saves a tenth more while the step
-    nears half the settling time constant of A1.
+    without gear; and a 20 ns step (108 s), which saves a tenth more but leaves fewer
+    than 20 steps in A1's settling (373 ns to 0.5 LSB at slow) wherever the error
+    control does not cut the step itself.
+  - A zero step (3 us, typical, two runs sharing the machine) gained little from the
+    larger step, 47.5 s at 10 ns and 48.5 s at 20 ns: of its 1796 time points, 469 fall in the first microsecond, while the supplies
+    ramp, and 276 to 321 at each of its four clock edges.
 - Best figure: 120 s at typical (vector 2, extracted arrays, four runs sharing the machine).
+  In CI, with eight runs sharing the machine, a conversion took 2.65 minutes on average
+  and .ci/run 170.5 core-minutes: within the 180 allowed, not the 150 aimed at.
 
 ## The buffer cell slowed the shifters
 
