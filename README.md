@@ -123,17 +123,20 @@ the core-minutes it used. `make crossings` runs the specification's crossings ou
 
 ## Benches and their cost
 
-One core each, on the extracted arrays. .ci/run on a clean clone took 24.5 minutes on 8
-cores and 170.5 core-minutes, within the 180 allowed but above the 150 planned (see
-signoff/pending, convert_cost and ci_cost). The times below are from that run, with eight
-runs sharing the machine.
+One core each, on the extracted arrays. Two runs of .ci/run on clean clones of the same
+circuits and benches took 170.5 core-minutes (24.5 minutes on 8 cores) and then 197.7
+(28 minutes), with nothing in the circuits or benches changed; in the second, a
+conversion at typical took 3.4 minutes instead of 2.1. The 150 planned are missed in
+both, and the 180 allowed in the second (see signoff/pending, convert_cost and ci_cost).
+The times below are from the first run, with eight runs sharing the machine; the second
+run's are in brackets.
 
 | bench | form | cost |
 | --- | --- | --- |
-| convert | whole circuit with the logic, one conversion from 0 V supplies | 2.65 minutes on average: about 2.1 at typical, 2.3 at slow, 2.7 at slow_cold, 3.5 at fast (3.8 at most); vector 2 at typical took 2 minutes with four runs sharing the machine |
-| zero | command, four runs to the ZERO decision (1/64 LSB), one ngspice process each | four runs of about 55 seconds a sample (3.4 to 4.1 minutes) |
+| convert | whole circuit with the logic, one conversion from 0 V supplies | 2.65 minutes on average: about 2.1 at typical, 2.3 at slow, 2.7 at slow_cold, 3.5 at fast (3.8 at most) [3.3 on average, 3.7 at most]; vector 2 at typical took 2 minutes with four runs sharing the machine |
+| zero | command, four runs to the ZERO decision (1/64 LSB), one ngspice process each | four runs of about 55 seconds a sample (3.4 to 4.1 minutes) [3.7 to 4.4 minutes] |
 | settle | whole circuit, x = -15, y = 1, to the MSB decision | about 2 minutes at each slow corner |
-| powerup | whole circuit with buffers on VDDD, both supply orders, to the ZERO decision | 1.3 to 3.8 minutes a run, four runs |
+| powerup | whole circuit with buffers on VDDD, both supply orders, to the ZERO decision | 1.3 to 3.8 minutes a run, four runs [1.6 to 4.2] |
 | a1_loop | command, ten AC runs with the arrays, A2 and the bias | about 1 minute |
 | a1_ota | A1 in a SAMPLE loop | under 1 minute |
 | a1_noise | A1's input noise for the budget's estimate; no row uses it, so it runs only by `signoff sim` | seconds |

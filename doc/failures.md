@@ -125,7 +125,9 @@ went in.
     ramp, and 276 to 321 at each of its four clock edges.
 - Best figure: 120 s at typical (vector 2, extracted arrays, four runs sharing the machine).
   In CI, with eight runs sharing the machine, a conversion took 2.65 minutes on average
-  and .ci/run 170.5 core-minutes: within the 180 allowed, not the 150 aimed at.
+  and .ci/run 170.5 core-minutes; a second clean-clone run of the same circuits and
+  benches took 3.3 minutes a conversion and 197.7 core-minutes. Both miss the 150 aimed
+  at, and the second the 180 allowed.
 
 ## The buffer cell slowed the shifters
 
