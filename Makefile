@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/albite_ctrl.sv
 VVP := build/rtl/albite_ctrl.vvp
 
-.PHONY: all rtl rtl-test arrays-check layout pictures budget pytest convert signoff crossings test clean
+.PHONY: all rtl rtl-test arrays-check layout pictures budget pytest convert signoff crossings mismatch-record transitions-record test clean
 
 all: rtl
 
@@ -75,6 +75,14 @@ signoff: rtl
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# RECORDS
+# Whole conversions too long for CI, at typical; results go to doc/records.md.
+mismatch-record: rtl layout
+	signoff sim records/records.toml convert --corner typical --at vector=2,5 --samples 8 -j 2
+
+transitions-record: rtl layout
+	signoff sim records/records.toml transitions --corner typical
 
 # The specification's crossings, outside CI; results go to doc/crossings.md.
 crossings: rtl layout

@@ -76,6 +76,7 @@ let tph = 180 / pi * cph(t)
 meas ac ugf when tdb = 0
 meas ac phase find tph when tdb = 0
 let pm = 180 + phase
+wrdata loop.txt tdb tph
 let open_low = ac1.open
 let gain = open_low[0]
 print pm

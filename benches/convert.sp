@@ -29,6 +29,7 @@ set xtrtol=7
 save v(z_sign) v(z6) v(z5) v(z4) v(z3) v(z2) v(z1) v(z0) v(done) v(err) i(vdda) v(xcore.o1)
 * largest step 10 ns; the error control takes finer steps at every edge
 tran 2n 11.3u 0 10n
+wrdata o1.txt v(xcore.o1)
 meas tran t_done when v(done) = vddd_level rise = 1
 meas tran idda avg i(vdda) from = 1u to = 11u
 let code = 0
