@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/albite_ctrl.sv
 VVP := build/rtl/albite_ctrl.vvp
 
-.PHONY: all rtl rtl-test arrays-check layout pictures budget pytest convert signoff crossings mismatch-record transitions-record test clean
+.PHONY: all rtl rtl-test arrays-check layout pictures budget pytest convert signoff crossings mismatch-record transitions-record plots test clean
 
 all: rtl
 
@@ -52,6 +52,21 @@ pictures: layout
 	for cell in xy_array zf_array; do \
 	  klayout -zz -r layout/png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell.png -rd width=700 || exit 1; \
 	done
+
+# the datasheet's curves, from runs of their benches, committed
+# signoff sim exits non-zero while any row of convert is unmeasured, and the plot fails
+# when the run wrote no curve.
+PLOTS := build/plots
+PLOT_PYTHON := build/venv/bin/python
+plots: rtl layout
+	test -x $(PLOT_PYTHON) || python3 -m venv build/venv
+	$(PLOT_PYTHON) -c 'import matplotlib' 2>/dev/null || $(PLOT_PYTHON) -m pip install -q matplotlib
+	signoff sim signoff/albite.toml convert --corner typical --at vector=2 --out $(PLOTS)/convert > $(PLOTS).convert.log 2>&1 || true
+	signoff sim signoff/albite.toml a1_loop --corner slow --out $(PLOTS)/a1_loop > $(PLOTS).a1_loop.log 2>&1
+	signoff sim signoff/albite.toml settle --corner slow,slow_cold --out $(PLOTS)/settle > $(PLOTS).settle.log 2>&1
+	$(PLOT_PYTHON) doc/plots.py conversion $(PLOTS)/convert/spec/convert/typical_vector_2.0/o1.txt
+	$(PLOT_PYTHON) doc/plots.py loop $(PLOTS)/a1_loop/spec/a1_loop/slow
+	$(PLOT_PYTHON) doc/plots.py settle $(PLOTS)/settle/spec/settle/slow/o1.txt $(PLOTS)/settle/spec/settle/slow_cold/o1.txt
 
 budget:
 	$(PYTHON) budget/budget.py
