@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/albite_ctrl.sv
 VVP := build/rtl/albite_ctrl.vvp
 
-.PHONY: all rtl rtl-test arrays-check layout pictures budget pytest convert signoff crossings test clean
+.PHONY: all rtl rtl-test flow arrays-check layout pictures budget pytest convert signoff crossings test clean
 
 all: rtl
 
@@ -25,6 +25,10 @@ rtl-test: build/rtl/albite_ctrl_tb.vvp
 	vvp -n $< | tee build/rtl/albite_ctrl_tb.log
 	grep -q '^failures = 0$$' build/rtl/albite_ctrl_tb.log
 	grep -q '^reset_unknowns = 0$$' build/rtl/albite_ctrl_tb.log
+
+# The sequencer through the stock ORFS flow, in build/flow
+flow:
+	flow/run.sh
 
 # CELLS
 arrays-check:

@@ -1,0 +1,23 @@
+# Mark the buffer on every switch output dont_touch, and its port net too, so that later
+# repairs neither resize the buffer nor add another after it.
+set switch_port {^(res|zf|hold|cc|clamp|fcm|fo1|(xtop|ytop|xin|xcm|ycm|yo1|zref|zss)\[[0-9]+\])$}
+set kept 0
+foreach bterm [[ord::get_db_block] getBTerms] {
+    set name [$bterm getName]
+    if {![regexp $switch_port $name]} continue
+    set net [$bterm getNet]
+    set driver ""
+    foreach iterm [$net getITerms] {
+        if {[$iterm isOutputSignal]} { set driver [$iterm getInst] }
+    }
+    if {$driver eq "" || [[$driver getMaster] getName] ne "sg13g2_buf_2"} {
+        utl::error FLW 1 "switch output $name is not driven by an sg13g2_buf_2"
+    }
+    $driver setDoNotTouch 1
+    $net setDoNotTouch 1
+    incr kept
+}
+if {$kept != 47} {
+    utl::error FLW 2 "found $kept switch outputs, expected 47"
+}
+puts "kept $kept switch output buffers"

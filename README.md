@@ -114,6 +114,7 @@ the core-minutes it used. `make crossings` runs the specification's crossings ou
 | cells/ | one leaf subcircuit a file, albite_core.spice on top; make_arrays.py writes the two arrays |
 | layout/ | Magic Tcl for xy_array and zf_array, and the PNG script |
 | rtl/ | albite_ctrl.sv (sequencer, SAR register, switch decode), its testbench, the d_cosim wrapper |
+| flow/ | the sequencer's ORFS script, configuration and constraints, and the script that prints its figures |
 | benches/ | ngspice decks, the logic glue and stimulus they share, and the measurement scripts |
 | budget/ | the error budget from the expanded charge-balance equation and its inputs |
 | tests/ | pytest for the measurement code, with cases/ and faults/ |
