@@ -17,14 +17,13 @@ $(VVP): rtl/albite_ctrl_cosim.sv $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ rtl/albite_ctrl_cosim.sv $(RTL)
 
-build/rtl/albite_ctrl_tb.vvp: rtl/albite_ctrl_tb.sv $(RTL)
-	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ rtl/albite_ctrl_tb.sv $(RTL)
+# The testbench around the model and the reset test, as the logic bench runs them.
+# MODEL and MODEL_ARGS can point at another model or parameter set.
+MODEL ?= model/albite_model.sv
+MODEL_ARGS ?= model/nominal.args
 
-rtl-test: build/rtl/albite_ctrl_tb.vvp
-	vvp -n $< | tee build/rtl/albite_ctrl_tb.log
-	grep -q '^failures = 0$$' build/rtl/albite_ctrl_tb.log
-	grep -q '^reset_unknowns = 0$$' build/rtl/albite_ctrl_tb.log
+rtl-test:
+	$(PYTHON) benches/logic.py --strict --model $(MODEL) --args $(MODEL_ARGS) build/rtl/test
 
 # CELLS
 arrays-check:

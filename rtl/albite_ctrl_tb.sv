@@ -1,14 +1,15 @@
-// Self-checking testbench of the sequencer around an ideal charge-balance stand-in.
+// Self-checking testbench of the sequencer driving the real-number model of the charge balance.
 
 `timescale 1ns / 1ps
 
 module albite_ctrl_tb;
 
-  localparam real VCM = 1.5;
-  localparam real VREF = 1.0;
+  localparam int  DONE_CLOCK = 10;           // DONE rises 10 clocks after the edge that takes START
+  localparam int  WAIT_CLOCKS = 14;
+  localparam real WATCHDOG_NS = 40.0e6;
 
   logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
+  logic       rst_n;                         // unknown until the first reset
   logic       start = 1'b0;
   logic       x_sign = 1'b0;
   logic [3:0] x = 4'd0;
@@ -20,214 +21,387 @@ module albite_ctrl_tb;
   logic [3:0] xtop, ytop, xin, xcm, ycm, yo1;
   logic [7:0] zref, zss;
 
+  real vin = 1.5;
+  real vcm = 1.5;
+  real vref = 1.0;
+
   albite_ctrl dut (.*);
+  albite_model model (.*);
 
   always #500 clk = ~clk;
 
-  // IDEAL CHARGE BALANCE
-  // O1 follows charge conservation on SN from the moment Sres opens. Vx is kept when
-  // the hold opens, and the decision compares it with O1. The reset and the bottom
-  // plates act later than the hold, as the early and late shifters make them.
-  logic       res_late;
-  logic [3:0] xin_late, xcm_late, yo1_late, xtop_late;
-  logic [7:0] zref_late, zss_late;
-  logic       fo1_late;
-  assign #4  res_late  = res;
-  assign #8  xin_late  = xin;
-  assign #8  xcm_late  = xcm;
-  assign #8  yo1_late  = yo1;
-  assign #8  xtop_late = xtop;
-  assign #8  zref_late = zref;
-  assign #8  zss_late  = zss;
-  assign #8  fo1_late  = fo1;
-
-  real vin = VCM;
-  real o1, vx_held;
-  real x_bottom_ref[4], z_bottom_ref[8];
-  real weight_z[8] = '{0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0};
+  // ERROR BOUND
+  // A code passes within 0.75 LSB of the unrounded ideal: 0.5 LSB of rounding and 0.25 LSB
+  // for the model at its design values, where A1's finite gain gives 0.12 LSB at x = 15,
+  // y = 1. The bound stays below the 1 LSB of the specification so that a SAR that
+  // truncates instead of rounding fails at the inputs 0.8 LSB above a code. +bound_lsb=
+  // sets another bound, at most 1 LSB, for parameters other than the design values.
+  real bound_lsb = 0.75;
+  real worst_error_lsb = 0.0;
   int  failures = 0;
-  int  unknowns = 0;
+  int  conversions = 0;
+  int  cycle = 0;
 
-  function automatic real x_bottom(int i);
-    if (xin_late[i] && !xcm_late[i]) return vin;
-    if (xcm_late[i] && !xin_late[i]) return VCM;
-    return -100.0;  // shorted or floating bottom shows as a wild O1
-  endfunction
+  task automatic fail(input string message);
+    failures++;
+    $display("FAIL %s at %0d ns", message, $time);
+  endtask
 
-  function automatic real z_bottom(int i);
-    if (zref_late[i] && !zss_late[i]) return VREF;
-    if (zss_late[i] && !zref_late[i]) return 0.0;
-    return -100.0;
-  endfunction
-
-  always @(negedge res_late) begin
-    for (int i = 0; i < 4; i++) x_bottom_ref[i] = x_bottom(i);
-    for (int i = 0; i < 8; i++) z_bottom_ref[i] = z_bottom(i);
+  initial begin
+    #WATCHDOG_NS;
+    $display("FAIL watchdog: the testbench did not finish in %0.0f ns", WATCHDOG_NS);
+    $fatal(1, "watchdog");
   end
 
-  always @(res_late, yo1_late, fo1_late, xin_late, xcm_late, zref_late, zss_late, xtop_late, vin) begin
-    real sum;
-    sum = 0.0;
-    if (res_late) begin
-      o1 = VCM;
-    end else if (yo1_late != 4'd0) begin
-      for (int i = 0; i < 4; i++)
-        if (xtop_late[i]) sum += (1 << i) * (x_bottom(i) - x_bottom_ref[i]);
-      o1 = VCM - sum / real'(dut.y_word);
-    end else if (fo1_late) begin
-      for (int i = 0; i < 8; i++) sum += weight_z[i] * (z_bottom(i) - z_bottom_ref[i]);
-      o1 = VCM - sum / 128.0;
-    end else begin
-      o1 = VCM;
+  // RESULT SAMPLER
+  // Samples just after every rising edge, so DONE and the result it brings are settled.
+  int  done_count = 0;
+  int  done_cycle = 0;
+  int  last_code = 0;
+  logic last_err = 1'b0;
+
+  always @(posedge clk) begin
+    cycle++;
+    #0.001;
+    if (done === 1'b1) begin
+      done_count++;
+      done_cycle = cycle;
+      last_code = z_sign ? -int'(z) : int'(z);
+      last_err = err;
     end
   end
 
-  always @(negedge hold) vx_held = o1;
-  assign dec = vx_held > o1;
-
-  // CHECKS
-  // Sc may only open at the clamp release, at least half a clock after the hold opened.
-  realtime hold_opened = 0;
-  always @(negedge hold) hold_opened = $realtime;
-  always @(negedge cc) begin
-    if (hold || clamp || $realtime - hold_opened < 400.0) begin
-      failures++;
-      $display("FAIL Sc opened at %0t, hold %b, clamp %b, %0.1f ns after the hold", $time,
-               hold, clamp, $realtime - hold_opened);
-    end
+  // OUTPUT CHECKS
+  always @(err) begin
+    #0.001;
+    if (rst_n === 1'b1 && err === 1'b1 && done !== 1'b1) fail("ERR without DONE");
   end
 
-  task automatic convert(input logic s, input int xm, input int ym, input real vdiff,
-                         input int expected);
-    int got;
-    x_sign = s;
-    x = xm[3:0];
-    y = ym[3:0];
-    vin = VCM + vdiff;
+  always @(z_sign, z) begin
+    #0.001;
+    if (rst_n === 1'b1 && done !== 1'b1) fail("result changed without DONE");
+  end
+
+  // The decision is taken at the rising edge that ends an evaluation (clamp released,
+  // hold open), and the flops still hold the values of the half clock before it here.
+  always @(posedge clk) begin
+    if (rst_n === 1'b1 && clamp === 1'b0 && hold === 1'b0 && $isunknown(dec))
+      fail("unknown decision taken");
+  end
+
+  // SWITCH ORDER
+  // Every check runs 1 ps after the drives change, on the settled state of one edge.
+  logic [46:0] drives, settled;
+  realtime hold_opened = -1.0e9;
+  assign drives = {res, zf, hold, cc, clamp, xtop, ytop, xin, xcm, ycm, yo1, zref, zss, fcm, fo1};
+
+  always @(drives) begin
+    logic b_res, b_zf, b_hold, b_cc, b_clamp;
+    #0.001;
+    {b_res, b_zf, b_hold, b_cc, b_clamp} = settled[46:42];
+
+    if (rst_n !== 1'bx) begin
+      if ($isunknown(drives)) fail($sformatf("unknown switch drive %b", drives));
+
+      // changeover pairs: exactly one gate of each pair closed
+      for (int i = 0; i < 4; i++) begin
+        if (xin[i] === xcm[i]) fail($sformatf("Cx bit %0d bottom: xin %b xcm %b", i, xin[i], xcm[i]));
+        if (ycm[i] === yo1[i]) fail($sformatf("Cy bit %0d bottom: ycm %b yo1 %b", i, ycm[i], yo1[i]));
+      end
+      for (int i = 0; i < 8; i++)
+        if (zref[i] === zss[i]) fail($sformatf("Cz bit %0d bottom: zref %b zss %b", i, zref[i], zss[i]));
+      if (fcm === fo1) fail($sformatf("CF bottom: fcm %b fo1 %b", fcm, fo1));
+
+      // array states
+      if (!hold && (xtop | ytop) != 4'd0) fail("xy top gate closed while Vx is held");
+      if (zf && (xtop | ytop) != 4'd0) fail("Cx or Cy on SN with Szf closed");
+      if (!clamp && !(hold && cc) && !(!hold && !cc && !res))
+        fail($sformatf("A2 unclamped, neither follower nor deciding: hold %b cc %b res %b",
+                       hold, cc, res));
+      if (!cc && hold) fail("Sc open with the hold closed");
+
+      // transitions of this edge
+      if (b_hold === 1'b1 && hold === 1'b0) begin
+        hold_opened = $realtime;
+        if (!(b_cc && cc)) fail("hold opened without Cc");
+      end
+      if (b_cc === 1'b1 && cc === 1'b0) begin
+        if (!(b_hold === 1'b0 && b_clamp === 1'b1 && !clamp && $realtime - hold_opened >= 400.0))
+          fail($sformatf({"Sc opened with hold %b and clamp %b before the edge, clamp %b, ",
+                          "%0.1f ns after the hold opened"},
+                         b_hold, b_clamp, clamp, $realtime - hold_opened));
+      end
+      if ((settled[41:34] !== drives[41:34] || b_zf !== zf) && !(res || !hold))
+        fail("top gates or Szf moved with A1 out of reset and the hold closed");
+    end
+    settled = drives;
+  end
+
+  // IDLE LEVELS
+  task automatic check_idle(input string where);
+    if (res !== 1'b1 || zf !== 1'b1) fail($sformatf("%s: A1 not in reset through Szf", where));
+    if (hold !== 1'b1 || cc !== 1'b1 || clamp !== 1'b0) fail($sformatf("%s: A2 not a follower", where));
+    if (xtop !== 4'd0 || ytop !== 4'd0) fail($sformatf("%s: xy top gate closed", where));
+    if (xin !== 4'd0 || xcm !== 4'hf || ycm !== 4'hf || yo1 !== 4'd0)
+      fail($sformatf("%s: Cx or Cy bottom off its idle level", where));
+    if (zref !== 8'hfe || zss !== 8'h01 || fcm !== 1'b1 || fo1 !== 1'b0)
+      fail($sformatf("%s: Cz or CF bottom off its idle level", where));
+    if (done !== 1'b0 || err !== 1'b0) fail($sformatf("%s: DONE or ERR high", where));
+  endtask
+
+  // IDEAL CODE
+  function automatic real ideal(input logic sign, input int magnitude_x, input int magnitude_y,
+                                input real vdiff);
+    real v;
+    v = 128.0 * magnitude_x * vdiff / (magnitude_y * vref);
+    if (sign) v = -v;
+    if (v > 127.0) v = 127.0;
+    if (v < -127.0) v = -127.0;
+    return v;
+  endfunction
+
+  function automatic string vector_name(input logic sign, input int magnitude_x,
+                                        input int magnitude_y, input real vdiff);
+    return $sformatf("x %s%0d y %0d vin-vcm %0.6f V", sign ? "-" : "+", magnitude_x, magnitude_y,
+                     vdiff);
+  endfunction
+
+  task automatic check_code(input logic sign, input int magnitude_x, input int magnitude_y,
+                            input real vdiff, input int code, input logic error_flag);
+    real expected, error;
+    expected = ideal(sign, magnitude_x, magnitude_y, vdiff);
+    error = code - expected;
+    if (error < 0.0) error = -error;
+    if (error > worst_error_lsb) worst_error_lsb = error;
+    conversions++;
+    if (error_flag) fail($sformatf("ERR on %s", vector_name(sign, magnitude_x, magnitude_y, vdiff)));
+    if (error > bound_lsb)
+      fail($sformatf("code %0d on %s, ideal %0.3f, error %0.3f LSB", code,
+                     vector_name(sign, magnitude_x, magnitude_y, vdiff), expected, error));
+  endtask
+
+  // ONE CONVERSION
+  // START is taken at the first rising edge. The words are then inverted, to show that
+  // only the captured ones count.
+  task automatic convert(input logic sign, input int magnitude_x, input int magnitude_y,
+                         input real vdiff);
+    int first, count;
+    x_sign = sign;
+    x = magnitude_x[3:0];
+    y = magnitude_y[3:0];
+    vin = vcm + vdiff;
     @(negedge clk) start = 1'b1;
+    first = cycle + 1;                       // the edge that takes START
+    count = done_count;
     @(negedge clk) start = 1'b0;
-    x = 4'd0;  // changes after START must not matter
-    y = 4'd0;
-    @(posedge done);
-    #1;
-    got = z_sign ? -int'(z) : int'(z);
-    if (got != expected || err) begin
-      failures++;
-      $display("FAIL x=%0s%0d y=%0d vin-vcm=%f: z=%0d expected %0d err=%b",
-               s ? "-" : "+", xm, ym, vdiff, got, expected, err);
+    x_sign = ~sign;
+    x = ~x;
+    y = ~y;
+    while (done_count == count && cycle - first < WAIT_CLOCKS) @(posedge clk) #0.002;
+    if (done_count == count) begin
+      fail($sformatf("no DONE on %s", vector_name(sign, magnitude_x, magnitude_y, vdiff)));
+    end else begin
+      if (done_cycle - first != DONE_CLOCK)
+        fail($sformatf("DONE %0d clocks after START on %s", done_cycle - first,
+                       vector_name(sign, magnitude_x, magnitude_y, vdiff)));
+      check_code(sign, magnitude_x, magnitude_y, vdiff, last_code, last_err);
     end
   endtask
 
-  function automatic int ideal(logic s, int xm, int ym, real vdiff);
-    real v;
-    int  c;
-    v = 128.0 * xm * vdiff / (ym * VREF);
-    if (s) v = -v;
-    c = $rtoi(v >= 0 ? v + 0.5 : v - 0.5);
-    if (c > 127) c = 127;
-    if (c < -127) c = -127;
-    return c;
-  endfunction
-
-  initial begin
-    int cycles;
-
-    // reset: every output known one cycle after the reset is released
-    #1200 rst_n = 1'b1;
-    @(posedge clk) #1;
-    if ($isunknown({z_sign, z, done, err, res, zf, hold, cc, clamp, xtop, ytop, xin, xcm,
-                    ycm, yo1, zref, zss, fcm, fo1})) begin
-      unknowns++;
-      $display("FAIL unknown output after reset");
+  // SWEEP OF X AND Y
+  // Three inputs a pair: near the top of the pair's reach, at -0.41 of it and near zero,
+  // with fractions of 0.8, 0.2 and 0.65 LSB. The reach keeps VIN at least 0.1 V above VSS.
+  task automatic sweep_pair(input logic sign, input int magnitude_x, input int magnitude_y);
+    real reach, target[3];
+    if (magnitude_x == 0) begin
+      convert(sign, 0, magnitude_y, 0.9);
+      convert(sign, 0, magnitude_y, -1.2);
+      convert(sign, 0, magnitude_y, 0.05);
+      return;
     end
-    if (!(res && zf && hold && cc && !clamp && fcm && xtop == 0 && ytop == 0)) begin
-      failures++;
-      $display("FAIL idle switches after reset");
+    reach = 128.0 * magnitude_x * 1.4 / magnitude_y;
+    if (reach > 126.0) reach = 126.0;
+    target[0] = $floor(0.93 * reach) + 0.8;
+    target[1] = -($floor(0.41 * reach) + 0.2);
+    target[2] = $floor(0.07 * reach) + 0.65;
+    for (int i = 0; i < 3; i++) begin
+      real vdiff;
+      vdiff = target[i] * magnitude_y * vref / (128.0 * magnitude_x);
+      if (sign) vdiff = -vdiff;
+      convert(sign, magnitude_x, magnitude_y, vdiff);
     end
+  endtask
 
-    // the eight reference vectors
-    convert(0, 1, 1, 0.494140625, 63);
-    convert(0, 15, 1, 0.065755208, 126);
-    convert(1, 15, 1, 0.065494792, -126);
-    convert(0, 1, 15, -1.376953125, -12);
-    convert(0, 7, 3, -0.417689732, -125);
-    convert(0, 9, 12, 0.0078125, 1);
-    convert(1, 3, 5, 0.016276042, -1);
-    convert(0, 2, 1, 1.2, 127);
-
-    // a sweep against the rounding rule, away from the exact half codes
-    for (int k = -130; k <= 130; k += 7) begin
-      real vd;
-      vd = (k + 0.2) / 128.0 * VREF * 3.0 / 5.0;
-      convert(0, 5, 3, vd, ideal(0, 5, 3, vd));
-      convert(1, 5, 3, vd, ideal(1, 5, 3, vd));
-    end
-
-    // Y = 0 is refused with ERR and a zero result
+  // REFUSAL
+  // Y = 0 gives DONE with ERR and Z = 0 within two clocks, and A1 never leaves its reset.
+  task automatic refuse();
+    int first, count;
+    logic sampled;
+    convert(0, 1, 1, 0.494140625);           // leaves Z = 63 to be cleared
+    x_sign = 1'b0;
     x = 4'd3;
     y = 4'd0;
+    vin = vcm + 0.3;
+    sampled = 1'b0;
     @(negedge clk) start = 1'b1;
+    first = cycle + 1;                       // the edge that takes START
+    count = done_count;
     @(negedge clk) start = 1'b0;
-    cycles = 0;
-    while (!done && cycles < 3) begin
-      @(posedge clk) #1;
-      cycles++;
+    while (cycle - first < 4) begin
+      if (res !== 1'b1 || xtop !== 4'd0 || ytop !== 4'd0 || zf !== 1'b1)
+        fail("A1 left its reset on Y = 0");
+      @(posedge clk) #0.002;
     end
-    if (!(done && err && z == 0)) begin
-      failures++;
-      $display("FAIL y = 0 not refused");
-    end
+    if (done_count != count + 1) fail($sformatf("%0d DONE pulses on Y = 0", done_count - count));
+    else if (done_cycle - first > 1) fail($sformatf("Y = 0 refused %0d clocks after START", done_cycle - first));
+    if (done_count > count && !(last_err === 1'b1 && last_code == 0))
+      fail($sformatf("Y = 0 gave code %0d with ERR %b", last_code, last_err));
+    convert(1, 3, 5, 0.016276042);           // a clean conversion afterwards
+  endtask
 
-    // START while busy is ignored: exactly one DONE in 12 clocks
-    x_sign = 0;
+  // START WHILE BUSY
+  // A second START during clock k of the conversion, with other words, must be ignored.
+  task automatic busy_start(input int clock_index);
+    int first, count;
+    x_sign = 1'b0;
     x = 4'd1;
     y = 4'd1;
-    vin = VCM + 0.1;
+    vin = vcm + 0.494140625;
     @(negedge clk) start = 1'b1;
+    first = cycle + 1;                       // the edge that takes START
+    count = done_count;
     @(negedge clk) start = 1'b0;
-    repeat (4) @(negedge clk);
+    x_sign = 1'b1;
+    x = 4'd15;
+    y = 4'd2;
+    repeat (clock_index) @(negedge clk);
     start = 1'b1;
     @(negedge clk) start = 1'b0;
-    cycles = 0;
-    repeat (12) begin
-      @(posedge clk) #1;
-      if (done) cycles++;
+    while (cycle - first < 2 * DONE_CLOCK + 4) @(posedge clk) #0.002;
+    if (done_count != count + 1)
+      fail($sformatf("START in clock %0d of a conversion gave %0d results", clock_index,
+                     done_count - count));
+    else begin
+      if (done_cycle - first != DONE_CLOCK)
+        fail($sformatf("START in clock %0d of a conversion moved DONE to %0d clocks after the first",
+                       clock_index, done_cycle - first));
+      check_code(0, 1, 1, 0.494140625, last_code, last_err);
     end
-    if (cycles != 1) begin
-      failures++;
-      $display("FAIL START while busy gave %0d results", cycles);
-    end
+  endtask
 
-    // START held high converts back to back, one result every 11 clocks
+  // BACK TO BACK
+  // START held high converts every 11 clocks. The next words and input are set in each
+  // DONE clock, before the edge that takes them.
+  task automatic back_to_back();
+    logic sign[4] = '{1'b0, 1'b1, 1'b0, 1'b0};
+    int   magnitude_x[4] = '{15, 15, 7, 9};
+    int   magnitude_y[4] = '{1, 1, 3, 12};
+    real  vdiff[4] = '{0.065755208, 0.065494792, -0.417689732, 0.0078125};
+    int   count, previous;
+    x_sign = sign[0];
+    x = magnitude_x[0];
+    y = magnitude_y[0];
+    vin = vcm + vdiff[0];
     @(negedge clk) start = 1'b1;
-    cycles = 0;
-    repeat (34) begin
-      @(posedge clk) #1;
-      if (done) cycles++;
+    previous = cycle;
+    for (int i = 0; i < 4; i++) begin
+      count = done_count;
+      while (done_count == count && cycle - previous < 2 * (DONE_CLOCK + 1)) @(posedge clk) #0.002;
+      if (done_count == count) begin
+        fail($sformatf("no DONE on conversion %0d of a back-to-back run", i));
+        break;
+      end
+      if (done_cycle - previous != DONE_CLOCK + 1)
+        fail($sformatf("back-to-back DONE %0d clocks after the last, not %0d",
+                       done_cycle - previous, DONE_CLOCK + 1));
+      previous = done_cycle;
+      check_code(sign[i], magnitude_x[i], magnitude_y[i], vdiff[i], last_code, last_err);
+      if (i < 3) begin
+        x_sign = sign[i + 1];
+        x = magnitude_x[i + 1];
+        y = magnitude_y[i + 1];
+        vin = vcm + vdiff[i + 1];
+      end
+      if (i == 2) begin
+        @(posedge clk);                      // the last conversion is taken here
+        @(negedge clk) start = 1'b0;
+      end
     end
-    start = 1'b0;
-    if (cycles != 3) begin
-      failures++;
-      $display("FAIL back-to-back gave %0d results in 34 clocks", cycles);
-    end
-    repeat (12) @(posedge clk);
+    count = done_count;
+    repeat (2 * (DONE_CLOCK + 1)) @(posedge clk) #0.002;
+    if (done_count != count) fail("a conversion ran after START fell");
+  endtask
 
-    // RST_N in mid-conversion returns to IDLE within a clock
+  // RESET IN MID-CONVERSION
+  // RST_N falls in the middle of the given half of clock k. Within a clock A1 must be in
+  // reset with every plate at its idle level, no conversion may start without START
+  // after the release, and the next conversion must be clean.
+  task automatic reset_during(input int clock_index, input logic second_half);
+    string where;
+    where = $sformatf("RST_N low in clock %0d %s", clock_index, second_half ? "phase 2" : "phase 1");
+    x_sign = clock_index[0];
+    x = 4'd15;
+    y = 4'd1;
+    vin = vcm + 0.065755208;
     @(negedge clk) start = 1'b1;
-    @(negedge clk) start = 1'b0;
-    repeat (5) @(negedge clk);
+    @(posedge clk);
+    #250 start = 1'b0;
+    #(clock_index * 1000 + (second_half ? 500 : 0));
     rst_n = 1'b0;
-    #100;
-    if (!(res && zf && hold && fcm && !fo1 && xtop == 0 && ytop == 0 && zss == 8'h01
-          && dut.state == dut.IDLE)) begin
-      failures++;
-      $display("FAIL reset in mid-conversion");
+    #100 check_idle(where);
+    @(posedge clk) #0.002 check_idle(where);
+    @(negedge clk) #0.002 check_idle(where);
+    @(posedge clk) #250 rst_n = 1'b1;
+    repeat (3) begin
+      @(posedge clk) #0.002 check_idle({where, ", after the release"});
     end
-    #300 rst_n = 1'b1;
-    repeat (3) @(posedge clk);
+    convert(1, 7, 3, 0.417689732);
+  endtask
 
+  // SEQUENCE
+  initial begin
+    if ($value$plusargs("bound_lsb=%f", bound_lsb) && bound_lsb > 1.0)
+      $fatal(1, "+bound_lsb=%f is beyond the 1 LSB of the specification", bound_lsb);
+
+    #1 rst_n = 1'b0;
+    #1200 rst_n = 1'b1;
+    @(posedge clk) #0.002 check_idle("after reset");
+
+    // the eight vectors of the convert bench
+    convert(0, 1, 1, 0.494140625);
+    convert(0, 15, 1, 0.065755208);
+    convert(1, 15, 1, 0.065494792);
+    convert(0, 1, 15, -1.376953125);
+    convert(0, 7, 3, -0.417689732);
+    convert(0, 9, 12, 0.0078125);
+    convert(1, 3, 5, 0.016276042);
+    convert(0, 2, 1, 1.2);
+
+    for (int magnitude_x = 0; magnitude_x < 16; magnitude_x++)
+      for (int magnitude_y = 1; magnitude_y < 16; magnitude_y++) begin
+        sweep_pair(0, magnitude_x, magnitude_y);
+        sweep_pair(1, magnitude_x, magnitude_y);
+      end
+
+    // full scale and beyond
+    convert(0, 15, 1, 0.5);
+    convert(1, 15, 1, 0.5);
+    convert(0, 2, 1, -1.2);
+    convert(0, 15, 1, 126.8 / (128.0 * 15));
+    convert(1, 1, 1, 127.3 / 128.0);
+
+    refuse();
+    for (int k = 0; k < DONE_CLOCK; k++) busy_start(k);
+    back_to_back();
+    for (int k = 0; k <= DONE_CLOCK; k++) begin
+      reset_during(k, 1'b0);
+      reset_during(k, 1'b1);
+    end
+
+    $display("conversions = %0d", conversions);
+    $display("worst_error_lsb = %0.4f", worst_error_lsb);
+    $display("bound_lsb = %0.3f", bound_lsb);
     $display("failures = %0d", failures);
-    $display("reset_unknowns = %0d", unknowns);
     $finish;
   end
 

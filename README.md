@@ -142,4 +142,5 @@ run's are in brackets.
 | a1_noise | A1's input noise for the budget's estimate; no row uses it, so it runs only by `signoff sim` | seconds |
 | a2_loop, a2_decide | A2 follower loop, A2 through four conversions | seconds, 30 seconds |
 | ls_up, ls_down, bias | shifter timing through the kit's buffer, decision shifter, mirrors | seconds |
+| logic | command, the sequencer's testbench around the model (1491 conversions and the switch-order checks) and its reset test, in Icarus, at no corner | about 20 seconds |
 | xy_coupling, zf_summing_coupling | extracted capacitances of each array | seconds, with DRC, LVS and extraction |
