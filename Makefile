@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/albite_ctrl.sv
 VVP := build/rtl/albite_ctrl.vvp
 
-.PHONY: all rtl rtl-test arrays-check layout pictures budget pytest convert signoff crossings test clean
+.PHONY: all rtl rtl-test model arrays-check layout pictures budget pytest convert signoff crossings test clean
 
 all: rtl
 
@@ -25,6 +25,19 @@ rtl-test: build/rtl/albite_ctrl_tb.vvp
 	vvp -n $< | tee build/rtl/albite_ctrl_tb.log
 	grep -q '^failures = 0$$' build/rtl/albite_ctrl_tb.log
 	grep -q '^reset_unknowns = 0$$' build/rtl/albite_ctrl_tb.log
+
+# MODEL
+# The charge-balance model and the sequencer under Verilator, one vector list a call.
+MODEL_SOURCES := model/albite_run.sv model/albite_model.sv $(RTL)
+MODEL_RUN := build/model/obj/albite_run
+
+model: $(MODEL_RUN)
+
+$(MODEL_RUN): $(MODEL_SOURCES)
+	mkdir -p build/model
+	verilator --binary --timing -j 2 --timescale 1ns/1ps --top-module albite_run \
+	  -Mdir build/model/obj -o albite_run $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
+	  || { tail -20 build/model/verilator.log; exit 1; }
 
 # CELLS
 arrays-check:
