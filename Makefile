@@ -35,7 +35,7 @@ model: $(MODEL_RUN)
 
 $(MODEL_RUN): $(MODEL_SOURCES)
 	mkdir -p build/model
-	verilator --binary --timing -j 2 --timescale 1ns/1ps --top-module albite_run \
+	verilator --binary --timing -j 2 --timescale 1ns/1ps -CFLAGS -O2 --top-module albite_run \
 	  -Mdir build/model/obj -o albite_run $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
 	  || { tail -20 build/model/verilator.log; exit 1; }
 

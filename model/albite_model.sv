@@ -28,7 +28,9 @@ module albite_model (
   localparam int CF  = 16;
   localparam int PSN = 17;    // SN to VSS, A1's input and the top-gate junctions
   localparam int PZF = 18;    // ZFT to VSS
-  localparam int CAPS = 19;
+  localparam int SNO = 19;    // SN to O1, across Sres and the wiring
+  localparam int ZFO = 20;    // ZFT to O1
+  localparam int CAPS = 21;
 
   localparam int FLOATING = 0, ON_SN = 1, ON_ZFT = 2;   // where a top plate sits
   localparam int DRIVEN = 0, TO_O1 = 1, LOOSE = 2;      // what holds a bottom plate
@@ -64,15 +66,20 @@ module albite_model (
     capacitance[CF]  = required("cf");
     capacitance[PSN] = required("cp_sn");
     capacitance[PZF] = required("cp_zft");
+    capacitance[SNO] = required("c_sn_o1");
+    capacitance[ZFO] = required("c_zft_o1");
     a1_gain     = 10.0 ** (required("a1_gain_db") / 20.0);
     a1_offset   = required("a1_offset_mv") * 1e-3;
     sres_charge = required("sres_fc");
     a2_offset   = required("a2_offset_mv") * 1e-3;
     o1_swing    = required("o1_swing_v");
     for (int i = 0; i < CAPS; i++) begin
-      if (!(capacitance[i] > 0.0)) $fatal(1, "albite_model: capacitor %0d is not positive", i);
+      if (capacitance[i] < 0.0 || (i < PSN && !(capacitance[i] > 0.0)))
+        $fatal(1, "albite_model: capacitor %0d is %f fF", i, capacitance[i]);
       charge[i] = 0.0;
     end
+    if (!(capacitance[PSN] > 0.0) || !(capacitance[PZF] > 0.0))
+      $fatal(1, "albite_model: SN and ZFT need a parasitic capacitance above zero");
     u_sn    = 0.0;
     u_zft   = 0.0;
     u_o1    = 0.0;
@@ -178,6 +185,10 @@ module albite_model (
     top[PZF] = zft_node;
     bottom[PZF] = DRIVEN;
     level[PZF] = -vcm;
+    top[SNO] = ON_SN;
+    bottom[SNO] = TO_O1;
+    top[ZFO] = zft_node;
+    bottom[ZFO] = TO_O1;
 
     // SN island and A1
     if (closed(res_d)) begin
