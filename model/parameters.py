@@ -20,6 +20,7 @@ CAPACITOR_NAMES = ([f"cx{i}" for i in range(4)] + [f"cy{i}" for i in range(4)]
 PARASITIC_NAMES = ["cp_sn", "cp_zft", "c_sn_o1", "c_zft_o1"]
 BLOCK_NAMES = ["a1_gain_db", "a1_offset_mv", "a1_input_ff", "a1_feedback_ff", "sres_fc",
                "a2_offset_mv"]
+BLOCK_FIGURES = ["a1_gain_db", "a1_offset_mv", "sres_fc", "a2_offset_mv"]
 PLUSARG_NAMES = CAPACITOR_NAMES + PARASITIC_NAMES + ["a1_gain_db", "a1_offset_mv", "sres_fc",
                                                      "a2_offset_mv", "o1_swing_v"]
 
