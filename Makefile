@@ -83,7 +83,7 @@ convert: rtl
 	  line=$$(grep -h '^conversion:' $(CONVERT_RUN)/$(CORNER)_vector_$(VECTOR)*/run.log 2>/dev/null); \
 	  if [ -n "$$line" ]; then echo "$$line"; else tail -20 build/convert.log; exit 1; fi
 
-signoff: rtl
+signoff: rtl model
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -93,7 +93,7 @@ signoff: rtl
 crossings: rtl layout
 	signoff run crossings/crossings.toml
 
-test: rtl rtl-test arrays-check layout budget pytest signoff
+test: rtl rtl-test model arrays-check layout budget pytest signoff
 
 clean:
 	rm -rf build

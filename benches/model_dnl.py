@@ -11,9 +11,10 @@ from spicerun import MeasureError, signoff_environment  # noqa: E402
 import conversions  # noqa: E402
 import parameters  # noqa: E402
 
-# x = y runs, and the ramp that brackets every transition at 1/8 LSB before ten halvings
+# x = y runs, and the ramp that brackets every transition at 1/8 LSB before ten halvings.
+# It runs past full scale, where O1 clips, so that a gain error cannot hide an end code.
 DNL_GAINS = (1, 15)
-RAMP = (-1.02, 1.02, 1.0 / 1024)
+RAMP = (-1.2, 1.2, 1.0 / 1024)
 HALVINGS = 10
 
 
@@ -41,14 +42,6 @@ def main():
         for name, value in values.items():
             print(f"{name} = {value:.6g}")
 
-        worst = 0.0
-        for gain in DNL_GAINS:
-            value, code = linearity(plusargs, folder, gain)
-            print(f"dnl_x{gain}_lsb = {value:.6f}")
-            print(f"dnl_x{gain}_code = {code}")
-            worst = max(worst, value)
-        print(f"dnl_lsb = {worst:.6f}")
-
         vectors = conversions.grid()
         codes = conversions.convert(vectors, plusargs, folder / "grid")
         error, (sign, x, y, vdiff) = conversions.worst_error(vectors, codes)
@@ -57,6 +50,15 @@ def main():
         print(f"grid_worst_y = {y}")
         print(f"grid_worst_vdiff_v = {vdiff:.6f}")
         print(f"grid_error_lsb = {error:.6f}")
+        print(f"grid_rounding_misses = {conversions.rounding_misses(vectors, codes)}")
+
+        worst = 0.0
+        for gain in DNL_GAINS:
+            value, code = linearity(plusargs, folder, gain)
+            print(f"dnl_x{gain}_lsb = {value:.6f}")
+            print(f"dnl_x{gain}_code = {code}")
+            worst = max(worst, value)
+        print(f"dnl_lsb = {worst:.6f}")
     except (MeasureError, conversions.ModelError) as error:
         print(f"model_dnl: {error}", file=sys.stderr)
         return 1

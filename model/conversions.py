@@ -83,39 +83,45 @@ def transitions(code_at, low, high, step, halvings, lowest=-FULL_SCALE + 1, high
 
     code_at takes a list of inputs and returns their codes. A ramp from low to high in
     steps of step brackets each transition, and every bracket is then halved together.
-    A transition that the ramp does not bracket fails.
+    A transition that the ramp never crosses is None, as for a missing end code.
     """
     count = int(round((high - low) / step)) + 1
     ramp = [low + index * step for index in range(count)]
     codes = code_at(ramp)
-    if codes[0] >= lowest or codes[-1] < highest:
-        raise ModelError(f"the ramp from {low} to {high} does not span codes {lowest} to {highest}")
-    brackets = {}
+    brackets, edges = {}, {}
     for target in range(lowest, highest + 1):
-        upper = next(index for index, code in enumerate(codes) if code >= target)
-        brackets[target] = [ramp[upper - 1], ramp[upper]]
+        upper = next((index for index, code in enumerate(codes) if code >= target), None)
+        if upper is None or upper == 0:
+            edges[target] = None
+        else:
+            brackets[target] = [ramp[upper - 1], ramp[upper]]
     for _ in range(halvings):
         targets = list(brackets)
         middles = [(brackets[target][0] + brackets[target][1]) / 2 for target in targets]
         for target, middle, code in zip(targets, middles, code_at(middles)):
             brackets[target][1 if code >= target else 0] = middle
-    return {target: sum(bracket) / 2 for target, bracket in brackets.items()}
+    edges.update({target: sum(bracket) / 2 for target, bracket in brackets.items()})
+    return dict(sorted(edges.items()))
 
 
 def dnl(edges):
     """Worst |DNL| in LSB and its code, from the transitions, by the mean code width.
 
-    The end codes have one edge only and are not judged.
+    The end codes have one edge only and are not judged. A code whose edge the ramp
+    never crossed, or that is no wider than zero, is missing and reads 1 LSB.
     """
     targets = sorted(edges)
     if len(targets) < 3:
         raise ModelError("too few transitions for a DNL")
+    missing = [target for target in targets if edges[target] is None]
+    if missing:
+        return 1.0, missing[0]
     mean = (edges[targets[-1]] - edges[targets[0]]) / (len(targets) - 1)
     if mean <= 0:
         raise ModelError("the transitions do not rise with the input")
     worst_code, worst = None, -1.0
     for lower, upper in zip(targets, targets[1:]):
-        value = (edges[upper] - edges[lower]) / mean - 1.0
+        value = max((edges[upper] - edges[lower]) / mean - 1.0, -1.0)
         if abs(value) > worst:
             worst_code, worst = lower, abs(value)
     return worst, worst_code
@@ -145,3 +151,13 @@ def worst_error(vectors, codes):
     errors = [abs(code - ideal_code(*vector)) for vector, code in zip(vectors, codes)]
     index = max(range(len(errors)), key=errors.__getitem__)
     return errors[index], vectors[index]
+
+
+def rounding_misses(vectors, codes):
+    """Vectors off a code edge whose code is not the rounded ideal."""
+    misses = 0
+    for vector, code in zip(vectors, codes):
+        ideal = ideal_code(*vector)
+        if abs(abs(ideal - round(ideal)) - 0.5) > 1e-6 and code != round(ideal):
+            misses += 1
+    return misses

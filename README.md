@@ -62,8 +62,9 @@ Every figure below comes from `signoff run signoff/albite.toml` in .ci/run on a 
 of this version (25 minutes on 8 cores), unless a row names another run. The arrays are
 drawn and simulated extracted (capacitance only) in every bench; the other blocks are
 schematics (kit transistors and capacitors, estimated wire loads), which is why signoff
-prints "met on the schematic". The model is not built yet. The full table, with the
-project's own block rows, is spec/table.md of that run.
+prints "met on the schematic". The model rows come from later runs named in their lines
+(doc/model.md). The full table, with the project's own block rows, is spec/table.md of
+that run.
 
 | figure | specification | result | source | bench, corner |
 | --- | --- | --- | --- | --- |
@@ -76,7 +77,9 @@ project's own block rows, is spec/table.md of that run.
 | A1 open-loop DC gain, lowest configuration | >= 66 dB | 100.3 dB, reading about 3 dB low (see doc/failures.md) | extracted arrays | a1_loop, slow_cold |
 | A1 settling to 0.5 LSB | <= 500 ns | 373 ns (slow), 318 ns (slow_cold) | extracted arrays | settle, slow and slow_cold |
 | A2 follower phase margin | >= 60 deg | 67.8 deg | schematic | a2_loop, slow |
-| DNL of the model, model against transistors | <= 0.5 LSB, <= 1 LSB | not built yet | | |
+| DNL of the model at x = y | <= 0.5 LSB | 0.049 LSB (0.045 to 0.054 over the corners) | model, extracted capacitors | model_dnl, each corner (see doc/model.md) |
+| error of the model over every x, y and sign | <= 1 LSB (project row) | 0.50 LSB, the rounding alone | model, extracted capacitors | model_dnl, each corner (see doc/model.md) |
+| model against transistors | <= 1 LSB | 0 LSB on vector 2 (126 both); the other runs are left to CI | model and extracted arrays | `signoff sim` convert, typical, vector 2 |
 
 The arrays on their own (signoff/xy_array.toml and signoff/zf_array.toml): no DRC error in
 the kit's KLayout decks, LVS matched, and the extracted coupling from the summing nets to
@@ -92,7 +95,7 @@ doc/crossings.md.
 The machine needs `signoff`, the project's sign-off command. It is not part of this
 repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also
 needs ngspice 45 with d_cosim and Icarus's libvvp, Icarus Verilog, Magic, KLayout, Python
-3.11 with pytest, and the IHP SG13G2 kit under PDK_ROOT.
+3.11 with pytest, Verilator 5 for the model, and the IHP SG13G2 kit under PDK_ROOT.
 
 One conversion at a vector of the specification's table, printing its code and ideal on
 one line (about two minutes at typical):
@@ -116,8 +119,9 @@ the core-minutes it used. `make crossings` runs the specification's crossings ou
 | rtl/ | albite_ctrl.sv (sequencer, SAR register, switch decode), its testbench, the d_cosim wrapper |
 | benches/ | ngspice decks, the logic glue and stimulus they share, and the measurement scripts |
 | budget/ | the error budget from the expanded charge-balance equation and its inputs |
+| model/ | the real-number charge-balance model, its Verilator run top, nominal parameters and parameter runs |
 | tests/ | pytest for the measurement code, with cases/ and faults/ |
-| doc/ | design review, design failures, error budget, crossings, layout notes and pictures |
+| doc/ | design review, design failures, error budget, model, crossings, layout notes and pictures |
 | signoff/ | albite.toml, the copied limits, the arrays' own configurations, pending |
 | crossings/ | the configuration of the crossings pass, outside CI |
 
@@ -138,6 +142,8 @@ run's are in brackets.
 | settle | whole circuit, x = -15, y = 1, to the MSB decision | about 2 minutes at each slow corner |
 | powerup | whole circuit with buffers on VDDD, both supply orders, to the ZERO decision | 1.3 to 3.8 minutes a run, four runs [1.6 to 4.2] |
 | a1_loop | command, ten AC runs with the arrays, A2 and the bias | about 1 minute |
+| model_dnl | command, three block decks, then 400 000 conversions on the model | about 35 seconds a corner |
+| convert (post) | the three block decks and the run's vector on the model | about 6 seconds a run |
 | a1_ota | A1 in a SAMPLE loop | under 1 minute |
 | a1_noise | A1's input noise for the budget's estimate; no row uses it, so it runs only by `signoff sim` | seconds |
 | a2_loop, a2_decide | A2 follower loop, A2 through four conversions | seconds, 30 seconds |

@@ -1,0 +1,90 @@
+# Charge-balance model
+
+model/albite_model.sv is a real-number model of the converter's analog part, driven by the
+sequencer's own switch drives. It works the expanded charge-balance equation of Watanabe
+and Temes ("A Switched-Capacitor Multiplier/Divider with Digital and Analog Outputs",
+section III) event by event instead of in closed form. Every capacitor keeps its top-plate
+charge. At each change of a switch or an input, the charge of each floating island (SN,
+and ZFT while Szf is open) is kept, Sres adds its charge as it opens, and the island is
+solved together with A1 (O1 = A (vos - V(SN)), clipped at VCM +- 1.05 V). A capacitor whose
+bottom plate is left floating keeps its charge. A2 stores O1 as the hold opens and decides
+Vx - Vy against its threshold once the hold is open, the clamp released and Cc out.
+
+The drives pass through fixed delays that stand for the two shifter flavours: the early
+ones (Sres, Szf, the hold, Sc, the clamp) open after 4 ns and close after 14 ns, the late
+ones (every bottom plate and the xy top gates) 5 ns later on both edges. Sres therefore
+opens before a bottom plate moves, and the hold before a top gate leaves SN. Settling is
+not modelled: every island is at its final value at once.
+
+## Parameters
+
+Every parameter is a plusarg, read once at time 0, and a missing one stops the model.
+model/nominal.args holds the design values (ideal units, 84 dB, no residues).
+
+| plusarg | unit | what it is | taken from |
+| --- | --- | --- | --- |
+| cx0 to cx3, cy0 to cy3 | fF | Cx and Cy bits | the netlist, top net to bottom net (xtop2 to xbot2) |
+| cz0 to cz7, cf | fF | Cz elements (cz0 the half element) and CF | the netlist, ZFT or SN to zbot0 to zbot7, fbot |
+| cp_sn | fF | SN to fixed nets | the netlist's SN caps, A1's input capacitance, the core's wire estimate |
+| cp_zft | fF | ZFT to fixed nets | the netlist |
+| c_sn_o1, c_zft_o1 | fF | SN and ZFT to O1 | the netlist, and A1's own SN-O1 capacitance |
+| a1_gain_db | dB | A1 open-loop DC gain | a1 block run, AC at 10 Hz about the reset operating point |
+| a1_offset_mv | mV | A1 input offset | a1 block run, O1 - VCM at the reset operating point |
+| sres_fc | fC | net charge Sres leaves on SN as it opens | sres block run, -Cy (O1 - VCM) after a transfer at VIN = VCM, x = y = 1 |
+| a2_offset_mv | mV | Vx - Vy at which A2's decision turns after the hold | a2 block run, eight halvings from +-0.5 LSB |
+| o1_swing_v | V | A1 clipping about VCM | fixed at 1.05 V, the linear range that a1_ota holds |
+
+A cap_cmim in the netlist takes the kit's value at the run's corner, which the a1 deck
+prints for one MIM of each size. Extracted devices are renumbered, so capacitors are
+mapped to bits by net name, and a bottom net with no capacitor fails the run. A capacitor
+between two top-side nets is left out, because the nets are either joined or one of them
+floats. The parasitics of each xy top net and the junctions of the top gates and Szf are
+left out as well. Only the finite-gain term sees them, below 0.001 LSB at 100 dB.
+
+## Benches
+
+`make model` builds the model with the sequencer under Verilator into
+build/model/obj/albite_run. It converts a list of `x_sign x y VIN-VCM` lines
+(+vectors=FILE) or one vector (+x_sign, +x, +y, +vdiff), back to back at 1 MHz, and
+prints `z = CODE` for each.
+
+- model_dnl (command bench) runs the three block decks through $SIGNOFF_HEADER and
+  $SIGNOFF_NETLIST, maps the arrays' capacitors, and prints the parameters. It then
+  prints grid_error_lsb, the worst |z - ideal| over every sign, x and y with VIN - VCM at
+  quarter-LSB steps of the code within +-1.5 V (393722 conversions), and dnl_lsb, the worst
+  DNL at x = y = 1 and x = y = 15 by the mean code width, from transitions found to
+  1/8192 LSB. About 35 s of one core a corner.
+- The convert bench's post script (benches/model_agreement.py) repeats the block runs at
+  the run's corner, converts the run's vector on the model and prints model_code and
+  model_diff_lsb. About 6 s of one core a run.
+
+A post script is given SIGNOFF_HEADER, but the file is not there, so the script takes the
+header from the top of the run's deck, every line before the netlist's include.
+
+## Results
+
+Typical is from `signoff sim signoff/albite.toml model_dnl --corner typical`. The other
+corners are the clean model_dnl runs of a faults check (`signoff run --only faults,spec`)
+on a reduced configuration that held only model_dnl, its row and its fault. The arrays are
+extracted in both.
+
+| corner | A1 gain | A1 offset | Sres charge | A2 threshold | dnl_lsb (code) | grid_error_lsb |
+| --- | --- | --- | --- | --- | --- | --- |
+| typical | 105.3 dB | -0.34 mV | -0.29 fC | 0.14 mV | 0.049 (-63) | 0.50 |
+| slow | 105.2 dB | -0.32 mV | -0.30 fC | 0.17 mV | 0.045 (-63) | 0.50 |
+| slow_cold | 102.9 dB | -0.36 mV | -0.31 fC | 0.11 mV | 0.045 (-63) | 0.50 |
+| fast | 104.0 dB | -0.40 mV | -0.11 fC | -0.08 mV | 0.054 (-63) | 0.50 |
+
+The worst DNL is the MSB step of Cz: element 7 is 24.8 fF short of the other six together,
+against a 26.1 fF unit (typical). A grid error of 0.50 is the rounding alone at a code
+edge, and no vector off an edge missed its rounded code.
+
+The model gave 126 on vector 2 at typical, as the transistors did (model_diff_lsb = 0,
+`signoff sim signoff/albite.toml convert --corner typical --at vector=2`). The other
+vectors and corners of model_agreement run only in CI so far.
+
+## Planted fault
+
+tests/faults/a1_boost_wrong_node.patch connects the output-side top boost to the
+mirror-side fold node. A1 then reads 62 dB and its Sres run 208 fC at typical, and
+model_grid_error fails at every corner (29.75 to 33.25 LSB).
