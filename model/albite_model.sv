@@ -14,7 +14,7 @@ module albite_model (
   // SHIFTER DELAYS
   // Every gate opens before any gate closes, and the late flavour trails the early one
   // by 5 ns on both edges, so Sres and the hold open before a bottom plate or a top gate
-  // moves. The values are round figures of the ls_up bench, in ns.
+  // moves. The values, in ns, are round figures inside the ls_up rows, not measurements.
   localparam int EARLY_OPEN  = 4;
   localparam int EARLY_CLOSE = 14;
   localparam int LATE_OPEN   = 9;
@@ -126,7 +126,7 @@ module albite_model (
 
   task automatic place_bottom(input int i, input logic to_a, input real a, input logic to_b,
                               input real b, input logic to_o1);
-    if (closed(to_a) && closed(to_b))
+    if (closed(to_a) + closed(to_b) + closed(to_o1) > 1)
       $error("albite_model: bottom plate of capacitor %0d driven from two levels", i);
     if (closed(to_a))       begin bottom[i] = DRIVEN; level[i] = a; end
     else if (closed(to_b))  begin bottom[i] = DRIVEN; level[i] = b; end
