@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/albite_ctrl.sv
 VVP := build/rtl/albite_ctrl.vvp
 
-.PHONY: all rtl rtl-test flow arrays-check layout pictures budget pytest convert signoff crossings mismatch-record transitions-record plots test clean
+.PHONY: all rtl rtl-test model flow arrays-check layout pictures budget pytest convert signoff crossings mismatch-record transitions-record plots test clean
 
 all: rtl
 
@@ -28,6 +28,19 @@ rtl-test:
 # The sequencer through the stock ORFS flow, in build/flow
 flow:
 	flow/run.sh
+
+# MODEL
+# The charge-balance model and the sequencer under Verilator, one vector list a call.
+MODEL_SOURCES := model/albite_run.sv model/albite_model.sv $(RTL)
+MODEL_RUN := build/model/obj/albite_run
+
+model: $(MODEL_RUN)
+
+$(MODEL_RUN): $(MODEL_SOURCES)
+	mkdir -p build/model
+	verilator --binary --timing -j 2 --timescale 1ns/1ps -CFLAGS -O2 --top-module albite_run \
+	  -Mdir build/model/obj -o albite_run $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
+	  || { tail -20 build/model/verilator.log; exit 1; }
 
 # CELLS
 arrays-check:
@@ -88,7 +101,7 @@ convert: rtl
 	  line=$$(grep -h '^conversion:' $(CONVERT_RUN)/$(CORNER)_vector_$(VECTOR)*/run.log 2>/dev/null); \
 	  if [ -n "$$line" ]; then echo "$$line"; else tail -20 build/convert.log; exit 1; fi
 
-signoff: rtl
+signoff: rtl model
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -106,7 +119,7 @@ transitions-record: rtl layout
 crossings: rtl layout
 	signoff run crossings/crossings.toml
 
-test: rtl rtl-test arrays-check layout budget pytest signoff
+test: rtl rtl-test model arrays-check layout budget pytest signoff
 
 clean:
 	rm -rf build
