@@ -123,6 +123,12 @@ went in.
   - A zero step (3 us, typical, two runs sharing the machine) gained little from the
     larger step, 47.5 s at 10 ns and 48.5 s at 20 ns: of its 1796 time points, 469 fall in the first microsecond, while the supplies
     ramp, and 276 to 321 at each of its four clock edges.
+  - The zero search's first bracket narrowed again, to +-1/16 LSB with three halvings,
+    which keeps the 1/64 LSB step in three runs a sample instead of four. The widest
+    sample landed so far is 3/128 LSB, and a sample beyond the bracket's last tried point
+    (3/64 LSB) widens it, four times at most, out to 3.7 LSB. Samples 1 and 2 at typical
+    took the same decisions as before (`signoff sim signoff/albite.toml zero --corner
+    typical --samples 2`, 52 to 58 s a run). Kept.
 - Best figure: 120 s at typical (vector 2, extracted arrays, four runs sharing the machine).
   In CI, with eight runs sharing the machine, a conversion took 2.65 minutes on average
   and .ci/run 170.5 core-minutes; a second clean-clone run of the same circuits and
