@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/albite_ctrl.sv
 VVP := build/rtl/albite_ctrl.vvp
 
-.PHONY: all rtl rtl-test model flow arrays-check layout pictures budget pytest convert signoff crossings mismatch-record transitions-record plots test clean
+.PHONY: all rtl rtl-test model flow arrays-check layout pictures budget pytest convert signoff crossings mismatch-record transitions-record model-records plots test clean
 
 all: rtl
 
@@ -114,6 +114,15 @@ mismatch-record: rtl layout
 
 transitions-record: rtl layout
 	signoff sim records/records.toml transitions --corner typical
+
+# The model's transfer curves and capacitor mismatch draws, a few core-minutes, then the
+# transfer plot of doc/ from the x = y = 1 table.
+MODEL_RECORDS := build/signoff/records.sim.model_records/spec/model_records/typical
+model-records: model layout
+	signoff sim records/records.toml model_records --corner typical
+	test -x $(PLOT_PYTHON) || python3 -m venv build/venv
+	$(PLOT_PYTHON) -c 'import matplotlib' 2>/dev/null || $(PLOT_PYTHON) -m pip install -q matplotlib
+	$(PLOT_PYTHON) doc/plots.py transfer $(MODEL_RECORDS)/transfer_x1y1.txt
 
 # The specification's crossings, outside CI; results go to doc/crossings.md.
 crossings: rtl layout

@@ -94,16 +94,18 @@ def settle(slow, slow_cold):
 
 
 def transfer(path):
-    vin, code, dnl = columns(path, 3)
-    figure, (curve, error) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
-    curve.step([v * 1000 for v in vin], code, where="post", linewidth=0.8)
+    vdiff, code, dnl, _ = columns(path, 4)
+    millivolts = [v * 1000 for v in vdiff]
+    figure, (curve, error) = plt.subplots(2, 1, figsize=(5, 4), sharex=True,
+                                          gridspec_kw={"height_ratios": [2, 1]})
+    curve.step(millivolts, code, where="post", linewidth=0.8)
     curve.set_ylabel("code")
-    error.plot([v * 1000 for v in vin], dnl, linewidth=0.8)
+    error.plot(millivolts, dnl, linewidth=0.8)
     error.set_ylabel("DNL (LSB)")
     error.set_xlabel("VIN - VCM (mV)")
     for axes in (curve, error):
         axes.grid(True, linewidth=0.3)
-    curve.set_title("model transfer at x = y = 1, extracted capacitor ratios, typical")
+    curve.set_title("model transfer at x = y = 1, extracted arrays, typical", fontsize=9)
     save(figure, "transfer")
 
 

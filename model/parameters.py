@@ -107,8 +107,15 @@ def bottom_of(net):
     return "cf" if net.lower() == "fbot" else None
 
 
-def map_capacitors(netlist_text, mim_farads):
-    """The model's capacitances in fF, mapped to bits by net name.
+TOP_SIDE = {"xy_array": {"sn"} | {f"xtop{i}" for i in range(4)} | {f"ytop{i}" for i in range(4)},
+            "zf_array": {"sn", "zft"}}
+EXPECTED_NETS = {"xy_array": {"sn"} | {f"{kind}{i}" for kind in ("xtop", "xbot", "ytop", "ybot")
+                                       for i in range(4)},
+                 "zf_array": {"zft", "fbot"} | {f"zbot{i}" for i in range(8)}}
+
+
+def target_of(block, plus, minus):
+    """The model capacitance that a capacitor between plus and minus adds to, or None.
 
     A capacitor between a bottom-plate net (xbot2, zbot0, fbot) and a net on the summing
     side (SN, the xy top nets, ZFT) is part of that bit, whatever the device, so fringe
@@ -116,42 +123,64 @@ def map_capacitors(netlist_text, mim_farads):
     a conversion are the parasitics of SN and ZFT. A cap between two top-side nets is
     left out: the nets are joined, or one of them floats.
     """
+    top_side = TOP_SIDE[block]
+    a, b = plus.lower(), minus.lower()
+    for near, far in ((a, b), (b, a)):
+        if near not in top_side:
+            continue
+        bit = bottom_of(far)
+        if bit:
+            return bit
+        if far == "o1":
+            return "c_sn_o1" if near == "sn" else "c_zft_o1"
+        if far in top_side or near.startswith(("xtop", "ytop")):
+            return None
+        return "cp_sn" if near == "sn" else "cp_zft"
+    return None
+
+
+def mapped_capacitors(netlist_text):
+    """(block, target or None, farads or None, size or None) of every array capacitor;
+    a bottom net with no capacitor fails."""
     blocks = read_subcircuits(netlist_text, ARRAYS)
-    values = {name: 0.0 for name in CAPACITOR_NAMES + PARASITIC_NAMES}
-    top_side = {"xy_array": {"sn"} | {f"xtop{i}" for i in range(4)} | {f"ytop{i}" for i in range(4)},
-                "zf_array": {"sn", "zft"}}
+    found = []
     for block, lines in blocks.items():
         nets = set()
         for plus, minus, farads, size in capacitors(lines):
             nets.update((plus.lower(), minus.lower()))
-            if size:
-                if size not in mim_farads:
-                    raise MeasureError(f"no value for the cap_cmim of size {size}")
-                farads = mim_farads[size]
-            femto = farads * 1e15
-            a, b = plus.lower(), minus.lower()
-            for near, far in ((a, b), (b, a)):
-                if near not in top_side[block]:
-                    continue
-                bit = bottom_of(far)
-                if bit:
-                    values[bit] += femto
-                elif far == "o1":
-                    values["c_sn_o1" if near == "sn" else "c_zft_o1"] += femto
-                elif far in top_side[block] or near.startswith(("xtop", "ytop")):
-                    pass
-                else:
-                    values["cp_sn" if near == "sn" else "cp_zft"] += femto
-        expected = ({"sn"} | {f"{kind}{i}" for kind in ("xtop", "xbot", "ytop", "ybot") for i in range(4)}
-                    if block == "xy_array"
-                    else {"zft", "fbot"} | {f"zbot{i}" for i in range(8)})
-        missing = sorted(expected - nets)
+            found.append((block, target_of(block, plus, minus), farads, size))
+        missing = sorted(EXPECTED_NETS[block] - nets)
         if missing:
             raise MeasureError(f"{block}: no capacitor on " + ", ".join(missing))
+    return found
+
+
+def map_capacitors(netlist_text, mim_farads):
+    """The model's capacitances in fF, mapped to bits by net name (target_of)."""
+    values = {name: 0.0 for name in CAPACITOR_NAMES + PARASITIC_NAMES}
+    for _, target, farads, size in mapped_capacitors(netlist_text):
+        if size:
+            if size not in mim_farads:
+                raise MeasureError(f"no value for the cap_cmim of size {size}")
+            farads = mim_farads[size]
+        if target:
+            values[target] += farads * 1e15
     for name in CAPACITOR_NAMES:
         if values[name] <= 0.0:
             raise MeasureError(f"no capacitance mapped to {name}")
     return values
+
+
+def mim_units(netlist_text):
+    """The cap_cmim sizes (w, l) that make up each bit of the model, one entry a device."""
+    units = {name: [] for name in CAPACITOR_NAMES}
+    for _, target, _, size in mapped_capacitors(netlist_text):
+        if size and target in units:
+            units[target].append(size)
+    empty = [name for name, sizes in units.items() if not sizes]
+    if empty:
+        raise MeasureError("no cap_cmim in " + ", ".join(empty))
+    return units
 
 
 def wire_loads(core_text, net):

@@ -83,6 +83,86 @@ The model gave 126 on vector 2 at typical, as the transistors did (model_diff_ls
 `signoff sim signoff/albite.toml convert --corner typical --at vector=2`). The other
 vectors and corners of model_agreement run only in CI so far.
 
+## Records
+
+`make model-records` runs the command bench model_records of records/records.toml at
+typical, outside CI, and draws doc/transfer.png from its x = y = 1 table. The parameters
+come from the same block runs and extracted capacitors as model_dnl. The whole run takes
+about 4 minutes of one core (2.4 million conversions).
+
+### Transfer and linearity
+
+Every transition is found as in model_dnl, to 1/8192 LSB, with the ramp scaled by y/x.
+DNL is taken by the mean code width and INL from the line through the end transitions.
+The run folder holds transfer_x1y1.txt, transfer_x15y15.txt and transfer_x15y1.txt, one
+row a transition (VIN - VCM in volts, the code entered, its DNL, the INL there). The end
+code 127 has no upper edge, so its DNL reads nan.
+
+| x, y | worst DNL (code) | worst INL (code) |
+| --- | --- | --- |
+| 1, 1 | 0.049 LSB (-63) | 0.030 LSB (-63) |
+| 15, 15 | 0.049 LSB (-63) | 0.030 LSB (-63) |
+| 15, 1 | 0.049 LSB (-63) | 0.030 LSB (-63) |
+
+![Model transfer and DNL at x = y = 1](transfer.png)
+
+The transitions either side of zero at x = y = 1 compare with the transistor record, which
+was searched in steps of 1/64 LSB.
+
+| transition | model | transistors |
+| --- | --- | --- |
+| +0 to +1 | +0.4650 LSB | +0.4922 LSB |
+| -1 to -0 | -0.5127 LSB | -0.4766 LSB |
+
+The model places both about 0.03 LSB lower than the transistors do, two steps of their
+search.
+
+### Capacitor mismatch
+
+There are 1,000 draws with seed 1. Every cap_cmim device of every bit draws once with the
+kit's sigma (1% divided by the square root of its area in um2) about its value at the
+corner, so a bit of n units draws n times. Fringe and wiring between the plates keep their
+extracted values, and the other parameters stay at typical. Each draw converts:
+
+- the specification's eight vectors,
+- a coarse grid of 860 vectors: both signs, x and y in {1, 2, 4, 8, 15}, and ideal codes
+  a quarter LSB above every twelfth code from -126 to +126 within +-1.5 V,
+- a ramp of 1/64 LSB steps over +-1.5 LSB across the code edge nearest each of the eight
+  vectors, which places that edge.
+
+An exact converter reads 0.25 LSB on every vector, so |z - ideal| moves in steps of
+0.5 LSB. The edge shift is the analog figure behind it and is the one to hold against the
+budget. The worst of each draw gives:
+
+| figure | mean | sigma | mean + 3 sigma | worst (draw) |
+| --- | --- | --- | --- | --- |
+| \|z - ideal\|, eight vectors | 0.258 | 0.061 | 0.440 | 0.75 (69) |
+| \|z - ideal\|, grid and vectors | 0.278 | 0.114 | 0.620 | 0.75 (69) |
+| \|edge shift\|, eight vectors | 0.120 | 0.051 | 0.272 | 0.320 (906) |
+
+All figures are in LSB. The spread of each vector's edge, against the budget's capacitor
+terms (Cx/Cy and Cz/CF at three sigma, added in RSS):
+
+| vector | edge | mean shift | 3 sigma | budget, 3 sigma |
+| --- | --- | --- | --- | --- |
+| 1 | 63.5 | -0.024 | 0.144 | 0.143 |
+| 2 | 126.5 | +0.050 | 0.214 | 0.215 |
+| 3 | 125.5 | +0.097 | 0.212 | 0.214 |
+| 4 | 11.5 | -0.018 | 0.033 | 0.031 |
+| 5 | 124.5 | +0.049 | 0.168 | 0.166 |
+| 6 | 0.5 | +0.011 | 0.019 | 0.006 |
+| 7 | 1.5 | -0.027 | 0.020 | 0.008 |
+| 8 | 126.5 | +0.041 | 0.245 | 0.246 |
+
+The capacitor spread of the model matches the budget's within 0.01 LSB wherever the code
+is large, so the budget's share for capacitor mismatch holds at three sigma. Near zero the
+ramp's own step (0.014 LSB at three sigma) is larger than the capacitor term. A positive
+shift moves the edge away from zero. The mean shifts are the model's systematic error at
+typical, and they differ with the sign of the code (vectors 2 and 3).
+
+On the transistor record's vectors, vector 2 gave 126 in all 1,000 draws and vector 5 gave
+-125 in 999 (-124 once). The eight transistor samples gave exactly these codes every time.
+
 ## Planted fault
 
 tests/faults/a1_boost_wrong_node.patch connects the output-side top boost to the
