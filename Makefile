@@ -108,7 +108,7 @@ signoff: rtl model
 	done
 
 # RECORDS
-# Whole conversions too long for CI, at typical; results go to doc/records.md.
+# Runs too long for CI, at typical; results go to doc/records.md and doc/model.md.
 mismatch-record: rtl layout
 	signoff sim records/records.toml convert --corner typical --at vector=2,5 --samples 8 -j 2
 

@@ -140,6 +140,25 @@ schematic, in the runs named in the README's results unless a row says otherwise
      - The deck prints one line with the vector, the code, the ideal and the error, and the
        make target prints that line and exits 0 once the conversion has run.
      - make convert
+   * - F5
+     - No transistor run converted under mismatch, so the budget's capacitor share at
+       3 sigma rested on the budget alone.
+     - moderate
+     - ``make mismatch-record`` converts vectors 2 and 5 at typical under 8 fixed seeds,
+       and ``make model-records`` converts the same vectors, the eight vectors and a grid
+       under 1,000 capacitor draws on the model with the extracted values.
+     - doc/records.md: every transistor sample read 126 and -125 (0.25 LSB). The model
+       read 126 in every draw and -125 in 999 (-124 once); its 3-sigma edge spread
+       matches the budget's capacitor terms within 0.01 LSB (0.21 LSB at vector 2)
+   * - F6
+     - The first transitions around zero were measured only at the sign threshold, so an
+       offset of the LSB trials alone would go unseen.
+     - moderate
+     - ``make transitions-record`` finds the +0/+1 and -1/-0 transitions at x = y = 1 by a
+       search of whole conversions at typical, and the model finds them at the same
+       parameters.
+     - doc/records.md: +0.4922 and -0.4766 LSB on the transistors (1/64 LSB step),
+       +0.4650 and -0.5127 LSB on the model
    * - F7
      - bias_supply read 0 uA at every corner, because the bias cell has no branch on VDDA.
      - minor
