@@ -101,15 +101,15 @@ def table(rows, values):
 
 def main(argv):
     if len(argv) < 4 or "--values" not in argv:
-        raise SystemExit("usage: figures.py DATASHEET RUN_LABEL CONFIG.toml... --values values.csv...")
+        raise SystemExit("usage: figure_table.py DATASHEET RUN_LABEL CONFIG.toml... --values values.csv...")
     split = argv.index("--values")
     datasheet, label, configs, csvs = Path(argv[1]), argv[2], argv[3:split], argv[split + 1:]
     if not configs or not csvs:
-        raise SystemExit("figures.py: no configuration or no values.csv given")
+        raise SystemExit("figure_table.py: no configuration or no values.csv given")
     text = datasheet.read_text()
     if text.count(BEGIN) != 1 or text.count(END) != 1:
         raise SystemExit(f"{datasheet}: the figure markers are missing or repeated")
-    body = (f"{BEGIN}\n<!-- written by doc/figures.py from the values.csv of {label} -->\n\n"
+    body = (f"{BEGIN}\n<!-- written by doc/figure_table.py from the values.csv of {label} -->\n\n"
             f"{table(rows_of(configs), values_of(csvs))}\n\n{END}")
     head, rest = text.split(BEGIN)
     datasheet.write_text(head + body + rest.split(END)[1])

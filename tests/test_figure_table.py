@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
-import figures  # noqa: E402
+import figure_table as figures  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "figures"
 

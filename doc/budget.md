@@ -33,7 +33,7 @@ This is the budget script's output (a model, not a simulation) for the committed
  15/1 full scale   127.00  -0.116   0.182   0.117  -0.071   0.038   0.050   0.002   0.498
 
 worst vector: 15/1 full scale, total 0.498 LSB (bound 0.5 LSB); systematic terms add, random ones at 3 sigma add in RSS
-noise estimate at x = 15, y = 1, 125 C: 0.135 LSB rms (kT/C and A1 white noise, an estimate)
+noise estimate at x = 15, y = 1, 125 C: 0.096 LSB rms (kT/C and A1 white noise, an estimate)
 
 sizes:
   Cu_xy = 700 fF (smallest that meets the bound: 700 fF)
@@ -51,5 +51,5 @@ sizes:
   0.5 LSB.
 - A1's finite gain enters as 127 x 14.5/A at x = 15, y = 1, 0.12 LSB at 84 dB.
 - The noise figure is an estimate from kT/C and A1's white noise over the SAMPLE loop's
-  bandwidth. ngspice has no periodic noise analysis, and the input-referred density in
-  the parameters is a placeholder until A1's .noise run.
+  bandwidth, because ngspice has no periodic noise analysis. The input-referred density
+  in the parameters is A1's .noise figure at slow (a1_noise, schematic).

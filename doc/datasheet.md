@@ -95,6 +95,6 @@ The two arrays as drawn (doc/layout_xy_array.md and doc/layout_zf_array.md).
 ngspice has no periodic noise analysis, and its devices are silent in transient, so the
 converter's noise is an estimate. The error budget (doc/budget.md) takes the kT/C of the
 SN reset and of the Cx sampling, and A1's white noise over the SAMPLE loop's bandwidth,
-and gives 0.135 LSB rms at x = 15, y = 1 and 125 C. A1's input-referred density is
+and gives 0.096 LSB rms at x = 15, y = 1 and 125 C (`make budget`). A1's input-referred density is
 16.4 nV/rtHz at 1 MHz from .noise at slow (ss, 125 C, schematic, `signoff sim
 signoff/albite.toml a1_noise --corner slow`).
