@@ -22,8 +22,9 @@ SOURCES = {
     "logic": "model, RTL",
     "flow": "routed logic",
     "xy_coupling": "extracted",
-    "zf_summing_coupling": "extracted",
+    "zf_coupling": "extracted",
 }
+FIGURE_SOURCES = {"convert.model_diff_lsb": "model against extracted arrays"}
 
 
 def rows_of(paths):
@@ -93,7 +94,7 @@ def table(rows, values):
             cells.append(f"{worst(row, numbers):.4g}" if numbers else "")
         if not found:
             cells = ["not measured"] + [""] * (len(CORNERS) - 1)
-        source = SOURCES.get(bench, "schematic")
+        source = FIGURE_SOURCES.get(row["figure"], SOURCES.get(bench, "schematic"))
         lines.append(f"| {name} | {limit_text(row)} | " + " | ".join(cells)
                      + f" | {row.get('unit', '')} | {source} |")
     return "\n".join(lines)

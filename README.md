@@ -59,12 +59,13 @@ input vector and two output words instead of a single output vector.
 ## Results
 
 Every figure below comes from `signoff run signoff/albite.toml` in .ci/run on a clean clone
-of this version (25 minutes on 8 cores), unless a row names another run. The arrays are
-drawn and simulated extracted (capacitance only) in every bench; the other blocks are
-schematics (kit transistors and capacitors, estimated wire loads), which is why signoff
-prints "met on the schematic". The model rows come from later runs named in their lines
-(doc/model.md). The full table, with the project's own block rows, is spec/table.md of
-that run.
+of commit 9e00503 (27.6 minutes on 8 cores), which ended SIGNOFF PASS on albite, xy_array
+and zf_array (45 of 45 rows, and the three planted faults of albite and the layout fault
+caught). The arrays are drawn and simulated extracted (capacitance only) in every
+whole-circuit bench and in a1_loop; the other blocks are schematics (kit transistors and
+capacitors, estimated wire loads), which is why signoff prints "met on the schematic". The
+model rows use the capacitors of the extracted arrays. doc/datasheet.md holds every row at
+each corner.
 
 | figure | specification | result | source | bench, corner |
 | --- | --- | --- | --- | --- |
@@ -77,9 +78,17 @@ that run.
 | A1 open-loop DC gain, lowest configuration | >= 66 dB | 100.3 dB, reading about 3 dB low (see doc/failures.md) | extracted arrays | a1_loop, slow_cold |
 | A1 settling to 0.5 LSB | <= 500 ns | 373 ns (slow), 318 ns (slow_cold) | extracted arrays | settle, slow and slow_cold |
 | A2 follower phase margin | >= 60 deg | 67.8 deg | schematic | a2_loop, slow |
-| DNL of the model at x = y | <= 0.5 LSB | 0.049 LSB (0.045 to 0.054 over the corners) | model, extracted capacitors | model_dnl, each corner (see doc/model.md) |
-| error of the model over every x, y and sign | <= 1 LSB (project row) | 0.50 LSB, the rounding alone | model, extracted capacitors | model_dnl, each corner (see doc/model.md) |
-| model against transistors | <= 1 LSB | 0 LSB on vector 2 (126 both); the other runs are left to CI | model and extracted arrays | `signoff sim` convert, typical, vector 2 |
+| DNL of the model at x = y | <= 0.5 LSB | 0.054 LSB worst (0.045 to 0.054 over the corners) | model, extracted capacitors | model_dnl, fast |
+| error of the model over every x, y and sign | <= 1 LSB (project row) | 0.50 LSB, the rounding alone | model, extracted capacitors | model_dnl, every corner |
+| model against transistors | <= 1 LSB | 0 LSB, the same code on all 32 conversions | model against extracted arrays | convert (post script), every corner |
+| sequencer around the model | no failure, no unknown after reset | 0 failures in 1491 conversions, 0 unknown outputs | model and RTL | logic, no corner |
+| sequencer through the stock flow | no violation, slack >= 0 | 0 violations, setup 8.34 ns, hold 0.11 ns (slow and fast Liberty, 5% derate) | routed logic | flow, no corner |
+
+At slow_cold the operating point at t = 0, with every source at 0 V, needs ngspice's
+transient fallback in convert and settle, because the unselected top plate ytop1 is reached
+only by capacitors and off gates and the matrix is singular at -40 C. With both supplies at
+0 V no latch has a state to hold yet, so the fallback's start is the one that the runs
+intend, and every figure of those runs is met. signoff notes it for both benches.
 
 The arrays on their own (signoff/xy_array.toml and signoff/zf_array.toml): no DRC error in
 the kit's KLayout decks, LVS matched, and the extracted coupling from the summing nets to
@@ -128,26 +137,28 @@ the core-minutes it used. `make crossings` runs the specification's crossings ou
 
 ## Benches and their cost
 
-One core each, on the extracted arrays. Two runs of .ci/run on clean clones of the same
-circuits and benches took 170.5 core-minutes (24.5 minutes on 8 cores) and then 197.7
-(28 minutes), with nothing in the circuits or benches changed; in the second, a
-conversion at typical took 3.4 minutes instead of 2.1. The 150 planned are missed in
-both, and the 180 allowed in the second (see signoff/pending, convert_cost and ci_cost).
-The times below are from the first run, with eight runs sharing the machine; the second
-run's are in brackets.
+One core each, on the extracted arrays. .ci/run on a clean clone of commit 9e00503 took
+186.9 core-minutes (27.6 minutes on 8 cores), against the 150 aimed at and the 180 allowed
+(see signoff/pending, convert_cost and ci_cost). Three earlier runs, without the model,
+logic and flow benches and with four zero runs a sample, took 170.5, 197.7 and 165.7
+core-minutes with nothing in the circuits changed between them, so the machine's own
+speed moves the figure by about a sixth. On the day of the last run, vector 2 at typical
+took 163 s of one core alone, against 120 s with four runs sharing the machine on the day
+of the first. The times below are from the last run, with eight runs sharing the machine.
 
 | bench | form | cost |
 | --- | --- | --- |
-| convert | whole circuit with the logic, one conversion from 0 V supplies | 2.65 minutes on average: about 2.1 at typical, 2.3 at slow, 2.7 at slow_cold, 3.5 at fast (3.8 at most) [3.3 on average, 3.7 at most]; vector 2 at typical took 2 minutes with four runs sharing the machine |
-| zero | command, four runs to the ZERO decision (1/64 LSB), one ngspice process each | four runs of about 55 seconds a sample (3.4 to 4.1 minutes) [3.7 to 4.4 minutes] |
+| convert | whole circuit with the logic, one conversion from 0 V supplies | 3.1 minutes on average: 2.8 at typical, 2.9 at slow, 3.2 at slow_cold, 3.5 at fast (3.7 at most) |
+| zero | command, three runs to the ZERO decision (1/64 LSB), one ngspice process each | three runs of about a minute a sample, 50 minutes for the 16 samples |
 | settle | whole circuit, x = -15, y = 1, to the MSB decision | about 2 minutes at each slow corner |
-| powerup | whole circuit with buffers on VDDD, both supply orders, to the ZERO decision | 1.3 to 3.8 minutes a run, four runs [1.6 to 4.2] |
+| powerup | whole circuit with buffers on VDDD, both supply orders, to the ZERO decision | 2.3 minutes a run on average, four runs |
 | a1_loop | command, ten AC runs with the arrays, A2 and the bias | about 1 minute |
-| model_dnl | command, three block decks, then 400 000 conversions on the model | about 35 seconds a corner |
+| model_dnl | command, three block decks, then 400 000 conversions on the model | about 32 seconds a corner |
 | convert (post) | the three block decks and the run's vector on the model | about 6 seconds a run |
 | a1_ota | A1 in a SAMPLE loop | under 1 minute |
 | a1_noise | A1's input noise for the budget's estimate; no row uses it, so it runs only by `signoff sim` | seconds |
 | a2_loop, a2_decide | A2 follower loop, A2 through four conversions | seconds, 30 seconds |
 | ls_up, ls_down, bias | shifter timing through the kit's buffer, decision shifter, mirrors | seconds |
 | logic | command, the sequencer's testbench around the model (1491 conversions and the switch-order checks) and its reset test, in Icarus, at no corner | about 20 seconds |
+| flow | command, the sequencer through the stock ORFS flow on two threads, then OpenROAD's timing at the slow and fast Liberty corners | about 2 minutes, 2.6 core-minutes |
 | xy_coupling, zf_summing_coupling | extracted capacitances of each array | seconds, with DRC, LVS and extraction |

@@ -16,6 +16,27 @@ out. A1 stores its own offset on Cy or CF while it is in reset, so neither offse
 the code. A SystemVerilog sequencer on sg13g2_stdcell runs the conversion, and level
 shifters carry its 47 switch drives from the 1.2 V logic to the 3.3 V switches.
 
+## Main figures
+
+From .ci/run on a clean clone of commit 9e00503, at the four corners: typical (tt, 3.3 V,
+27 C), slow (ss, 3.0 V, 125 C), slow_cold (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, -40 C),
+with VDDD at 1.2, 1.08, 1.08 and 1.32 V. Every limit is the specification's.
+
+| figure | limit | result | source |
+| --- | --- | --- | --- |
+| conversion error, eight vectors, every corner | <= 1 LSB | 0.25 LSB worst, every code exact to the rounding (63, 126, -126, -12, -125, 1, -1, 127) | extracted arrays |
+| VDDA current over a conversion, typical | <= 400 uA | 212 to 233 uA | extracted arrays |
+| code at VIN = VCM, 16 mismatch samples, typical | mean within +-0.5 LSB, sigma <= 0.3 LSB | mean -0.0078 LSB, sigma 0.0099 LSB at a 1/64 LSB step | extracted arrays |
+| A1 phase margin and DC gain with the arrays as load | >= 60 deg, >= 66 dB | 84.5 deg (slow), 100.3 dB (slow_cold) | extracted arrays |
+| A1 settling to 0.5 LSB, slow at 3.0 V | <= 500 ns | 373 ns (125 C), 318 ns (-40 C) | extracted arrays |
+| model DNL at x = y | <= 0.5 LSB | 0.045 to 0.054 LSB | model, extracted capacitors |
+| model against transistors, eight vectors, every corner | <= 1 LSB | 0 LSB, the same code on every run | model against extracted arrays |
+| sequencer | no failure, no unknown after reset, no violation or negative slack | 0 failures in 1491 conversions, 0 unknowns, 0 violations, setup 8.34 ns, hold 0.11 ns | model and RTL, routed logic |
+
+The records outside CI (doc/records.md and doc/model.md) add conversions under mismatch,
+the first transitions around zero, the full transfer curve and the error over 1,000
+capacitor draws.
+
 ## Ports
 
 | port | direction | domain | function |
@@ -60,13 +81,13 @@ scale A1 clips and every trial keeps its sign, so Z = +-127.
 
 A conversion of vector 2 (x = 15, y = 1, VIN - VCM = 65.76 mV, code 126) at typical, with
 the extracted arrays (`signoff sim signoff/albite.toml convert --corner typical --at
-vector=2`): O1 holds Vx at about 2.49 V at the end of SAMPLE, returns to VCM in ZERO and
+vector=2` on commit a1aa5f8): O1 holds Vx at about 2.49 V at the end of SAMPLE, returns to VCM in ZERO and
 POLARITY, and climbs towards Vx with each kept trial.
 
 ![O1 over one conversion](o1_conversion.png)
 
 A1's loop gain in each of its ten configurations, with the extracted arrays as its load, at
-slow (`signoff sim signoff/albite.toml a1_loop --corner slow`). The worst phase margin is
+slow (`signoff sim signoff/albite.toml a1_loop --corner slow` on commit a1aa5f8). The worst phase margin is
 84.5 deg.
 
 ![A1 loop gain](a1_loop.png)
@@ -74,12 +95,13 @@ slow (`signoff sim signoff/albite.toml a1_loop --corner slow`). The worst phase 
 A1's settling after the three hardest steps of a conversion at x = -15, y = 1 (the
 SAMPLE transfer at the smallest feedback factor, the POLARITY reset into the negative zero
 state and the MSB trial), at slow and slow_cold on the extracted arrays (`signoff sim
-signoff/albite.toml settle --corner slow,slow_cold`). The band is 0.5 LSB.
+signoff/albite.toml settle --corner slow,slow_cold` on commit a1aa5f8). The band is 0.5 LSB.
 
 ![settling](settle.png)
 
 The model's transfer curve and DNL at x = y = 1, with the extracted capacitor ratios at
-typical (`make model-records`).
+typical (`make model-records` on commit 7aa752c). The worst DNL is 0.049 LSB and the
+worst INL 0.030 LSB, both at code -63.
 
 ![transfer and DNL](transfer.png)
 
@@ -98,3 +120,68 @@ SN reset and of the Cx sampling, and A1's white noise over the SAMPLE loop's ban
 and gives 0.096 LSB rms at x = 15, y = 1 and 125 C (`make budget`). A1's input-referred density is
 16.4 nV/rtHz at 1 MHz from .noise at slow (ss, 125 C, schematic, `signoff sim
 signoff/albite.toml a1_noise --corner slow`).
+
+## Figures
+
+Every row that signoff judges, with its worst value at each corner. The arrays are drawn
+and simulated extracted (capacitance only) in every whole-circuit bench and in a1_loop,
+and the other blocks are schematics (kit devices with estimated wire loads). Model rows
+use the capacitors of the extracted arrays and the block figures of their own corner.
+Rows without a corner value run at typical alone, or at no corner (logic, flow), or at
+the two process ends (powerup).
+
+<!-- figures: begin -->
+<!-- written by doc/figure_table.py from the values.csv of .ci/run on a clean clone of commit 9e00503 (signoff run of albite, xy_array and zf_array) -->
+
+| row | limit | typical | slow | slow_cold | fast | unit | source |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| convert_typical | <= 1 | 0.25 |  |  |  | LSB | extracted arrays |
+| convert | <= 1 | 0.25 | 0.25 | 0.25 | 0.25 | LSB | extracted arrays |
+| supply_current | <= 400 | 233.2 |  |  |  | uA | extracted arrays |
+| zero_code_mean | >= -0.5 and <= 0.5 (mean of 16) | -0.007812 |  |  |  | LSB | extracted arrays |
+| zero_code_sigma | <= 0.3 (sigma of 16) | 0.009882 |  |  |  | LSB | extracted arrays |
+| zero_code_sigma_stretch | <= 0.1 (sigma of 16), stretch | 0.009882 |  |  |  | LSB | extracted arrays |
+| a1_phase_margin | >= 60 | 87.91 | 84.49 | 88.17 | 86.3 | deg | extracted arrays |
+| a1_dc_gain | >= 66 | 101.9 | 101 | 100.3 | 101.4 | dB | extracted arrays |
+| a1_settle | <= 500 |  | 373.5 | 317.9 |  | ns | extracted arrays |
+| a2_phase_margin | >= 60 | 69.16 | 67.77 | 69.57 | 69.55 | deg | schematic |
+| model_dnl | <= 0.5 | 0.04892 | 0.04471 | 0.04471 | 0.05421 | LSB | model, extracted capacitors |
+| model_agreement | <= 1 | 0 | 0 | 0 | 0 | LSB | model against extracted arrays |
+| logic_bench | <= 0 | 0 |  |  |  | count | model, RTL |
+| logic_reset | <= 0 | 0 |  |  |  | count | model, RTL |
+| flow_violations | <= 0 | 0 |  |  |  | count | routed logic |
+| flow_setup_slack | >= 0 | 8.336 |  |  |  | ns | routed logic |
+| flow_hold_slack | >= 0 | 0.1095 |  |  |  | ns | routed logic |
+| ls_open_close | >= 5 | 7.109 | 9.356 | 7.277 | 6.082 | ns | schematic |
+| ls_early_late | >= 3 | 5.031 | 5.612 | 6.118 | 4.313 | ns | schematic |
+| ls_hold_top | >= 3 | 5.301 | 6.001 | 6.411 | 4.513 | ns | schematic |
+| ls_up_delay | <= 20 | 14.86 | 18.84 | 16.63 | 12.51 | ns | schematic |
+| ls_up_vddd_absent | <= 0.3 | 9.399e-07 | 9.771e-07 | 7.119e-07 | 9.609e-07 | V | schematic |
+| ls_up_idle | <= 100 | 0.7163 | 0.5937 | 0.6134 | 0.6252 | nA | schematic |
+| ls_down_delay | <= 20 | 5.296 | 7.465 | 5.331 | 3.547 | ns | schematic |
+| ls_down_thin_gate | <= 1.1 | 1.018 | 1.022 | 1.029 | 1.01 | VDDD | schematic |
+| ls_down_idle | <= 3 | 0.2218 | 0.2625 | 0.04175 | 0.296 | uA | schematic |
+| bias_a1 | >= 9.5 and <= 10.5 | 9.883 | 9.878 | 9.87 | 9.889 | uA | schematic |
+| bias_a2 | >= 9.5 and <= 10.5 | 9.883 | 9.878 | 9.87 | 9.889 | uA | schematic |
+| bias_a1_high | >= 9.5 and <= 10.5 | 9.895 | 9.892 | 9.881 | 9.902 | uA | schematic |
+| bias_a2_high | >= 9.5 and <= 10.5 | 9.895 | 9.892 | 9.881 | 9.902 | uA | schematic |
+| bias_pin | <= 2 | 1.138 | 1.16 | 1.265 | 1.087 | V | schematic |
+| a2_follower_settle | <= 400 | 156.8 | 201.2 | 173.6 | 125.4 | ns | schematic |
+| a2_decision_time | <= 400 | 76.62 | 85.05 | 57.33 | 71.52 | ns | schematic |
+| a2_wrong_decisions | <= 0 | 0 | 0 | 0 | 0 | count | schematic |
+| a2_hold_residue | >= -0.4 and <= 0.4 | 0.1181 | 0.1562 | 0.1028 | -0.05713 | mV | schematic |
+| model_grid_error | <= 1 | 0.5 | 0.5 | 0.5 | 0.5 | LSB | model, extracted capacitors |
+| a1_supply_current | <= 180 | 168.4 | 167.1 | 166.6 | 171.5 | uA | schematic |
+| a1_slew | >= 20 | 32.11 | 23.37 | 30.4 | 39.3 | V/us | schematic |
+| a1_clip_positive | >= 1.05 | 1.795 | 1.487 | 1.5 | 2.099 | V | schematic |
+| a1_clip_negative | <= -1.05 | -1.5 | -1.5 | -1.5 | -1.5 | V | schematic |
+| a1_linear_positive | >= -0.13 and <= 0.13 | -0.02 | -0.028 | -0.04 | -0.036 | mV | schematic |
+| a1_linear_negative | >= -0.13 and <= 0.13 | -0.0037 | -0.0037 | -0.0021 | 0.0084 | mV | schematic |
+| a1_reset_charge | >= -0.5 and <= 0.5 | -0.07807 | -0.04993 | -0.07385 | 0.08721 | fC | schematic |
+| powerup_input_current | <= 10 |  | 0.5704 |  | 1.217 | uA | extracted arrays |
+| powerup_vddd_current | <= 50 |  | 20.99 |  | 31.12 | uA | extracted arrays |
+| powerup_sign | <= 0 |  | 0 |  | 0 | count | extracted arrays |
+| xy_coupling | <= 270 | 0 | 0 | 0 | 0 | aF | extracted |
+| zf_summing_coupling | <= 380 | 269.2 | 269.2 | 269.2 | 269.2 | aF | extracted |
+
+<!-- figures: end -->
