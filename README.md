@@ -104,10 +104,11 @@ doc/crossings.md.
 The machine needs `signoff`, the project's sign-off command. It is not part of this
 repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also
 needs ngspice 45 with d_cosim and Icarus's libvvp, Icarus Verilog, Magic, KLayout, Python
-3.11 with pytest, Verilator 5 for the model, and the IHP SG13G2 kit under PDK_ROOT.
+3.11 with pytest, Verilator 5 for the model, Yosys and OpenROAD with ORFS under FLOW_HOME
+for the sequencer's flow, and the IHP SG13G2 kit under PDK_ROOT.
 
 One conversion at a vector of the specification's table, printing its code and ideal on
-one line (about two minutes at typical):
+one line (about three minutes at typical):
 
     make convert VECTOR=2
 
@@ -118,6 +119,8 @@ array layouts, the error budget, pytest, and `signoff run` on every configuratio
 
 .ci/run installs what is missing, calls `make test`, prints signoff/pending and ends with
 the core-minutes it used. `make crossings` runs the specification's crossings outside CI.
+`make mismatch-record`, `make transitions-record` and `make model-records` make the records
+of doc/records.md and doc/model.md, and `make plots` draws the datasheet's curves again.
 
 ## Layout of the repository
 
@@ -131,9 +134,10 @@ the core-minutes it used. `make crossings` runs the specification's crossings ou
 | budget/ | the error budget from the expanded charge-balance equation and its inputs |
 | model/ | the real-number charge-balance model, its Verilator run top, nominal parameters and parameter runs |
 | tests/ | pytest for the measurement code, with cases/ and faults/ |
-| doc/ | design review, design failures, error budget, model, crossings, layout notes and pictures |
+| doc/ | datasheet, design review, design failures, error budget, model, records, flow, crossings, layout notes, pictures and their scripts |
 | signoff/ | albite.toml, the copied limits, the arrays' own configurations, pending |
 | crossings/ | the configuration of the crossings pass, outside CI |
+| records/ | the configuration of the records too long for CI |
 
 ## Benches and their cost
 
