@@ -129,6 +129,11 @@ went in.
     (3/64 LSB) widens it, four times at most, out to 3.7 LSB. Samples 1 and 2 at typical
     took the same decisions as before (`signoff sim signoff/albite.toml zero --corner
     typical --samples 2`, 52 to 58 s a run). Kept.
+  - Faster supply ramps in a zero step (0.2 us instead of 0.5 us, VDDD from 0.05 to
+    0.25 us, everything else as before; sample 1, first step, typical, two runs sharing
+    the machine): 2439 time points and 52.0 s against 2446 and 50.2 s, with the same
+    decision. The points of the power-up follow the devices turning on, not the ramp's
+    length. Not kept.
 - Best figure: 120 s at typical (vector 2, extracted arrays, four runs sharing the machine).
   In CI, with eight runs sharing the machine, a conversion took 2.65 minutes on average
   and .ci/run 170.5 core-minutes; a second clean-clone run of the same circuits and
