@@ -109,9 +109,9 @@ schematic, in the runs named in the README's results unless a row says otherwise
        points, cut vector 2 at typical from 207 s to 120 s, and the zero search takes four
        runs a sample instead of five, and then three. Clean-clone runs of .ci/run took
        170.5, 197.7 and 165.7 core-minutes with nothing in the circuits changed, and 186.9
-       with the model, logic and flow benches added. Not met: the 150 aimed at, the 180
-       allowed in two of the four runs, and 2 minutes a conversion in CI (2.65 to 3.3
-       minutes on average, eight runs sharing the machine).
+       and 166.8 with the model, logic and flow benches added. Not met: the 150 aimed at,
+       the 180 allowed in two of the five runs, and 2 minutes a conversion in CI (2.65 to
+       3.3 minutes on average, eight runs sharing the machine).
      - doc/failures.md (attempts and times); signoff/pending (convert_cost, ci_cost); the
        core-minutes that .ci/run prints
    * - F2

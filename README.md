@@ -58,9 +58,9 @@ input vector and two output words instead of a single output vector.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/albite.toml` in .ci/run on a clean clone
-of commit 9e00503 (27.6 minutes on 8 cores), which ended SIGNOFF PASS on albite, xy_array
-and zf_array (45 of 45 rows, and the three planted faults of albite and the layout fault
+Every figure below comes from `signoff run signoff/albite.toml` in .ci/run on clean clones
+of commits 9e00503 and db2430a, which gave the same figures. Both ended SIGNOFF PASS on
+albite, xy_array and zf_array (45 of 45 rows, and the three planted faults of albite and the layout fault
 caught). The arrays are drawn and simulated extracted (capacitance only) in every
 whole-circuit bench and in a1_loop; the other blocks are schematics (kit transistors and
 capacitors, estimated wire loads), which is why signoff prints "met on the schematic". The
@@ -141,21 +141,21 @@ of doc/records.md and doc/model.md, and `make plots` draws the datasheet's curve
 
 ## Benches and their cost
 
-One core each, on the extracted arrays. .ci/run on a clean clone of commit 9e00503 took
-186.9 core-minutes (27.6 minutes on 8 cores), against the 150 aimed at and the 180 allowed
-(see signoff/pending, convert_cost and ci_cost). Three earlier runs, without the model,
-logic and flow benches and with four zero runs a sample, took 170.5, 197.7 and 165.7
-core-minutes with nothing in the circuits changed between them, so the machine's own
-speed moves the figure by about a sixth. On the day of the last run, vector 2 at typical
-took 163 s of one core alone, against 120 s with four runs sharing the machine on the day
-of the first. The times below are from the last run, with eight runs sharing the machine.
+One core each, on the extracted arrays. .ci/run on a clean clone of commit db2430a took
+166.8 core-minutes (25.3 minutes on 8 cores), and on one of commit 9e00503, which differs
+from it in documents only, 186.9 (27.6 minutes). Both miss the 150 aimed at, and the
+second the 180 allowed (see signoff/pending, convert_cost and ci_cost). Three earlier
+runs, without the model, logic and flow benches and with four zero runs a sample, took
+170.5, 197.7 and 165.7 core-minutes with nothing in the circuits changed, so the
+machine's own speed moves the figure by about a sixth. The times below are from the run
+of db2430a, with eight runs sharing the machine.
 
 | bench | form | cost |
 | --- | --- | --- |
-| convert | whole circuit with the logic, one conversion from 0 V supplies | 3.1 minutes on average: 2.8 at typical, 2.9 at slow, 3.2 at slow_cold, 3.5 at fast (3.7 at most) |
-| zero | command, three runs to the ZERO decision (1/64 LSB), one ngspice process each | three runs of about a minute a sample, 50 minutes for the 16 samples |
+| convert | whole circuit with the logic, one conversion from 0 V supplies | 2.8 minutes on average: 2.5 at typical, 2.4 at slow, 3.0 at slow_cold, 3.2 at fast (3.6 at most) |
+| zero | command, three runs to the ZERO decision (1/64 LSB), one ngspice process each | three runs of about 50 seconds a sample, 39 minutes for the 16 samples |
 | settle | whole circuit, x = -15, y = 1, to the MSB decision | about 2 minutes at each slow corner |
-| powerup | whole circuit with buffers on VDDD, both supply orders, to the ZERO decision | 2.3 minutes a run on average, four runs |
+| powerup | whole circuit with buffers on VDDD, both supply orders, to the ZERO decision | 1.3 to 4.4 minutes a run, four runs |
 | a1_loop | command, ten AC runs with the arrays, A2 and the bias | about 1 minute |
 | model_dnl | command, three block decks, then 400 000 conversions on the model | about 32 seconds a corner |
 | convert (post) | the three block decks and the run's vector on the model | about 6 seconds a run |

@@ -18,9 +18,9 @@ shifters carry its 47 switch drives from the 1.2 V logic to the 3.3 V switches.
 
 ## Main figures
 
-From .ci/run on a clean clone of commit 9e00503, at the four corners: typical (tt, 3.3 V,
-27 C), slow (ss, 3.0 V, 125 C), slow_cold (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, -40 C),
-with VDDD at 1.2, 1.08, 1.08 and 1.32 V. Every limit is the specification's.
+From .ci/run on clean clones of commits 9e00503 and db2430a (the same figures), at the
+four corners: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 125 C), slow_cold (ss, 3.0 V,
+-40 C) and fast (ff, 3.6 V, -40 C), with VDDD at 1.2, 1.08, 1.08 and 1.32 V. Every limit is the specification's.
 
 | figure | limit | result | source |
 | --- | --- | --- | --- |
