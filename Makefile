@@ -1,12 +1,11 @@
 PYTHON ?= python3
-VECTOR ?= 1
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL := rtl/albite_ctrl.sv
 VVP := build/rtl/albite_ctrl.vvp
 
-.PHONY: all rtl rtl-test model flow arrays-check layout pictures budget pytest convert signoff crossings mismatch-record transitions-record model-records plots test clean
+.PHONY: all rtl rtl-test model flow arrays-check layout pictures budget pytest convert-input convert signoff crossings mismatch-record transitions-record model-records plots test clean
 
 all: rtl
 
@@ -91,15 +90,23 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # SIMULATION
-# signoff sim exits non-zero while any row of the bench is unmeasured, so the target
+# One conversion: VECTOR=1..8 for a vector of the table, or X, Y and VIN (volts) for any
+# input. signoff sim exits non-zero while any row of the bench is unmeasured, so the target
 # judges by the line that the deck prints once the conversion has run.
-CONVERT_RUN := build/signoff/albite.sim.convert/spec/convert
+CONVERT_OUT ?= build/convert
+CONVERT_INPUT = $(PYTHON) benches/convert_input.py --corner='$(CORNER)' --vector='$(VECTOR)' \
+  --x='$(X)' --y='$(Y)' --vin='$(VIN)'
 
-convert: rtl
-	@echo "converting vector $(VECTOR) at $(CORNER), a few minutes"
-	@signoff sim signoff/albite.toml convert --corner $(CORNER) --at vector=$(VECTOR) > build/convert.log 2>&1; \
-	  line=$$(grep -h '^conversion:' $(CONVERT_RUN)/$(CORNER)_vector_$(VECTOR)*/run.log 2>/dev/null); \
-	  if [ -n "$$line" ]; then echo "$$line"; else tail -20 build/convert.log; exit 1; fi
+convert-input:
+	@$(CONVERT_INPUT) > /dev/null
+
+convert: convert-input rtl layout model
+	@at=$$($(CONVERT_INPUT)) || exit 1; \
+	  echo "converting $(if $(X)$(Y)$(VIN),X=$(X) Y=$(Y) VIN=$(VIN) V,vector $(or $(VECTOR),1)) at $(CORNER), a few minutes"; \
+	  rm -rf $(CONVERT_OUT); mkdir -p $(dir $(CONVERT_OUT)); \
+	  signoff sim signoff/albite.toml convert --corner $(CORNER) $$at --out $(CONVERT_OUT) > $(CONVERT_OUT).log 2>&1; \
+	  line=$$(grep -h '^conversion:' $(CONVERT_OUT)/spec/convert/*/run.log 2>/dev/null); \
+	  if [ -n "$$line" ]; then echo "$$line"; else tail -20 $(CONVERT_OUT).log; exit 1; fi
 
 signoff: rtl model
 	@for config in $(CONFIGS); do \

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""The model on the vector of one convert run, against the code that the transistors gave."""
+"""The model on the input of one convert run, against the code that the transistors gave."""
 
+import math
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,23 +15,87 @@ from spicerun import MeasureError, signoff_environment  # noqa: E402
 import conversions  # noqa: E402
 import parameters  # noqa: E402
 
-CONVERSION = re.compile(r"^conversion: vector (\d+), code (-?\d+), ideal (\S+), error (\S+) LSB$")
+VDIFF_RANGE = (-1.5, 2.1)  # VIN from 0 V to the highest VDDA, 3.6 V
+CONVERSION = re.compile(
+    r"^conversion: vector (?P<vector>\d+), sign (?P<sign>[01]), x (?P<x>\d+), y (?P<y>\d+), "
+    r"VIN - VCM (?P<vdiff>\S+) V, code (?P<code>-?\d+), "
+    r"(?:ideal (?P<ideal>\S+), error (?P<error>\S+) LSB|(?P<refused>ERR))$")
 NETLIST_INCLUDE = re.compile(r"^\.include\s+\"?cells\.spice\"?\s*$", re.IGNORECASE)
 
 
+@dataclass(frozen=True)
+class Conversion:
+    vector: int
+    sign: int
+    x: int
+    y: int
+    vdiff: float
+    code: int
+    ideal: float = None  # None when the sequencer refused the input with ERR
+
+    @property
+    def refused(self):
+        return self.ideal is None
+
+
+def parse_conversion(line):
+    """The fields of one conversion line; a garbled or inconsistent one is an error."""
+    match = CONVERSION.match(line.strip())
+    if not match:
+        raise MeasureError(f"garbled conversion line: {line.strip()}")
+    try:
+        conversion = Conversion(int(match["vector"]), int(match["sign"]), int(match["x"]),
+                                int(match["y"]), float(match["vdiff"]), int(match["code"]),
+                                None if match["refused"] else float(match["ideal"]))
+        error_lsb = None if match["refused"] else float(match["error"])
+    except ValueError as problem:
+        raise MeasureError(f"unparsed conversion line: {line.strip()}") from problem
+    numbers = [conversion.vdiff] + ([conversion.ideal, error_lsb] if error_lsb is not None else [])
+    if not all(math.isfinite(number) for number in numbers):
+        raise MeasureError(f"a number of the conversion line is not finite: {line.strip()}")
+    if conversion.x > 15 or conversion.y > 15:
+        raise MeasureError(f"x or y beyond 15: {line.strip()}")
+    if not VDIFF_RANGE[0] <= conversion.vdiff <= VDIFF_RANGE[1]:
+        raise MeasureError(f"VIN - VCM beyond the input range: {line.strip()}")
+    if abs(conversion.code) > conversions.FULL_SCALE:
+        raise MeasureError(f"code beyond full scale: {line.strip()}")
+    if conversion.refused:
+        if conversion.y != 0 or conversion.code != 0:
+            raise MeasureError(f"ERR at y = {conversion.y} with code {conversion.code}, "
+                               f"where only y = 0 is refused, with code 0")
+        return conversion
+    if conversion.y == 0:
+        raise MeasureError("y = 0 was converted, where the sequencer must refuse it with ERR")
+    # The deck echoes six significant digits, so the checks allow for their rounding.
+    expected = conversions.ideal_code(conversion.sign, conversion.x, conversion.y, conversion.vdiff)
+    tolerance = 1e-4 + 2e-5 * abs(expected)
+    if abs(expected - conversion.ideal) > tolerance:
+        raise MeasureError(f"the deck's ideal {conversion.ideal} is not {expected:.6g}, "
+                           f"that of its own input")
+    if abs(abs(conversion.code - conversion.ideal) - error_lsb) > tolerance:
+        raise MeasureError(f"the deck's error {error_lsb} is not |code - ideal|")
+    return conversion
+
+
 def conversion_of(log_text):
-    """(vector, code, ideal) from the line that the convert deck prints; exactly one."""
-    found = []
-    for line in log_text.splitlines():
-        match = CONVERSION.match(line.strip())
-        if match:
-            try:
-                found.append((int(match.group(1)), int(match.group(2)), float(match.group(3))))
-            except ValueError as error:
-                raise MeasureError(f"unparsed conversion line: {line.strip()}") from error
-    if len(found) != 1:
-        raise MeasureError(f"the run's log holds {len(found)} conversion lines, not one")
-    return found[0]
+    """The conversion that the convert deck prints, exactly once."""
+    lines = [line for line in log_text.splitlines() if line.strip().startswith("conversion:")]
+    if len(lines) != 1:
+        raise MeasureError(f"the run's log holds {len(lines)} conversion lines, not one")
+    return parse_conversion(lines[0])
+
+
+def model_refuses(vector, plusargs, folder):
+    """True when the model answers the vector with ERR, False when it gives a code."""
+    try:
+        conversions.convert([vector], plusargs, folder)
+    except conversions.ModelError:
+        log = Path(folder) / "model.log"
+        lines = log.read_text().splitlines() if log.is_file() else []
+        if "z = error" in lines and "vectors = 1" in lines:
+            return True
+        raise
+    return False
 
 
 def header_from_deck(deck_text):
@@ -55,12 +121,8 @@ def main():
     run_folder = Path(env["DIR"])
     folder = run_folder / "model"
     try:
-        vector, code, ideal = conversion_of((run_folder / "run.log").read_text())
-        if vector not in conversions.VECTORS:
-            raise MeasureError(f"vector {vector} is not in the table")
-        sign, x, y, vdiff = conversions.VECTORS[vector]
-        if abs(conversions.ideal_code(sign, x, y, vdiff) - ideal) > 1e-4:
-            raise MeasureError(f"vector {vector}: the deck's ideal {ideal} is not the table's")
+        conversion = conversion_of((run_folder / "run.log").read_text())
+        vector = (conversion.sign, conversion.x, conversion.y, conversion.vdiff)
 
         header = os.environ.get("SIGNOFF_HEADER", "")
         if not header or not Path(header).is_file():
@@ -72,13 +134,23 @@ def main():
                                              folder / "blocks")
         for name in parameters.BLOCK_FIGURES:
             print(f"model_{name} = {values[name]:.6g}")
-        model_code, = conversions.convert([(sign, x, y, vdiff)], parameters.plusargs(values),
-                                          folder)
+        plusargs = parameters.plusargs(values)
+
+        # REFUSED INPUT
+        # At y = 0 the transistors gave ERR with code 0; the model must refuse it as well.
+        if conversion.refused:
+            if not model_refuses(vector, plusargs, folder):
+                raise MeasureError("the model converted y = 0, which the transistors refused")
+            print("model_agreement: the model refused y = 0 as well", file=sys.stderr)
+            print("model_diff_lsb = 0")
+            return 0
+
+        model_code, = conversions.convert([vector], plusargs, folder)
     except (OSError, MeasureError, conversions.ModelError) as error:
         print(f"model_agreement: {error}", file=sys.stderr)
         return 1
     print(f"model_code = {model_code}")
-    print(f"model_diff_lsb = {abs(model_code - code)}")
+    print(f"model_diff_lsb = {abs(model_code - conversion.code)}")
     return 0
 
 

@@ -107,7 +107,8 @@ def test_nominal_args_name_every_parameter():
 
 def test_conversion_line_of_the_convert_log():
     text = (CASES / "model_convert_log.txt").read_text()
-    assert model_agreement.conversion_of(text) == (2, 126, 126.25)
+    assert model_agreement.conversion_of(text) == model_agreement.Conversion(
+        2, 0, 15, 1, 0.0657552, 126, 126.25)
 
 
 def test_a_missing_or_doubled_conversion_line_fails():

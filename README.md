@@ -107,10 +107,26 @@ needs ngspice 45 with d_cosim and Icarus's libvvp, Icarus Verilog, Magic, KLayou
 3.11 with pytest, Verilator 5 for the model, Yosys and OpenROAD with ORFS under FLOW_HOME
 for the sequencer's flow, and the IHP SG13G2 kit under PDK_ROOT.
 
-One conversion at a vector of the specification's table, printing its code and ideal on
-one line (about three minutes at typical):
+One conversion at a vector of the specification's table (1 to 8) builds what the bench
+needs, then prints its input, code and ideal on one line (about three minutes at typical):
 
     make convert VECTOR=2
+    conversion: vector 2, sign 0, x 15, y 1, VIN - VCM 0.0657552 V, code 126, ideal 126.25, error 0.249999 LSB
+
+Any other input is given as X (an integer from -15 to 15), Y (0 to 15) and VIN in volts,
+from 0 V to the corner's VDDA. VCM is 1.5 V, and the deck converts it as vector 0:
+
+    make convert X=-7 Y=3 VIN=1.2
+    conversion: vector 0, sign 1, x 7, y 3, VIN - VCM -0.3 V, code 90, ideal 89.6, error 0.4 LSB
+
+The ideal is 128 x (VIN - VCM) / (y VREF), clipped at +-127, and the error is
+|code - ideal|. Y = 0 is refused by the sequencer, as in silicon, so the line ends in ERR
+with code 0 (`make convert X=1 Y=0 VIN=1.6` gives `... VIN - VCM 0.1 V, code 0, ERR`).
+CORNER=slow, slow_cold or fast selects another corner, whose VDDA (3.0, 3.0 or 3.6 V)
+then bounds VIN. An input out of range, or VECTOR given with X, Y and VIN, stops with
+its reason before any simulation. The target ends with status 0 once the conversion has
+run, whatever its error. signoff's output goes to build/convert.log and the run to
+build/convert (CONVERT_OUT moves both).
 
 Every test (the sequencer's testbench, the array netlists against their generator, the
 array layouts, the error budget, pytest, and `signoff run` on every configuration):
