@@ -31,12 +31,10 @@ vy0 y0 0 pwl(0 0 0.6u {(ymag - 2 * floor(ymag / 2)) * vddd})
 * CONVERTER
 xlogic clk rst_n start x_sign x3 x2 x1 x0 y3 y2 y1 y0 dec
 + z_sign z6 z5 z4 z3 z2 z1 z0 done err
-+ res zf hold cc clamp xt3 xt2 xt1 xt0 yt3 yt2 yt1 yt0
-+ xi3 xi2 xi1 xi0 xc3 xc2 xc1 xc0 yc3 yc2 yc1 yc0
-+ yo3 yo2 yo1 yo0 zr7 zr6 zr5 zr4 zr3 zr2 zr1 zr0
-+ zs7 zs6 zs5 zs4 zs3 zs2 zs1 zs0 fc fo albite_logic
++ res zf hold cc clamp xt3 xt2 xt1 xt0 yt3 yt2 yt1
++ yt0 xi3 xi2 xi1 xi0 yo3 yo2 yo1 yo0 zm7 zm6 zm5
++ zm4 zm3 zm2 zm1 zm0 fo albite_logic
 xcore vdda vddd 0 vin vcm vref ibias dec
-+ res zf hold cc clamp xt3 xt2 xt1 xt0 yt3 yt2 yt1 yt0
-+ xi3 xi2 xi1 xi0 xc3 xc2 xc1 xc0 yc3 yc2 yc1 yc0
-+ yo3 yo2 yo1 yo0 zr7 zr6 zr5 zr4 zr3 zr2 zr1 zr0
-+ zs7 zs6 zs5 zs4 zs3 zs2 zs1 zs0 fc fo albite_core
++ res zf hold cc clamp xt3 xt2 xt1 xt0 yt3 yt2 yt1
++ yt0 xi3 xi2 xi1 xi0 yo3 yo2 yo1 yo0 zm7 zm6 zm5
++ zm4 zm3 zm2 zm1 zm0 fo albite_core

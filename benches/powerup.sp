@@ -53,9 +53,8 @@ vy0 y0 0 {vddd}
 xlogic clk rst_n start x_sign x3 x2 x1 x0 y3 y2 y1 y0 dec
 + z_sign z6 z5 z4 z3 z2 z1 z0 done err
 + l_res l_zf l_hold l_cc l_clamp l_xt3 l_xt2 l_xt1 l_xt0 l_yt3 l_yt2 l_yt1
-+ l_yt0 l_xi3 l_xi2 l_xi1 l_xi0 l_xc3 l_xc2 l_xc1 l_xc0 l_yc3 l_yc2 l_yc1
-+ l_yc0 l_yo3 l_yo2 l_yo1 l_yo0 l_zr7 l_zr6 l_zr5 l_zr4 l_zr3 l_zr2 l_zr1
-+ l_zr0 l_zs7 l_zs6 l_zs5 l_zs4 l_zs3 l_zs2 l_zs1 l_zs0 l_fc l_fo albite_logic
++ l_yt0 l_xi3 l_xi2 l_xi1 l_xi0 l_yo3 l_yo2 l_yo1 l_yo0 l_zm7 l_zm6 l_zm5
++ l_zm4 l_zm3 l_zm2 l_zm1 l_zm0 l_fo albite_logic
 xbuf_res res l_res vddd 0 sg13g2_buf_2
 xbuf_zf zf l_zf vddd 0 sg13g2_buf_2
 xbuf_hold hold l_hold vddd 0 sg13g2_buf_2
@@ -73,41 +72,23 @@ xbuf_xi3 xi3 l_xi3 vddd 0 sg13g2_buf_2
 xbuf_xi2 xi2 l_xi2 vddd 0 sg13g2_buf_2
 xbuf_xi1 xi1 l_xi1 vddd 0 sg13g2_buf_2
 xbuf_xi0 xi0 l_xi0 vddd 0 sg13g2_buf_2
-xbuf_xc3 xc3 l_xc3 vddd 0 sg13g2_buf_2
-xbuf_xc2 xc2 l_xc2 vddd 0 sg13g2_buf_2
-xbuf_xc1 xc1 l_xc1 vddd 0 sg13g2_buf_2
-xbuf_xc0 xc0 l_xc0 vddd 0 sg13g2_buf_2
-xbuf_yc3 yc3 l_yc3 vddd 0 sg13g2_buf_2
-xbuf_yc2 yc2 l_yc2 vddd 0 sg13g2_buf_2
-xbuf_yc1 yc1 l_yc1 vddd 0 sg13g2_buf_2
-xbuf_yc0 yc0 l_yc0 vddd 0 sg13g2_buf_2
 xbuf_yo3 yo3 l_yo3 vddd 0 sg13g2_buf_2
 xbuf_yo2 yo2 l_yo2 vddd 0 sg13g2_buf_2
 xbuf_yo1 yo1 l_yo1 vddd 0 sg13g2_buf_2
 xbuf_yo0 yo0 l_yo0 vddd 0 sg13g2_buf_2
-xbuf_zr7 zr7 l_zr7 vddd 0 sg13g2_buf_2
-xbuf_zr6 zr6 l_zr6 vddd 0 sg13g2_buf_2
-xbuf_zr5 zr5 l_zr5 vddd 0 sg13g2_buf_2
-xbuf_zr4 zr4 l_zr4 vddd 0 sg13g2_buf_2
-xbuf_zr3 zr3 l_zr3 vddd 0 sg13g2_buf_2
-xbuf_zr2 zr2 l_zr2 vddd 0 sg13g2_buf_2
-xbuf_zr1 zr1 l_zr1 vddd 0 sg13g2_buf_2
-xbuf_zr0 zr0 l_zr0 vddd 0 sg13g2_buf_2
-xbuf_zs7 zs7 l_zs7 vddd 0 sg13g2_buf_2
-xbuf_zs6 zs6 l_zs6 vddd 0 sg13g2_buf_2
-xbuf_zs5 zs5 l_zs5 vddd 0 sg13g2_buf_2
-xbuf_zs4 zs4 l_zs4 vddd 0 sg13g2_buf_2
-xbuf_zs3 zs3 l_zs3 vddd 0 sg13g2_buf_2
-xbuf_zs2 zs2 l_zs2 vddd 0 sg13g2_buf_2
-xbuf_zs1 zs1 l_zs1 vddd 0 sg13g2_buf_2
-xbuf_zs0 zs0 l_zs0 vddd 0 sg13g2_buf_2
-xbuf_fc fc l_fc vddd 0 sg13g2_buf_2
+xbuf_zm7 zm7 l_zm7 vddd 0 sg13g2_buf_2
+xbuf_zm6 zm6 l_zm6 vddd 0 sg13g2_buf_2
+xbuf_zm5 zm5 l_zm5 vddd 0 sg13g2_buf_2
+xbuf_zm4 zm4 l_zm4 vddd 0 sg13g2_buf_2
+xbuf_zm3 zm3 l_zm3 vddd 0 sg13g2_buf_2
+xbuf_zm2 zm2 l_zm2 vddd 0 sg13g2_buf_2
+xbuf_zm1 zm1 l_zm1 vddd 0 sg13g2_buf_2
+xbuf_zm0 zm0 l_zm0 vddd 0 sg13g2_buf_2
 xbuf_fo fo l_fo vddd 0 sg13g2_buf_2
 xcore vdda vddd 0 vin vcm vref ibias dec
 + res zf hold cc clamp xt3 xt2 xt1 xt0 yt3 yt2 yt1
-+ yt0 xi3 xi2 xi1 xi0 xc3 xc2 xc1 xc0 yc3 yc2 yc1
-+ yc0 yo3 yo2 yo1 yo0 zr7 zr6 zr5 zr4 zr3 zr2 zr1
-+ zr0 zs7 zs6 zs5 zs4 zs3 zs2 zs1 zs0 fc fo albite_core
++ yt0 xi3 xi2 xi1 xi0 yo3 yo2 yo1 yo0 zm7 zm6 zm5
++ zm4 zm3 zm2 zm1 zm0 fo albite_core
 
 .option klu
 
@@ -134,6 +115,11 @@ else
   meas tran vddd_low min i(vddd) from=0 to=2u
   let iddd_ua = 1e6 * max(abs(vddd_high), abs(vddd_low))
   print iddd_ua
+  * what VDDD drives into the VDDA pin, which the bench holds at 0 V
+  meas tran vdda_high max i(vdda) from=0 to=2u
+  meas tran vdda_low min i(vdda) from=0 to=2u
+  let vdda_pin_ua = 1e6 * max(abs(vdda_high), abs(vdda_low))
+  print vdda_pin_ua
 end
 meas tran dec_level find v(dec) at = 6.98u
 let decided = 0

@@ -1,8 +1,7 @@
 .subckt albite_core VDDA VDDD VSS VIN VCM VREF IBIAS DEC
 + RES ZF HOLD CC CLAMP XT3 XT2 XT1 XT0 YT3 YT2 YT1
-+ YT0 XI3 XI2 XI1 XI0 XC3 XC2 XC1 XC0 YC3 YC2 YC1
-+ YC0 YO3 YO2 YO1 YO0 ZR7 ZR6 ZR5 ZR4 ZR3 ZR2 ZR1
-+ ZR0 ZS7 ZS6 ZS5 ZS4 ZS3 ZS2 ZS1 ZS0 FC FO
++ YT0 XI3 XI2 XI1 XI0 YO3 YO2 YO1 YO0 ZM7 ZM6 ZM5
++ ZM4 ZM3 ZM2 ZM1 ZM0 FO
 
 * BIAS
 xbias IBIAS ib_a1 ib_a2 VDDA VSS bias
@@ -44,40 +43,28 @@ xls_yt3 YT3 g_yt3 g_yt3_b VDDD VDDA VSS ls_up_late
 xls_yt2 YT2 g_yt2 g_yt2_b VDDD VDDA VSS ls_up_late
 xls_yt1 YT1 g_yt1 g_yt1_b VDDD VDDA VSS ls_up_late
 xls_yt0 YT0 g_yt0 g_yt0_b VDDD VDDA VSS ls_up_late
-xls_xi3 XI3 g_xi3 g_xi3_b VDDD VDDA VSS ls_up_late
-xls_xi2 XI2 g_xi2 g_xi2_b VDDD VDDA VSS ls_up_late
-xls_xi1 XI1 g_xi1 g_xi1_b VDDD VDDA VSS ls_up_late
-xls_xi0 XI0 g_xi0 g_xi0_b VDDD VDDA VSS ls_up_late
-xls_xc3 XC3 g_xc3 g_xc3_b VDDD VDDA VSS ls_up_late
-xls_xc2 XC2 g_xc2 g_xc2_b VDDD VDDA VSS ls_up_late
-xls_xc1 XC1 g_xc1 g_xc1_b VDDD VDDA VSS ls_up_late
-xls_xc0 XC0 g_xc0 g_xc0_b VDDD VDDA VSS ls_up_late
-xls_yc3 YC3 g_yc3 g_yc3_b VDDD VDDA VSS ls_up_late
-xls_yc2 YC2 g_yc2 g_yc2_b VDDD VDDA VSS ls_up_late
-xls_yc1 YC1 g_yc1 g_yc1_b VDDD VDDA VSS ls_up_late
-xls_yc0 YC0 g_yc0 g_yc0_b VDDD VDDA VSS ls_up_late
-xls_yo3 YO3 g_yo3 g_yo3_b VDDD VDDA VSS ls_up_late
-xls_yo2 YO2 g_yo2 g_yo2_b VDDD VDDA VSS ls_up_late
-xls_yo1 YO1 g_yo1 g_yo1_b VDDD VDDA VSS ls_up_late
-xls_yo0 YO0 g_yo0 g_yo0_b VDDD VDDA VSS ls_up_late
-xls_zr7 ZR7 g_zr7 g_zr7_b VDDD VDDA VSS ls_up_late
-xls_zr6 ZR6 g_zr6 g_zr6_b VDDD VDDA VSS ls_up_late
-xls_zr5 ZR5 g_zr5 g_zr5_b VDDD VDDA VSS ls_up_late
-xls_zr4 ZR4 g_zr4 g_zr4_b VDDD VDDA VSS ls_up_late
-xls_zr3 ZR3 g_zr3 g_zr3_b VDDD VDDA VSS ls_up_late
-xls_zr2 ZR2 g_zr2 g_zr2_b VDDD VDDA VSS ls_up_late
-xls_zr1 ZR1 g_zr1 g_zr1_b VDDD VDDA VSS ls_up_late
-xls_zr0 ZR0 g_zr0 g_zr0_b VDDD VDDA VSS ls_up_late
-xls_zs7 ZS7 g_zs7 g_zs7_b VDDD VDDA VSS ls_up_late
-xls_zs6 ZS6 g_zs6 g_zs6_b VDDD VDDA VSS ls_up_late
-xls_zs5 ZS5 g_zs5 g_zs5_b VDDD VDDA VSS ls_up_late
-xls_zs4 ZS4 g_zs4 g_zs4_b VDDD VDDA VSS ls_up_late
-xls_zs3 ZS3 g_zs3 g_zs3_b VDDD VDDA VSS ls_up_late
-xls_zs2 ZS2 g_zs2 g_zs2_b VDDD VDDA VSS ls_up_late
-xls_zs1 ZS1 g_zs1 g_zs1_b VDDD VDDA VSS ls_up_late
-xls_zs0 ZS0 g_zs0 g_zs0_b VDDD VDDA VSS ls_up_late
-xls_fc FC g_fc g_fc_b VDDD VDDA VSS ls_up_late
-xls_fo FO g_fo g_fo_b VDDD VDDA VSS ls_up_late
+
+* CHANGEOVER SHIFTERS
+* One a bottom plate. Side A is closed while the input is high, side B while it is low,
+* and B is the idle level, which the shifter also holds while VDDD is absent. Side A of
+* a Cz element is its VSS gate, except for the half element, whose idle level is VSS.
+xls_xi3 XI3 g_xi3 g_xi3_b g_xc3 g_xc3_b VDDD VDDA VSS ls_co
+xls_xi2 XI2 g_xi2 g_xi2_b g_xc2 g_xc2_b VDDD VDDA VSS ls_co
+xls_xi1 XI1 g_xi1 g_xi1_b g_xc1 g_xc1_b VDDD VDDA VSS ls_co
+xls_xi0 XI0 g_xi0 g_xi0_b g_xc0 g_xc0_b VDDD VDDA VSS ls_co
+xls_yo3 YO3 g_yo3 g_yo3_b g_yc3 g_yc3_b VDDD VDDA VSS ls_co
+xls_yo2 YO2 g_yo2 g_yo2_b g_yc2 g_yc2_b VDDD VDDA VSS ls_co
+xls_yo1 YO1 g_yo1 g_yo1_b g_yc1 g_yc1_b VDDD VDDA VSS ls_co
+xls_yo0 YO0 g_yo0 g_yo0_b g_yc0 g_yc0_b VDDD VDDA VSS ls_co
+xls_zm7 ZM7 g_zs7 g_zs7_b g_zr7 g_zr7_b VDDD VDDA VSS ls_co
+xls_zm6 ZM6 g_zs6 g_zs6_b g_zr6 g_zr6_b VDDD VDDA VSS ls_co
+xls_zm5 ZM5 g_zs5 g_zs5_b g_zr5 g_zr5_b VDDD VDDA VSS ls_co
+xls_zm4 ZM4 g_zs4 g_zs4_b g_zr4 g_zr4_b VDDD VDDA VSS ls_co
+xls_zm3 ZM3 g_zs3 g_zs3_b g_zr3 g_zr3_b VDDD VDDA VSS ls_co
+xls_zm2 ZM2 g_zs2 g_zs2_b g_zr2 g_zr2_b VDDD VDDA VSS ls_co
+xls_zm1 ZM1 g_zs1 g_zs1_b g_zr1 g_zr1_b VDDD VDDA VSS ls_co
+xls_zm0 ZM0 g_zr0 g_zr0_b g_zs0 g_zs0_b VDDD VDDA VSS ls_co
+xls_fo FO g_fo g_fo_b g_fc g_fc_b VDDD VDDA VSS ls_co
 
 * wire load estimate, removed when drawn
 cwo1 o1 VSS 200f

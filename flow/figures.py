@@ -12,8 +12,7 @@ SWITCH_CELL = "sg13g2_buf_2"
 # every switch drive of albite_ctrl, bit by bit
 SWITCH_WIDTHS = {
     "res": 1, "zf": 1, "hold": 1, "cc": 1, "clamp": 1,
-    "xtop": 4, "ytop": 4, "xin": 4, "xcm": 4, "ycm": 4, "yo1": 4,
-    "zref": 8, "zss": 8, "fcm": 1, "fo1": 1,
+    "xtop": 4, "ytop": 4, "xin": 4, "yo1": 4, "zmove": 8, "fo1": 1,
 }
 
 

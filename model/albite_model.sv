@@ -3,9 +3,10 @@
 module albite_model (
     input  real        vin, vcm, vref,              // volts
     input  logic       res, zf, hold, cc, clamp,    // the sequencer's switch drives, 1 = closed
-    input  logic [3:0] xtop, ytop, xin, xcm, ycm, yo1,
-    input  logic [7:0] zref, zss,
-    input  logic       fcm, fo1,
+    input  logic [3:0] xtop, ytop,
+    input  logic [3:0] xin, yo1,                    // changeover drives, one shifter a pair
+    input  logic [7:0] zmove,
+    input  logic       fo1,
     output logic       dec                          // 1 when Vx > Vy, as A2's decision
 );
   timeunit 1ns;
@@ -85,6 +86,18 @@ module albite_model (
     u_o1    = 0.0;
     vx_held = 0.0;
   end
+
+  // CHANGEOVER PAIRS
+  // One shifter drives both gates of a pair: the gate of the first level follows the
+  // input and the other its complement, each with the late flavour's delays.
+  logic [3:0] xcm, ycm;
+  logic [7:0] zref, zss;
+  logic       fcm;
+  assign xcm  = ~xin;
+  assign ycm  = ~yo1;
+  assign zss  = zmove ^ 8'b0000_0001;
+  assign zref = ~zss;
+  assign fcm  = ~fo1;
 
   // DELAYED DRIVES
   // Each drive takes its openings at the flavour's opening delay and its closings at

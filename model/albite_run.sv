@@ -13,9 +13,9 @@ module albite_run;
 
   logic dec, z_sign, done, err;
   logic [6:0] z;
-  logic res, zf, hold, cc, clamp, fcm, fo1;
-  logic [3:0] xtop, ytop, xin, xcm, ycm, yo1;
-  logic [7:0] zref, zss;
+  logic res, zf, hold, cc, clamp, fo1;
+  logic [3:0] xtop, ytop, xin, yo1;
+  logic [7:0] zmove;
 
   albite_ctrl ctrl (.*);
   albite_model model (.*);

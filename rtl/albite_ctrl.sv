@@ -14,7 +14,7 @@ module albite_ctrl (
     output logic       done,
     output logic       err,
 
-    // switch drives, 1 = switch closed
+    // lone switch drives, 1 = switch closed
     output logic       res,       // Sres, A1 reset
     output logic       zf,        // Szf
     output logic       hold,      // Sf and Sb
@@ -22,14 +22,12 @@ module albite_ctrl (
     output logic       clamp,     // Sk
     output logic [3:0] xtop,
     output logic [3:0] ytop,
-    output logic [3:0] xin,       // Cx bottom to VIN
-    output logic [3:0] xcm,       // Cx bottom to VCM
-    output logic [3:0] ycm,       // Cy bottom to VCM
-    output logic [3:0] yo1,       // Cy bottom to O1
-    output logic [7:0] zref,      // Cz bottom to VREF, bit 0 is the half element
-    output logic [7:0] zss,       // Cz bottom to VSS
-    output logic       fcm,       // CF bottom to VCM
-    output logic       fo1        // CF bottom to O1
+
+    // changeover drives: 1 = the first level, 0 = the other, one shifter a pair
+    output logic [3:0] xin,       // Cx bottom to VIN, else VCM
+    output logic [3:0] yo1,       // Cy bottom to O1, else VCM
+    output logic [7:0] zmove,     // Cz bottom off its positive zero level, bit 0 the half element
+    output logic       fo1        // CF bottom to O1, else VCM
 );
 
   // STATES
@@ -42,7 +40,7 @@ module albite_ctrl (
     DONE     = 4'd5
   } state_t;
 
-  localparam int SWITCHES = 47;
+  localparam int SWITCHES = 30;
 
   state_t     state, state_next;
   logic [2:0] bit_index, bit_index_next;   // trial bit during BITS, 6 down to 0
@@ -159,9 +157,8 @@ module albite_ctrl (
       input logic [3:0] xw,
       input logic [3:0] yw,
       input logic [6:0] c);
-    logic       d_res, d_zf, d_hold, d_cc, d_clamp, d_fcm, d_fo1;
-    logic [3:0] d_xtop, d_ytop, d_xin, d_xcm, d_ycm, d_yo1;
-    logic [7:0] d_zref, d_zss;
+    logic       d_res, d_zf, d_hold, d_cc, d_clamp, d_fo1;
+    logic [3:0] d_xtop, d_ytop, d_xin, d_yo1;
     logic [7:0] bottoms_low;      // 1 = element at the low level of its branch
 
     // idle state: A1 reset through Szf, Cz positive zero, A2 a follower
@@ -170,12 +167,10 @@ module albite_ctrl (
     d_hold  = 1'b1;
     d_cc    = 1'b1;
     d_clamp = 1'b0;
-    d_fcm   = 1'b1;
     d_fo1   = 1'b0;
     d_xtop  = 4'd0;
     d_ytop  = 4'd0;
     d_xin   = 4'd0;
-    d_ycm   = 4'hf;
     d_yo1   = 4'd0;
     bottoms_low = 8'b0000_0001;   // half element at VSS, the rest at VREF
 
@@ -189,7 +184,6 @@ module albite_ctrl (
         end else begin
           d_res = 1'b0;
           d_xin = xneg ? xw : 4'd0;
-          d_ycm = ~yw;
           d_yo1 = yw;
         end
       end
@@ -200,7 +194,6 @@ module albite_ctrl (
         d_cc    = ~phase2;
         if (phase2) begin
           d_res = 1'b0;
-          d_fcm = 1'b0;
           d_fo1 = 1'b1;
         end
       end
@@ -217,7 +210,6 @@ module albite_ctrl (
         d_hold  = 1'b0;
         d_cc    = 1'b0;
         d_clamp = ~phase2;
-        d_fcm   = 1'b0;
         d_fo1   = 1'b1;
         // after the half step the half element sits at the other level of its branch
         bottoms_low = {c, 1'b0};
@@ -227,13 +219,11 @@ module albite_ctrl (
       default: ;
     endcase
 
-    // Cz bottoms: low = VSS in the positive branch; the negative branch mirrors
-    d_zss  = bottoms_low;
-    d_zref = ~bottoms_low;
-    d_xcm  = ~d_xin;
-
-    return {d_res, d_zf, d_hold, d_cc, d_clamp, d_xtop, d_ytop, d_xin, d_xcm,
-            d_ycm, d_yo1, d_zref, d_zss, d_fcm, d_fo1};
+    // Cz bottoms: low = VSS in the positive branch, which the negative branch mirrors.
+    // Each drive is taken from the positive zero state, so that every changeover input
+    // is low in the idle state, the level that a shifter keeps while VDDD is absent.
+    return {d_res, d_zf, d_hold, d_cc, d_clamp, d_xtop, d_ytop, d_xin, d_yo1,
+            bottoms_low ^ 8'b0000_0001, d_fo1};
   endfunction
 
   // Dual-edge output register: rise_q is loaded on the rising edge and fall_q on the
@@ -241,8 +231,7 @@ module albite_ctrl (
   // so no switch glitches when the phase and the state change together.
   logic [SWITCHES-1:0] rise_q, fall_q, phase1_value, phase2_value, switches;
   localparam logic [SWITCHES-1:0] IDLE_SWITCHES =
-      {1'b1, 1'b1, 1'b1, 1'b1, 1'b0, 4'd0, 4'd0, 4'd0, 4'hf, 4'hf, 4'd0,
-       8'b1111_1110, 8'b0000_0001, 1'b1, 1'b0};
+      {1'b1, 1'b1, 1'b1, 1'b1, 1'b0, 4'd0, 4'd0, 4'd0, 4'd0, 8'd0, 1'b0};
 
   assign phase1_value = decode(state_next, 1'b0, negative_next, x_negative_next,
                                x_word_next, y_word_next, code_next);
@@ -260,6 +249,6 @@ module albite_ctrl (
   end
 
   assign switches = rise_q ^ fall_q;
-  assign {res, zf, hold, cc, clamp, xtop, ytop, xin, xcm, ycm, yo1, zref, zss, fcm, fo1} = switches;
+  assign {res, zf, hold, cc, clamp, xtop, ytop, xin, yo1, zmove, fo1} = switches;
 
 endmodule

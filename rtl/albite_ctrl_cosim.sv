@@ -6,11 +6,9 @@
 // outputs leave in two words. Ports keep their declared order in the shim.
 module albite_ctrl_cosim (
     input  logic [12:0] in_vec,     // clk rst_n start x_sign x[3:0] y[3:0] dec
-    output logic [24:0] out_high,   // z_sign z[6:0] done err res zf hold cc clamp xtop ytop xin[3:2]
-    output logic [31:0] out_low     // xin[1:0] xcm ycm yo1 zref zss fcm fo1
+    output logic [7:0]  out_high,   // z_sign z[6:0]
+    output logic [31:0] out_low     // done err res zf hold cc clamp xtop ytop xin yo1 zmove fo1
 );
-
-  logic [46:0] drives;
 
   albite_ctrl ctrl (
       .clk   (in_vec[12]),
@@ -20,28 +18,21 @@ module albite_ctrl_cosim (
       .x     (in_vec[8:5]),
       .y     (in_vec[4:1]),
       .dec   (in_vec[0]),
-      .z_sign(out_high[24]),
-      .z     (out_high[23:17]),
-      .done  (out_high[16]),
-      .err   (out_high[15]),
-      .res   (drives[46]),
-      .zf    (drives[45]),
-      .hold  (drives[44]),
-      .cc    (drives[43]),
-      .clamp (drives[42]),
-      .xtop  (drives[41:38]),
-      .ytop  (drives[37:34]),
-      .xin   (drives[33:30]),
-      .xcm   (drives[29:26]),
-      .ycm   (drives[25:22]),
-      .yo1   (drives[21:18]),
-      .zref  (drives[17:10]),
-      .zss   (drives[9:2]),
-      .fcm   (drives[1]),
-      .fo1   (drives[0])
+      .z_sign(out_high[7]),
+      .z     (out_high[6:0]),
+      .done  (out_low[31]),
+      .err   (out_low[30]),
+      .res   (out_low[29]),
+      .zf    (out_low[28]),
+      .hold  (out_low[27]),
+      .cc    (out_low[26]),
+      .clamp (out_low[25]),
+      .xtop  (out_low[24:21]),
+      .ytop  (out_low[20:17]),
+      .xin   (out_low[16:13]),
+      .yo1   (out_low[12:9]),
+      .zmove (out_low[8:1]),
+      .fo1   (out_low[0])
   );
-
-  assign out_high[14:0] = drives[46:32];
-  assign out_low = drives[31:0];
 
 endmodule

@@ -4,7 +4,7 @@
 
 module albite_ctrl_reset_tb;
 
-  localparam int OUTPUTS = 57;
+  localparam int OUTPUTS = 40;
 
   // The words and the decision stay unknown throughout, as they can be at power-up.
   logic       clk = 1'b0;
@@ -14,37 +14,33 @@ module albite_ctrl_reset_tb;
   logic [3:0] x, y;
   logic       z_sign, done, err;
   logic [6:0] z;
-  logic       res, zf, hold, cc, clamp, fcm, fo1;
-  logic [3:0] xtop, ytop, xin, xcm, ycm, yo1;
-  logic [7:0] zref, zss;
+  logic       res, zf, hold, cc, clamp, fo1;
+  logic [3:0] xtop, ytop, xin, yo1;
+  logic [7:0] zmove;
 
   albite_ctrl dut (.*);
 
   always #500 clk = ~clk;
 
   logic [OUTPUTS-1:0] outputs, unknown = '0;
-  assign outputs = {z_sign, z, done, err, res, zf, hold, cc, clamp, xtop, ytop, xin, xcm, ycm,
-                    yo1, zref, zss, fcm, fo1};
+  assign outputs = {z_sign, z, done, err, res, zf, hold, cc, clamp, xtop, ytop, xin, yo1, zmove,
+                    fo1};
 
   function automatic string bit_name(input int i);
-    if (i == 56) return "z_sign";
-    if (i >= 49) return $sformatf("z[%0d]", i - 49);
-    if (i == 48) return "done";
-    if (i == 47) return "err";
-    if (i == 46) return "res";
-    if (i == 45) return "zf";
-    if (i == 44) return "hold";
-    if (i == 43) return "cc";
-    if (i == 42) return "clamp";
-    if (i >= 38) return $sformatf("xtop[%0d]", i - 38);
-    if (i >= 34) return $sformatf("ytop[%0d]", i - 34);
-    if (i >= 30) return $sformatf("xin[%0d]", i - 30);
-    if (i >= 26) return $sformatf("xcm[%0d]", i - 26);
-    if (i >= 22) return $sformatf("ycm[%0d]", i - 22);
-    if (i >= 18) return $sformatf("yo1[%0d]", i - 18);
-    if (i >= 10) return $sformatf("zref[%0d]", i - 10);
-    if (i >= 2) return $sformatf("zss[%0d]", i - 2);
-    if (i == 1) return "fcm";
+    if (i == 39) return "z_sign";
+    if (i >= 32) return $sformatf("z[%0d]", i - 32);
+    if (i == 31) return "done";
+    if (i == 30) return "err";
+    if (i == 29) return "res";
+    if (i == 28) return "zf";
+    if (i == 27) return "hold";
+    if (i == 26) return "cc";
+    if (i == 25) return "clamp";
+    if (i >= 21) return $sformatf("xtop[%0d]", i - 21);
+    if (i >= 17) return $sformatf("ytop[%0d]", i - 17);
+    if (i >= 13) return $sformatf("xin[%0d]", i - 13);
+    if (i >= 9) return $sformatf("yo1[%0d]", i - 9);
+    if (i >= 1) return $sformatf("zmove[%0d]", i - 1);
     return "fo1";
   endfunction
 

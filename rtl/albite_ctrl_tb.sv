@@ -17,9 +17,9 @@ module albite_ctrl_tb;
   logic       dec;
   logic       z_sign, done, err;
   logic [6:0] z;
-  logic       res, zf, hold, cc, clamp, fcm, fo1;
-  logic [3:0] xtop, ytop, xin, xcm, ycm, yo1;
-  logic [7:0] zref, zss;
+  logic       res, zf, hold, cc, clamp, fo1;
+  logic [3:0] xtop, ytop, xin, yo1;
+  logic [7:0] zmove;
 
   real vin = 1.5;
   real vcm = 1.5;
@@ -91,26 +91,17 @@ module albite_ctrl_tb;
 
   // SWITCH ORDER
   // Every check runs 1 ps after the drives change, on the settled state of one edge.
-  logic [46:0] drives, settled;
+  logic [29:0] drives, settled;
   realtime hold_opened = -1.0e9;
-  assign drives = {res, zf, hold, cc, clamp, xtop, ytop, xin, xcm, ycm, yo1, zref, zss, fcm, fo1};
+  assign drives = {res, zf, hold, cc, clamp, xtop, ytop, xin, yo1, zmove, fo1};
 
   always @(drives) begin
     logic b_res, b_zf, b_hold, b_cc, b_clamp;
     #0.001;
-    {b_res, b_zf, b_hold, b_cc, b_clamp} = settled[46:42];
+    {b_res, b_zf, b_hold, b_cc, b_clamp} = settled[29:25];
 
     if (rst_n !== 1'bx) begin
       if ($isunknown(drives)) fail($sformatf("unknown switch drive %b", drives));
-
-      // changeover pairs: exactly one gate of each pair closed
-      for (int i = 0; i < 4; i++) begin
-        if (xin[i] === xcm[i]) fail($sformatf("Cx bit %0d bottom: xin %b xcm %b", i, xin[i], xcm[i]));
-        if (ycm[i] === yo1[i]) fail($sformatf("Cy bit %0d bottom: ycm %b yo1 %b", i, ycm[i], yo1[i]));
-      end
-      for (int i = 0; i < 8; i++)
-        if (zref[i] === zss[i]) fail($sformatf("Cz bit %0d bottom: zref %b zss %b", i, zref[i], zss[i]));
-      if (fcm === fo1) fail($sformatf("CF bottom: fcm %b fo1 %b", fcm, fo1));
 
       // array states
       if (!hold && (xtop | ytop) != 4'd0) fail("xy top gate closed while Vx is held");
@@ -131,7 +122,7 @@ module albite_ctrl_tb;
                           "%0.1f ns after the hold opened"},
                          b_hold, b_clamp, clamp, $realtime - hold_opened));
       end
-      if ((settled[41:34] !== drives[41:34] || b_zf !== zf) && !(res || !hold))
+      if ((settled[24:17] !== drives[24:17] || b_zf !== zf) && !(res || !hold))
         fail("top gates or Szf moved with A1 out of reset and the hold closed");
     end
     settled = drives;
@@ -142,9 +133,9 @@ module albite_ctrl_tb;
     if (res !== 1'b1 || zf !== 1'b1) fail($sformatf("%s: A1 not in reset through Szf", where));
     if (hold !== 1'b1 || cc !== 1'b1 || clamp !== 1'b0) fail($sformatf("%s: A2 not a follower", where));
     if (xtop !== 4'd0 || ytop !== 4'd0) fail($sformatf("%s: xy top gate closed", where));
-    if (xin !== 4'd0 || xcm !== 4'hf || ycm !== 4'hf || yo1 !== 4'd0)
+    if (xin !== 4'd0 || yo1 !== 4'd0)
       fail($sformatf("%s: Cx or Cy bottom off its idle level", where));
-    if (zref !== 8'hfe || zss !== 8'h01 || fcm !== 1'b1 || fo1 !== 1'b0)
+    if (zmove !== 8'd0 || fo1 !== 1'b0)
       fail($sformatf("%s: Cz or CF bottom off its idle level", where));
     if (done !== 1'b0 || err !== 1'b0) fail($sformatf("%s: DONE or ERR high", where));
   endtask
