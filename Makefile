@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/albite_ctrl.sv
 VVP := build/rtl/albite_ctrl.vvp
 
-.PHONY: all rtl rtl-test model flow arrays-check layout pictures budget pytest convert-input convert signoff crossings mismatch-record transitions-record model-records plots test clean
+.PHONY: all rtl rtl-test model flow arrays-check layout pictures budget pytest convert-input convert signoff crossings mismatch-record zero-slow-record transitions-record model-records plots test clean
 
 all: rtl
 
@@ -118,6 +118,11 @@ signoff: rtl model
 # Runs too long for CI, at typical; results go to doc/records.md and doc/model.md.
 mismatch-record: rtl layout
 	signoff sim records/records.toml convert --corner typical --at vector=2,5 --samples 8 -j 2
+
+# The untrimmed offset at the slow corners, 16 fixed-seed samples each, about two hours
+# of one core; results go to doc/records.md.
+zero-slow-record: rtl layout
+	signoff sim records/records.toml zero --corner slow,slow_cold --samples 16 -j 3
 
 transitions-record: rtl layout
 	signoff sim records/records.toml transitions --corner typical

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the requirements and
 the plan. A second review of the plan added cases S1 to S3, and a third, of the built
-circuit and the plan for the corners and layout work, added F1 to F7 and P1 to P5. Each row gives the failing
+circuit and the plan for the corners and layout work, added F1 to F7 and P1 to P5, and a
+fourth, of the circuit with its arrays drawn, added F8 to F13. Each row gives the failing
 case, its severity, the fix, and the bench or run that covers it. Figures are from the
 schematic, in the runs named in the README's results unless a row says otherwise.
 
@@ -166,6 +167,63 @@ schematic, in the runs named in the README's results unless a row says otherwise
      - The row is replaced by the IBIAS pin voltage at 10 uA (at most 2.0 V, so the source
        keeps 1 V at VDDA = 3.0 V) and by each output's current at 2.5 V on its pin.
      - bias: pin 1.09 to 1.26 V, outputs 9.88 to 9.90 uA at 2.5 V
+   * - F8
+     - The core had one level shifter a gate, 5 ls_up and 42 ls_up_late, although the two
+       gates of each changeover pair (XI/XC and YC/YO of each xy bit, ZR/ZS of each Cz
+       element, FC/FO) are complementary in every state, reset and a refused conversion
+       included. The shifters were most of a conversion's cost.
+     - serious
+     - ls_co drives both gates of a pair from one input: one latch, one RC whose two sense
+       thresholds (about 0.35 and 0.6 VDDA) give the opening and the closing side on
+       either edge, late timing, and the idle side (B) closed while VDDD is absent. 30
+       shifters (5 ls_up, 8 ls_up_late, 17 ls_co) and 30 switch outputs of the logic
+       replace 47. A conversion of vector 2 cost 0.78 to 0.88 of the 47-shifter circuit's
+       in two sittings (doc/failures.md). Starting the runs at a DC point with the supplies
+       up, and ls_co on the xy top gates for fewer distinct instants, were measured and not
+       kept.
+     - ls_co at the four corners (narrowest: A-to-B 6.48 ns and B-to-A 6.67 ns at
+       slow_cold, early-late 4.14 ns at fast, delay 19.36 ns at slow) and at the six
+       crossings (doc/crossings.md); logic (30 outputs, 1491 conversions) and flow (30
+       switch outputs on sg13g2_buf_2); every whole-circuit row in CI. Open:
+       powerup_input_current (42.0 uA into VCM at fast, doc/failures.md)
+   * - F9
+     - The convert deck held its eight vectors in a table and its post script looked the
+       vector up, so no other input could be converted.
+     - moderate
+     - The deck takes the sign and magnitude of x, y and VIN - VCM as parameters, with the
+       eight vectors as presets, and prints them on its conversion line; the post script
+       reads them from the run. ``make convert X=-7 Y=3 VIN=1.2`` converts any input, and an
+       input out of range stops with its reason before any simulation.
+     - make convert (tests/test_convert.py for the input check); the fresh-clone runs named
+       in the README
+   * - F10
+     - No text of this finding is held in the plan, the reviews or the project's records,
+       so nothing was changed for it.
+     - n/a
+     - none
+     - none
+   * - F11
+     - The zero rows ran at typical only, so the untrimmed offset at slow and slow_cold was
+       measured nowhere.
+     - moderate
+     - ``make zero-slow-record`` runs the 16 fixed-seed zero samples at slow and slow_cold,
+       outside CI, against the specification's zero limits.
+     - doc/records.md (ZERO_SLOW_FIGURES)
+   * - F12
+     - With VDDD up and VDDA absent, the shifters passed 21 to 31 uA from VDDD into the
+       VDDA pin, and a floating VDDA would rise.
+     - moderate
+     - powerup prints the current that VDDD drives into the VDDA pin (vdda_pin_ua), and the
+       datasheet states it with the power-up condition. With 30 shifters only the reset
+       state's four high inputs (Sres, Szf, the hold and Sc) feed it, where 21 fed it before.
+     - powerup, order 2: 1.9 uA (slow), 5.6 uA (fast); doc/datasheet.md, Power-up
+   * - F13
+     - On a fresh clone ``make convert VECTOR=2`` stopped at once, because the layouts that
+       signoff/albite.toml names had not been built.
+     - moderate
+     - The convert target builds the logic, both layouts and the model before it
+       simulates.
+     - make convert VECTOR=2 on a fresh clone with an empty HOME (README)
    * - P1
      - The cost plan could not close within 150 core-minutes.
      - serious
@@ -186,15 +244,18 @@ schematic, in the runs named in the README's results unless a row says otherwise
      - serious
      - The inputs ramp with VDDA in both orders, and each current is judged only while the
        other supply is absent.
-     - powerup: inputs at most 0.58 uA (slow) and 1.21 uA (fast) while VDDD is absent
+     - powerup: inputs at most 7.7 uA (slow) and 42.0 uA (fast) while VDDD is absent, the
+       second over the project's 10 uA since the changeover shifters power up on their idle
+       side (F8; 0.58 and 1.21 uA with 47 single shifters)
    * - P4
      - The bridges drove the shifter inputs to the VDDD parameter, not the VDDD node, so
        VDDD could never be absent.
      - moderate
      - In powerup each drive passes sg13g2_buf_2 on the VDDD node, with RST_N low until
        VDDD is up. With VDDA absent, every input that the reset state holds high passes
-       about 1.4 uA into the VDDA well through its shifter, 21 uA (slow) to 31 uA (fast) in
-       all, which the row bounds at 50 uA.
+       a current into the VDDA well through its shifter, which the row bounds at 50 uA:
+       21 uA (slow) to 31 uA (fast) in all with 47 single shifters, of which 21 inputs were
+       high in reset, and 3.8 to 6.4 uA with the 30 shifters of F8, of which 4 are.
      - powerup: VDDD current, and the sign at x = y = 1 right in both orders at slow and fast
    * - P5
      - zero read the mismatch draw by device names inside the arrays, which extraction

@@ -31,7 +31,8 @@ carry its switch drives from the 1.2 V logic to the 3.3 V switches.
                                          |   a2_cmp   |--> ls_down --> albite_ctrl
                                          |   A2, Cc   |
                                          +------------+
-   albite_ctrl --> ls_up, ls_up_late (one per switch) --> every gate   IBIAS --> bias --> A1, A2
+   albite_ctrl --> ls_up, ls_up_late (one a lone gate), ls_co (one a changeover pair) --> every gate
+   IBIAS --> bias --> A1, A2
 ```
 
 ## Ports
@@ -47,10 +48,11 @@ carry its switch drives from the 1.2 V logic to the 3.3 V switches.
 | X_SIGN, X[3:0], Y[3:0] | in | VDDD | numerator and denominator, captured at START; Y = 0 is refused |
 | Z_SIGN, Z[6:0], DONE, ERR | out | VDDD | result, held until the next DONE; ERR comes with DONE when Y = 0 |
 
-VDDA must be up before or with VIN, VCM and VREF. VDDD may come first or last, because
-every shifter holds its switch open while VDDD is absent at power-up. With VDDD first, each
-shifter input that the reset state holds high leaks a little current into the absent VDDA
-rail, which the powerup bench bounds.
+VDDA must be up before or with VIN, VCM and VREF. VDDD may come first or last: while VDDD
+is absent, every lone gate's shifter (ls_up, ls_up_late) holds its switch open and every
+changeover shifter (ls_co) holds its pair on the idle side. With VDDD first, each shifter
+input that the reset state holds high passes a little current into the absent VDDA rail
+(at most 5.6 uA in all, at fast), which the powerup bench prints and bounds.
 
 In the benches the sequencer runs in ngspice through d_cosim on Icarus. ngspice's Icarus
 shim carries one 32-bit word a port, so the wrapper (rtl/albite_ctrl_cosim.sv) has one

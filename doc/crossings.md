@@ -16,7 +16,7 @@ block rows of signoff/albite.toml).
 | vdda_high_vddd_low | tt | 3.6 V | 1.08 V | 27 C | typical |
 
 The benches are a1_loop (on the extracted arrays), a1_ota, a2_loop, a2_decide, ls_up,
-ls_down and bias, all on the schematic of their own block.
+ls_co, ls_down and bias, all on the schematic of their own block.
 
 ## Results
 
@@ -26,8 +26,11 @@ then ran through rhigh and rppd, and with bcs resistors it shrank more than the 
 transistors' opening did. The shifters were since reworked with the delay on rppd alone
 (doc/failures.md), and `signoff sim crossings/crossings.toml ls_up` at all six crossings
 now meets every ls_up row. The other benches do not contain a shifter, so their figures
-stand from the first run. The figures are from the schematic, with the arrays extracted
-in a1_loop.
+stand from the first run. The ls_co rows come from `signoff sim crossings/crossings.toml
+ls_co` at all six crossings on commit 15aa2c2, the cell as it stands; its first cut
+missed ls_co_open_close there by 11 ps (doc/failures.md). ls_co's bench also runs ls_up and
+ls_up_late, so its open-before-close row spans all three shifters. The figures are from
+the schematic, with the arrays extracted in a1_loop.
 
 | row | limit | worst | range over the six crossings | status |
 | --- | --- | --- | --- | --- |
@@ -40,6 +43,14 @@ in a1_loop.
 | ls_up_delay | at most 20 | 18.004 ns at ff_passives_wcs | 12.824 to 18.004 | met |
 | ls_up_vddd_absent | at most 0.3 | 1.45e-06 V at ff_passives_wcs | 5.6e-07 to 1.45e-06 | met |
 | ls_up_idle | at most 100 | 6.836 nA at ff_passives_wcs | 0.613 to 6.836 | met |
+| ls_co_ab | at least 5 | 5.4155 ns at ss_passives_bcs | 5.4155 to 9.6727 | met |
+| ls_co_ba | at least 5 | 5.5033 ns at ss_passives_bcs | 5.5033 to 9.0249 | met |
+| ls_co_open_close | at least 5 | 5.1059 ns at ss_passives_bcs | 5.1059 to 8.4039 | met |
+| ls_co_early_late | at least 3 | 4.3546 ns at ff_hot_low | 4.3546 to 6.2585 | met |
+| ls_co_delay | at most 20 | 19.0647 ns at ff_passives_wcs | 13.251 to 19.065 | met |
+| ls_co_vddd_absent_a | at most 0.3 | 5e-06 V at vdda_high_vddd_low | 3e-06 to 5e-06 | met |
+| ls_co_vddd_absent_b | at most 0.3 | 4.7e-05 V at vdda_high_vddd_low | 2.8e-05 to 4.7e-05 | met |
+| ls_co_idle | at most 100 | 9.859748 nA at ff_passives_wcs | 0.76615 to 9.8597 | met |
 | ls_down_delay | at most 20 | 6.7106 ns at ff_hot_low | 4.5664 to 6.7106 | met |
 | ls_down_thin_gate | at most 1.1 | 1.028953 VDDD at ss_cold | 1.0092 to 1.029 | met |
 | ls_down_idle | at most 3 | 0.544525 uA at ff_passives_wcs | 0.041751 to 0.54453 | met |

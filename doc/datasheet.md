@@ -13,8 +13,9 @@ Multiplier/Divider with Digital and Analog Outputs", section II-B). A folded-cas
 levels Vy from Cz against CF. A two-stage Miller op-amp (A2) first follows O1 and stores
 its own offset on a hold pair, then compares Vx with Vy with its Miller capacitor switched
 out. A1 stores its own offset on Cy or CF while it is in reset, so neither offset reaches
-the code. A SystemVerilog sequencer on sg13g2_stdcell runs the conversion, and level
-shifters carry its 47 switch drives from the 1.2 V logic to the 3.3 V switches.
+the code. A SystemVerilog sequencer on sg13g2_stdcell runs the conversion, and 30 level
+shifters carry its 30 switch drives from the 1.2 V logic to the 3.3 V switches: one for
+each lone gate, and one for each changeover pair of bottom-plate gates.
 
 ## Main figures
 
@@ -56,8 +57,29 @@ capacitor draws.
 | DONE | out | VDDD | high for one clock when Z is new |
 | ERR | out | VDDD | high with DONE when Y = 0, which is not converted (Z = 0) |
 
-VDDA must be up before or with VIN, VCM and VREF. VDDD may come first or last, because
-every shifter holds its switch open while VDDD is absent.
+VDDA must be up before or with VIN, VCM and VREF. VDDD may come first or last: while VDDD
+is absent, every lone gate's shifter holds its switch open, and every changeover shifter
+holds its pair on the idle side, so each Cx, Cy and CF bottom sits on VCM and each Cz
+bottom on its idle level.
+
+## Power-up
+
+Both supply orders, with 2 us ramps, at slow and fast (`signoff sim signoff/albite.toml
+powerup --corner slow,fast` on commit b7ae308, schematic with the extracted arrays):
+
+| condition | figure | slow | fast |
+| --- | --- | --- | --- |
+| VDDA, VIN, VCM and VREF ramping together, VDDD absent | largest current into VIN, VCM or VREF | 7.7 uA | 42.0 uA |
+| VDDD up, VDDA held at 0 V, inputs at 0 V | largest current that VDDD drives into the VDDA pin | 1.9 uA | 5.6 uA |
+| VDDD up, VDDA held at 0 V, inputs at 0 V | largest VDDD current | 3.8 uA | 6.4 uA |
+| either order, then a conversion at x = y = 1 | sign decision | right | right |
+
+With VDDD first, every shifter whose input the reset state holds high passes a current
+from VDDD into the VDDA rail. The figures above hold with the VDDA pin at 0 V; a VDDA
+left floating would be charged by that current, so VDDA must be held low or driven while
+VDDD is up. The 42.0 uA into VCM at fast is a peak of about 10 ns when the changeover
+shifters' idle gates turn on as VDDA passes about 0.75 V; it is over the 10 uA that the
+project set for this row and stays open (doc/failures.md).
 
 ## Conversion
 

@@ -134,7 +134,34 @@ went in.
     the machine): 2439 time points and 52.0 s against 2446 and 50.2 s, with the same
     decision. The points of the power-up follow the devices turning on, not the ramp's
     length. Not kept.
-- Best figure: 120 s at typical (vector 2, extracted arrays, four runs sharing the machine).
+  - One ls_co a changeover pair (47 shifters become 30: 34 shifters of 11 MOS become 17
+    cells of 16 MOS, one latch and one RC a pair). Measured in two sittings, each of
+    four runs sharing the machine, one thread each, vector 2 on the extracted arrays,
+    commit 9590213 (47 shifters) against commit b7ae308 (30), user plus system time of
+    `signoff sim signoff/albite.toml convert --at vector=2`:
+    typical 124.7 s and 97.2 s (ratio 0.78), fast 127.2 s and 112.0 s (0.88) in the first;
+    typical 157.7 s and 132.1 s (0.84), fast 181.5 s and 151.5 s (0.83) in the second, the
+    machine itself slower by a fifth between them. The time points hardly change (5711 and
+    5621 at typical, 6007 and 6110 at fast): the saving is in the device evaluations of
+    each point. Every code read 126, as before. Kept.
+  - Starting nearer the work: the supplies, references and inputs at their final levels
+    from a DC operating point, reset released at 0.05 us and the first clock edge at
+    0.2 us, 0.8 us earlier than before. The operating point failed until `.option
+    rshunt=1e12` was added (the capacitor-only nodes of the arrays again), and then, in
+    one sitting of six runs: typical 152.4 s against 147.4 s for the same circuit with its
+    0 V start, 5544 time points against 5621, because the first 20 ns after the
+    operating point took 130 points and each clock edge still costs what it cost; at fast
+    the run stopped with 'timestep too small' at 0.36 us. Not kept.
+  - Fewer distinct switching instants at each edge: the xy top gates driven by ls_co (one
+    side left unloaded) instead of ls_up_late, so that every late opening and closing
+    comes from one cell. In the same sitting of six runs: typical 144.4 s against 147.4 s
+    (5566 time points against 5621), fast 162.5 s against 155.8 s (6032 against 6110),
+    code 126 in both. The openings of ls_up_late and ls_co already lie within half a
+    nanosecond of each other, and the error control's points at each edge follow the
+    circuit's response to the switching more than the count of instants. Not kept.
+- Best figure: 97.2 s at typical and 112.0 s at fast (vector 2, extracted arrays, 30
+  shifters, four runs sharing the machine), against 120 s at typical for the 47-shifter
+  circuit in an earlier sitting. Before the 30 shifters: 120 s at typical (vector 2, extracted arrays, four runs sharing the machine).
   In CI, with eight runs sharing the machine, a conversion took 2.65 minutes on average
   and .ci/run 170.5 core-minutes; a second clean-clone run of the same circuits and
   benches took 3.3 minutes a conversion and 197.7 core-minutes. Both miss the 150 aimed
@@ -190,3 +217,39 @@ went in.
   signoff's own decks link the logic into the run folder; zero.py wrote the absolute path.
 - Fix: zero.py links the logic into each step's folder under a lower-case name, and
   run_deck fails any run whose co-simulated logic came up without its ports.
+
+## The first changeover shifter missed open-before-close at one crossing
+
+- Seen: the first cut of ls_co met every row at the four corners, but at the crossing of
+  ss, -40 C, 3.3 V and bcs passives the margin from the last opening gate to the first
+  closing one read 4.99 ns against 5 ns (A-to-B 5.05 ns, B-to-A 5.07 ns), while the delay
+  read 18.9 ns against 20 ns at slow.
+- Cause: ls_co must open after the early shifters and before ls_up closes, and close after
+  ls_up_late opens, so its edges sit inside a window that ls_up leaves about 5.2 ns wide at
+  that crossing. Its opening on IN falling also ran 1.4 ns behind the rising one at slow,
+  because the latch's 1 um pull-up drove the delay resistor.
+- Attempts: sense inverters resized for thresholds further apart (sense A's NMOS 4 um
+  wide and its PMOS 0.8 um long, sense B's PMOS 8 um wide and its NMOS 1 um long) gave
+  9.3 ns of A-to-B margin at that crossing but 25.7 ns of delay at slow; the same with a 200 um delay resistor gave 18.5 ns
+  of delay but opened too early (2.3 ns after the early shifters at fast, against 3 ns).
+  The first cut's thresholds with a 315 um resistor gave 20.05 ns of delay at slow.
+- Fix: the first cut's thresholds (0.35 and 0.615 VDDA at typical, by a DC sweep of the
+  sense inverters), the latch pull-up doubled to 2 um with XNCLOSE at 10 um, the opening
+  drivers 1.4 times wider, and a 305 um delay resistor. Every ls_co row is met at the four
+  corners and the six crossings (doc/crossings.md); the narrowest margins are 5.11 ns open
+  before close at that crossing and a 19.36 ns delay at slow.
+
+## The changeover shifters draw VCM at power-up
+
+- Seen: in powerup with VDDA and the inputs ramping and VDDD absent (order 1), the largest
+  current into VCM read 42.0 uA at fast and 7.7 uA at slow, against the 10 uA of
+  powerup_input_current; with 47 single shifters it had read 1.21 and 0.58 uA.
+- Cause: a changeover shifter powers up on its idle side, so the B gates of every Cx, Cy
+  and CF bottom close onto VCM. Until VDDA passes about 0.75 V the latch and its delay node
+  sit near half of VDDA; then the B drive rises by about 0.37 V in 15 ns, the NMOS gates
+  go from below to above threshold with VCM at 0.25 V, and their channels draw their
+  charge from VCM in one step.
+- Attempt: a 3 um by 3 um MIM from SENSE_B to VSS, to hold B's driver on from the start of the
+  ramp, lowered the peak to 35.9 uA and raised the delay at slow to 19.87 ns. Not kept.
+- Open: powerup_input_current stays in signoff/pending with its figure.
+

@@ -21,7 +21,7 @@ uncertainty.
 | start, x_sign, x, y | arrive at most 400 ns after the rising edge |
 | dec | arrives at most 400 ns after the falling edge, read at the next rising edge |
 | rst_n | at most 400 ns after the rising edge, timed as recovery and removal |
-| switch outputs (47 bits) | settle within 10 ns of the edge that launches them, 50 fF load |
+| switch outputs (30 bits) | settle within 10 ns of the edge that launches them, 50 fF load |
 | z_sign, z, done, err | settle within 600 ns of the rising edge, 20 fF load |
 
 The switch budget comes from an output delay of half a period less 10 ns, set against
@@ -44,14 +44,14 @@ both clock edges, so every launch is checked against the opposite edge.
 
 ## Switch drivers
 
-Every switch output (res, zf, hold, cc, clamp, xtop, ytop, xin, xcm, ycm, yo1, zref, zss,
-fcm, fo1) must be driven by an sg13g2_buf_2, the cell that drives the shifters in the ls_up
+Every switch output (res, zf, hold, cc, clamp, xtop, ytop, xin, yo1, zmove, fo1) must be
+driven by an sg13g2_buf_2, the cell that drives the shifters in the ls_up
 bench. The flow's buffer_ports step buffers every port with sg13g2_buf_2
 (BUFFER_PORTS_ARGS), and flow/keep_switch_drivers.tcl, run after global placement, marks
 each switch buffer and its port net dont_touch, so that no later repair resizes the buffer
 or adds a stage after it. Timing-driven global placement is off because it can resize
 cells before that hook runs. The final checks read the driver of every output port from
-6_final.odb, and the bench fails if any of the 47 switch bits is driven by another cell,
+6_final.odb, and the bench fails if any of the 30 switch bits is driven by another cell,
 by more than one driver or by none.
 
 ## Figures
@@ -64,13 +64,13 @@ without wires. The slacks are the worst over the slow and fast corners, from
 | figure | result |
 | --- | --- |
 | route_violations | 0 (0 DRC markers, 0 antenna violations, 0 unrouted nets) |
-| setup_slack_ns | 8.34 (slow, a switch output against its 10 ns budget), 9.20 at fast |
-| hold_slack_ns | 0.11 (fast), 0.35 at slow |
-| cells | 701 placed cells besides fillers, 47 switch outputs on sg13g2_buf_2 |
-| cost | 115 to 125 s on two threads, 2.6 to 2.8 core-minutes (two runs) |
+| setup_slack_ns | 8.46 (slow, a switch output against its 10 ns budget), 9.24 at fast |
+| hold_slack_ns | 0.12 (fast), 0.38 at slow |
+| cells | 547 placed cells besides fillers, 30 switch outputs on sg13g2_buf_2 |
+| cost | 115 to 125 s on two threads, 2.6 to 2.8 core-minutes (two runs of the earlier logic with 47 switch outputs) |
 
-These come from `signoff sim signoff/albite.toml flow`, which signoff files under the
-typical corner because the bench has no corners.
+These come from `signoff sim signoff/albite.toml flow` on commit b7ae308, which signoff
+files under the typical corner because the bench has no corners.
 
 ## Limits of the check
 
