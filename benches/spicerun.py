@@ -28,11 +28,14 @@ def parse_figures(text, names):
     return values
 
 
-def run_deck(folder, text, names, timeout=1800):
+def run_deck(folder, text, names, timeout=1800, zero_volt_start=False):
     """Write run.sp in folder, run ngspice there and return the named figures.
 
     A non-zero exit, an operating point that only ngspice's transient fallback found,
     co-simulated logic that came up without its ports, or a missing figure is an error.
+    zero_volt_start accepts the fallback, once it has finished, for a transient deck whose
+    every source is at 0 V at t = 0: no node then has a level to hold, and the fallback
+    starts the run where it is meant to start.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -45,8 +48,12 @@ def run_deck(folder, text, names, timeout=1800):
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed, see {folder}/run.log")
     if "Transient op started" in log:
-        raise MeasureError(f"the operating point needed ngspice's transient fallback, "
-                           f"see {folder}/run.log")
+        if not zero_volt_start:
+            raise MeasureError(f"the operating point needed ngspice's transient fallback, "
+                               f"see {folder}/run.log")
+        if "Transient op finished successfully" not in log:
+            raise MeasureError(f"ngspice's transient fallback did not finish, "
+                               f"see {folder}/run.log")
     if "mismatched XSPICE/co-simulator" in log:
         raise MeasureError(f"the co-simulated logic came up without its ports, "
                            f"see {folder}/run.log")

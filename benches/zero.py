@@ -99,6 +99,7 @@ class Runner:
         self.threshold = vddd / 2
         self.probe = None
         self.steps = 0
+        self.fallbacks = 0
         self.seconds = 0.0
 
     def __call__(self, vdiff):
@@ -113,8 +114,12 @@ class Runner:
         link.unlink(missing_ok=True)
         link.symlink_to(self.root / "build/rtl/albite_ctrl.vvp")
         start = time.monotonic()
-        values = run_deck(folder, deck, ["dec_level", "probe_ff"])
+        # every source of the step starts at 0 V (albite_bench.inc); at -40 C the
+        # operating point there needs ngspice's transient fallback, as in convert
+        values = run_deck(folder, deck, ["dec_level", "probe_ff"], zero_volt_start=True)
         seconds = time.monotonic() - start
+        if "Transient op started" in (folder / "run.log").read_text():
+            self.fallbacks += 1
         self.seconds += seconds
         if self.probe is None:
             self.probe = values["probe_ff"]
@@ -146,6 +151,7 @@ def main():
     print(f"probe_ff = {runner.probe:.6f}")
     print(f"widened = {widened}")
     print(f"runs = {runner.steps}")
+    print(f"transient_op_runs = {runner.fallbacks}")
     print(f"zero: {runner.steps} runs in {runner.seconds:.0f} s", file=sys.stderr)
     return 0
 

@@ -46,6 +46,18 @@ def test_transient_fallback_is_an_error(tmp_path, monkeypatch):
         spicerun.run_deck(tmp_path, "deck", ["pm"])
 
 
+def test_transient_fallback_from_zero_volts(tmp_path, monkeypatch):
+    log = (CASES / "a1_loop_config_log.txt").read_text()
+    finished = "Note: Transient op started\nNote: Transient op finished successfully\n" + log
+    monkeypatch.setattr(spicerun.subprocess, "run", lambda *a, **k: Finished(finished))
+    values = spicerun.run_deck(tmp_path, "deck", ["pm"], zero_volt_start=True)
+    assert values == {"pm": pytest.approx(84.1972)}
+    unfinished = "Note: Transient op started\n" + log
+    monkeypatch.setattr(spicerun.subprocess, "run", lambda *a, **k: Finished(unfinished))
+    with pytest.raises(spicerun.MeasureError, match="did not finish"):
+        spicerun.run_deck(tmp_path, "deck", ["pm"], zero_volt_start=True)
+
+
 def test_failed_or_silent_run_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setattr(spicerun.subprocess, "run", lambda *a, **k: Finished("", 1))
     with pytest.raises(spicerun.MeasureError, match="ngspice failed"):

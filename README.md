@@ -137,8 +137,8 @@ array layouts, the error budget, pytest, and `signoff run` on every configuratio
 
 .ci/run installs what is missing, calls `make test`, prints signoff/pending and ends with
 the core-minutes it used. `make crossings` runs the specification's crossings outside CI.
-`make mismatch-record`, `make transitions-record` and `make model-records` make the records
-of doc/records.md and doc/model.md, and `make plots` draws the datasheet's curves again.
+`make mismatch-record`, `make zero-slow-record`, `make transitions-record` and `make
+model-records` make the records of doc/records.md and doc/model.md, and `make plots` draws the datasheet's curves again.
 
 ## Layout of the repository
 
@@ -180,7 +180,7 @@ of db2430a, with eight runs sharing the machine.
 | a1_ota | A1 in a SAMPLE loop | under 1 minute |
 | a1_noise | A1's input noise for the budget's estimate; no row uses it, so it runs only by `signoff sim` | seconds |
 | a2_loop, a2_decide | A2 follower loop, A2 through four conversions | seconds, 30 seconds |
-| ls_up, ls_down, bias | shifter timing through the kit's buffer, decision shifter, mirrors | seconds |
+| ls_up, ls_co, ls_down, bias | shifter timing through the kit's buffer (ls_co with ls_up and ls_up_late beside it), decision shifter, mirrors | seconds |
 | logic | command, the sequencer's testbench around the model (1491 conversions and the switch-order checks) and its reset test, in Icarus, at no corner | about 20 seconds |
 | flow | command, the sequencer through the stock ORFS flow on two threads, then OpenROAD's timing at the slow and fast Liberty corners | about 2 minutes, 2.6 core-minutes |
 | xy_coupling, zf_summing_coupling | extracted capacitances of each array | seconds, with DRC, LVS and extraction |
