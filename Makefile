@@ -121,8 +121,9 @@ mismatch-record: rtl layout
 
 # The untrimmed offset at the slow corners, 16 fixed-seed samples each, about two hours
 # of one core; results go to doc/records.md.
+RECORD_JOBS ?= 3
 zero-slow-record: rtl layout
-	signoff sim records/records.toml zero --corner slow,slow_cold --samples 16 -j 3
+	signoff sim records/records.toml zero --corner slow,slow_cold --samples 16 -j $(RECORD_JOBS)
 
 transitions-record: rtl layout
 	signoff sim records/records.toml transitions --corner typical
