@@ -110,9 +110,13 @@ schematic, in the runs named in the README's results unless a row says otherwise
        points, cut vector 2 at typical from 207 s to 120 s, and the zero search takes four
        runs a sample instead of five, and then three. Clean-clone runs of .ci/run took
        170.5, 197.7 and 165.7 core-minutes with nothing in the circuits changed, and 186.9
-       and 166.8 with the model, logic and flow benches added. Not met: the 150 aimed at,
-       the 180 allowed in two of the five runs, and 2 minutes a conversion in CI (2.65 to
-       3.3 minutes on average, eight runs sharing the machine).
+       and 166.8 with the model, logic and flow benches added. Those runs missed the 150
+       aimed at, the 180 allowed in two of them, and 2 minutes a conversion in CI (2.65 to
+       3.3 minutes on average, eight runs sharing the machine). With the 30 shifters of F8,
+       a clean clone of commit 0083864 took 135.9 core-minutes and 2.0 minutes a
+       conversion, and one of fa8b499 50 minutes before it 152.0 (the arrays'
+       configurations left out) and 2.4 minutes a conversion; both stay open in
+       signoff/pending until more runs show the figure under 150 on other machines.
      - doc/failures.md (attempts and times); signoff/pending (convert_cost, ci_cost); the
        core-minutes that .ci/run prints
    * - F2
@@ -208,7 +212,8 @@ schematic, in the runs named in the README's results unless a row says otherwise
      - moderate
      - ``make zero-slow-record`` runs the 16 fixed-seed zero samples at slow and slow_cold,
        outside CI, against the specification's zero limits.
-     - doc/records.md (ZERO_SLOW_FIGURES)
+     - doc/records.md: mean -0.0391 LSB and sigma 0.0099 LSB at slow, -0.0029 and 0.0094 LSB
+       at slow_cold (commit 0083864)
    * - F12
      - With VDDD up and VDDA absent, the shifters passed 21 to 31 uA from VDDD into the
        VDDA pin, and a floating VDDA would rise.

@@ -60,10 +60,13 @@ input vector and two output words instead of a single output vector.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/albite.toml` in .ci/run on clean clones
-of commits 9e00503 and db2430a, which gave the same figures. Both ended SIGNOFF PASS on
-albite, xy_array and zf_array (45 of 45 rows, and the three planted faults of albite and the layout fault
-caught). The arrays are drawn and simulated extracted (capacitance only) in every
+Every figure below comes from `signoff run signoff/albite.toml` in .ci/run on a clean clone
+of commit 0083864, with 30 level shifters (5 ls_up, 8 ls_up_late, 17 ls_co). It ended
+SIGNOFF PASS on xy_array and zf_array, and SIGNOFF OPEN on albite: 52 of its 53 rows met,
+the three planted faults of albite and the layout fault caught, and one row missed that
+stands in signoff/pending (powerup_input_current, below). An earlier clean clone of commit
+fa8b499 (the same circuits, with that row not yet under its pending key) printed the same
+albite figures and stopped at albite's SIGNOFF FAIL, before the arrays' configurations. The arrays are drawn and simulated extracted (capacitance only) in every
 whole-circuit bench and in a1_loop; the other blocks are schematics (kit transistors and
 capacitors, estimated wire loads), which is why signoff prints "met on the schematic". The
 model rows use the capacitors of the extracted arrays. doc/datasheet.md holds every row at
@@ -73,21 +76,24 @@ each corner.
 | --- | --- | --- | --- | --- |
 | conversion error, vectors 1 to 8 | <= 1 LSB | 0.25 LSB worst, every code exact to the rounding (63, 126, -126, -12, -125, 1, -1, 127) | extracted arrays | convert, typical |
 | conversion error, vectors 1 to 8 | <= 1 LSB | 0.25 LSB worst, the same codes at every corner | extracted arrays | convert, slow, slow_cold, fast |
-| VDDA current over a conversion | <= 400 uA | 212 to 233 uA | extracted arrays | convert, typical |
-| code at VIN = VCM, mean of 16 samples | within +-0.5 LSB | -0.0078 LSB | extracted arrays | zero, typical with mismatch |
-| code at VIN = VCM, sigma of 16 samples | <= 0.3 LSB (stretch 0.1) | 0.0099 LSB at a 1/64 LSB step, so mostly the step (see signoff/pending) | extracted arrays | zero, typical with mismatch |
+| VDDA current over a conversion | <= 400 uA | 209 to 226 uA | extracted arrays | convert, typical |
+| code at VIN = VCM, mean of 16 samples | within +-0.5 LSB | -0.0068 LSB (-0.0391 at slow and -0.0029 at slow_cold, outside CI, doc/records.md) | extracted arrays | zero, typical with mismatch |
+| code at VIN = VCM, sigma of 16 samples | <= 0.3 LSB (stretch 0.1) | 0.0106 LSB at a 1/64 LSB step, so mostly the step (see signoff/pending) | extracted arrays | zero, typical with mismatch |
 | A1 phase margin, worst configuration | >= 60 deg | 84.5 deg, worst of the ten configurations | extracted arrays | a1_loop, slow |
 | A1 open-loop DC gain, lowest configuration | >= 66 dB | 100.3 dB, reading about 3 dB low (see doc/failures.md) | extracted arrays | a1_loop, slow_cold |
-| A1 settling to 0.5 LSB | <= 500 ns | 373 ns (slow), 318 ns (slow_cold) | extracted arrays | settle, slow and slow_cold |
+| A1 settling to 0.5 LSB | <= 500 ns | 373 ns (slow), 319 ns (slow_cold) | extracted arrays | settle, slow and slow_cold |
 | A2 follower phase margin | >= 60 deg | 67.8 deg | schematic | a2_loop, slow |
 | DNL of the model at x = y | <= 0.5 LSB | 0.054 LSB worst (0.045 to 0.054 over the corners) | model, extracted capacitors | model_dnl, fast |
 | error of the model over every x, y and sign | <= 1 LSB (project row) | 0.50 LSB, the rounding alone | model, extracted capacitors | model_dnl, every corner |
 | model against transistors | <= 1 LSB | 0 LSB, the same code on all 32 conversions | model against extracted arrays | convert (post script), every corner |
 | sequencer around the model | no failure, no unknown after reset | 0 failures in 1491 conversions, 0 unknown outputs | model and RTL | logic, no corner |
-| sequencer through the stock flow | no violation, slack >= 0 | 0 violations, setup 8.34 ns, hold 0.11 ns (slow and fast Liberty, 5% derate) | routed logic | flow, no corner |
+| sequencer through the stock flow | no violation, slack >= 0 | 0 violations, setup 8.46 ns, hold 0.12 ns (slow and fast Liberty, 5% derate), 30 switch outputs | routed logic | flow, no corner |
+| changeover shifter margins and delay | A-to-B and B-to-A >= 5 ns, delay <= 20 ns (project rows) | 6.48 and 6.67 ns (slow_cold), delay 19.36 ns (slow) | schematic | ls_co, every corner |
+| input current at power-up, VDDD absent | <= 10 uA (project row) | missed: 42.0 uA into VCM at fast, 7.7 uA at slow (doc/failures.md) | extracted arrays | powerup, slow and fast |
+| VDDD into the VDDA pin, VDDA absent | printed, no limit | 1.9 uA (slow), 5.6 uA (fast) | extracted arrays | powerup, slow and fast |
 
 At slow_cold the operating point at t = 0, with every source at 0 V, needs ngspice's
-transient fallback in convert and settle, because the unselected top plate ytop1 is reached
+transient fallback in convert and settle (and in the zero record at slow_cold), because the unselected top plate ytop1 is reached
 only by capacitors and off gates and the matrix is singular at -40 C. With both supplies at
 0 V no latch has a state to hold yet, so the fallback's start is the one that the runs
 intend, and every figure of those runs is met. signoff notes it for both benches.
@@ -159,21 +165,25 @@ model-records` make the records of doc/records.md and doc/model.md, and `make pl
 
 ## Benches and their cost
 
-One core each, on the extracted arrays. .ci/run on a clean clone of commit db2430a took
-166.8 core-minutes (25.3 minutes on 8 cores), and on one of commit 9e00503, which differs
-from it in documents only, 186.9 (27.6 minutes). Both miss the 150 aimed at, and the
-second the 180 allowed (see signoff/pending, convert_cost and ci_cost). Three earlier
-runs, without the model, logic and flow benches and with four zero runs a sample, took
-170.5, 197.7 and 165.7 core-minutes with nothing in the circuits changed, so the
-machine's own speed moves the figure by about a sixth. The times below are from the run
-of db2430a, with eight runs sharing the machine.
+One core each, on the extracted arrays. .ci/run on a clean clone of commit 0083864, with
+30 level shifters, took 135.9 core-minutes (19.6 minutes on 8 cores); the clean clone of
+fa8b499 had taken 152.0 core-minutes (21.6 minutes) for the same work less the arrays'
+configurations, which its failed albite verdict stopped, on the same machine about 50
+minutes earlier. With 47 shifters, clean clones of commits db2430a and 9e00503 (documents
+apart, the same code) took 166.8 and 186.9 core-minutes, and three earlier runs without
+the model, logic and flow benches 170.5, 197.7 and 165.7 with nothing in the circuits
+changed, so the machine's own speed moves the figure by about a sixth (see
+signoff/pending, convert_cost and ci_cost). In one sitting, a conversion with 30 shifters
+cost 0.78 to 0.88 of one with 47 (doc/failures.md). The times of convert, zero, settle
+and powerup below are from the run of 0083864 (from each run's deck to its log, eight
+runs sharing the machine), the others from the run of db2430a.
 
 | bench | form | cost |
 | --- | --- | --- |
-| convert | whole circuit with the logic, one conversion from 0 V supplies | 2.8 minutes on average: 2.5 at typical, 2.4 at slow, 3.0 at slow_cold, 3.2 at fast (3.6 at most) |
-| zero | command, three runs to the ZERO decision (1/64 LSB), one ngspice process each | three runs of about 50 seconds a sample, 39 minutes for the 16 samples |
-| settle | whole circuit, x = -15, y = 1, to the MSB decision | about 2 minutes at each slow corner |
-| powerup | whole circuit with buffers on VDDD, both supply orders, to the ZERO decision | 1.3 to 4.4 minutes a run, four runs |
+| convert | whole circuit with the logic, one conversion from 0 V supplies | 2.0 minutes on average: 1.9 at typical, 1.85 at slow, 2.1 at slow_cold, 2.2 at fast (2.5 at most), 64 core-minutes for the 32 |
+| zero | command, three runs to the ZERO decision (1/64 LSB), one ngspice process each | three runs of about 44 seconds a sample, 35 minutes for the 16 samples |
+| settle | whole circuit, x = -15, y = 1, to the MSB decision | 1.7 minutes at slow, 1.9 at slow_cold |
+| powerup | whole circuit with buffers on VDDD, both supply orders, to the ZERO decision | 1.1 to 2.1 minutes a run, four runs |
 | a1_loop | command, ten AC runs with the arrays, A2 and the bias | about 1 minute |
 | model_dnl | command, three block decks, then 400 000 conversions on the model | about 32 seconds a corner |
 | convert (post) | the three block decks and the run's vector on the model | about 6 seconds a run |

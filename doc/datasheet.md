@@ -19,20 +19,21 @@ each lone gate, and one for each changeover pair of bottom-plate gates.
 
 ## Main figures
 
-From .ci/run on clean clones of commits 9e00503 and db2430a (the same figures), at the
+From .ci/run on a clean clone of commit 0083864, at the
 four corners: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 125 C), slow_cold (ss, 3.0 V,
 -40 C) and fast (ff, 3.6 V, -40 C), with VDDD at 1.2, 1.08, 1.08 and 1.32 V. Every limit is the specification's.
 
 | figure | limit | result | source |
 | --- | --- | --- | --- |
 | conversion error, eight vectors, every corner | <= 1 LSB | 0.25 LSB worst, every code exact to the rounding (63, 126, -126, -12, -125, 1, -1, 127) | extracted arrays |
-| VDDA current over a conversion, typical | <= 400 uA | 212 to 233 uA | extracted arrays |
-| code at VIN = VCM, 16 mismatch samples, typical | mean within +-0.5 LSB, sigma <= 0.3 LSB | mean -0.0078 LSB, sigma 0.0099 LSB at a 1/64 LSB step | extracted arrays |
+| VDDA current over a conversion, typical | <= 400 uA | 209 to 226 uA | extracted arrays |
+| code at VIN = VCM, 16 mismatch samples, typical | mean within +-0.5 LSB, sigma <= 0.3 LSB | mean -0.0068 LSB, sigma 0.0106 LSB at a 1/64 LSB step | extracted arrays |
+| the same at slow and slow_cold, outside CI (doc/records.md) | mean within +-0.5 LSB, sigma <= 0.3 LSB | mean -0.0391 and -0.0029 LSB, sigma 0.0099 and 0.0094 LSB | extracted arrays |
 | A1 phase margin and DC gain with the arrays as load | >= 60 deg, >= 66 dB | 84.5 deg (slow), 100.3 dB (slow_cold) | extracted arrays |
-| A1 settling to 0.5 LSB, slow at 3.0 V | <= 500 ns | 373 ns (125 C), 318 ns (-40 C) | extracted arrays |
+| A1 settling to 0.5 LSB, slow at 3.0 V | <= 500 ns | 373 ns (125 C), 319 ns (-40 C) | extracted arrays |
 | model DNL at x = y | <= 0.5 LSB | 0.045 to 0.054 LSB | model, extracted capacitors |
 | model against transistors, eight vectors, every corner | <= 1 LSB | 0 LSB, the same code on every run | model against extracted arrays |
-| sequencer | no failure, no unknown after reset, no violation or negative slack | 0 failures in 1491 conversions, 0 unknowns, 0 violations, setup 8.34 ns, hold 0.11 ns | model and RTL, routed logic |
+| sequencer | no failure, no unknown after reset, no violation or negative slack | 0 failures in 1491 conversions, 0 unknowns, 0 violations, setup 8.46 ns, hold 0.12 ns | model and RTL, routed logic |
 
 The records outside CI (doc/records.md and doc/model.md) add conversions under mismatch,
 the first transitions around zero, the full transfer curve and the error over 1,000
@@ -153,33 +154,41 @@ Rows without a corner value run at typical alone, or at no corner (logic, flow),
 the two process ends (powerup).
 
 <!-- figures: begin -->
-<!-- written by doc/figure_table.py from the values.csv of .ci/run on a clean clone of commit 9e00503 (signoff run of albite, xy_array and zf_array) -->
+<!-- written by doc/figure_table.py from the values.csv of .ci/run on a clean clone of commit 0083864 (signoff run of albite, xy_array and zf_array) -->
 
 | row | limit | typical | slow | slow_cold | fast | unit | source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | convert_typical | <= 1 | 0.25 |  |  |  | LSB | extracted arrays |
 | convert | <= 1 | 0.25 | 0.25 | 0.25 | 0.25 | LSB | extracted arrays |
-| supply_current | <= 400 | 233.2 |  |  |  | uA | extracted arrays |
-| zero_code_mean | >= -0.5 and <= 0.5 (mean of 16) | -0.007812 |  |  |  | LSB | extracted arrays |
-| zero_code_sigma | <= 0.3 (sigma of 16) | 0.009882 |  |  |  | LSB | extracted arrays |
-| zero_code_sigma_stretch | <= 0.1 (sigma of 16), stretch | 0.009882 |  |  |  | LSB | extracted arrays |
+| supply_current | <= 400 | 226.4 |  |  |  | uA | extracted arrays |
+| zero_code_mean | >= -0.5 and <= 0.5 (mean of 16) | -0.006836 |  |  |  | LSB | extracted arrays |
+| zero_code_sigma | <= 0.3 (sigma of 16) | 0.01063 |  |  |  | LSB | extracted arrays |
+| zero_code_sigma_stretch | <= 0.1 (sigma of 16), stretch | 0.01063 |  |  |  | LSB | extracted arrays |
 | a1_phase_margin | >= 60 | 87.91 | 84.49 | 88.17 | 86.3 | deg | extracted arrays |
 | a1_dc_gain | >= 66 | 101.9 | 101 | 100.3 | 101.4 | dB | extracted arrays |
-| a1_settle | <= 500 |  | 373.5 | 317.9 |  | ns | extracted arrays |
+| a1_settle | <= 500 |  | 372.7 | 318.9 |  | ns | extracted arrays |
 | a2_phase_margin | >= 60 | 69.16 | 67.77 | 69.57 | 69.55 | deg | schematic |
 | model_dnl | <= 0.5 | 0.04892 | 0.04471 | 0.04471 | 0.05421 | LSB | model, extracted capacitors |
 | model_agreement | <= 1 | 0 | 0 | 0 | 0 | LSB | model against extracted arrays |
 | logic_bench | <= 0 | 0 |  |  |  | count | model, RTL |
 | logic_reset | <= 0 | 0 |  |  |  | count | model, RTL |
 | flow_violations | <= 0 | 0 |  |  |  | count | routed logic |
-| flow_setup_slack | >= 0 | 8.336 |  |  |  | ns | routed logic |
-| flow_hold_slack | >= 0 | 0.1095 |  |  |  | ns | routed logic |
+| flow_setup_slack | >= 0 | 8.461 |  |  |  | ns | routed logic |
+| flow_hold_slack | >= 0 | 0.1226 |  |  |  | ns | routed logic |
 | ls_open_close | >= 5 | 7.109 | 9.356 | 7.277 | 6.082 | ns | schematic |
 | ls_early_late | >= 3 | 5.031 | 5.612 | 6.118 | 4.313 | ns | schematic |
 | ls_hold_top | >= 3 | 5.301 | 6.001 | 6.411 | 4.513 | ns | schematic |
 | ls_up_delay | <= 20 | 14.86 | 18.84 | 16.63 | 12.51 | ns | schematic |
 | ls_up_vddd_absent | <= 0.3 | 9.399e-07 | 9.771e-07 | 7.119e-07 | 9.609e-07 | V | schematic |
 | ls_up_idle | <= 100 | 0.7163 | 0.5937 | 0.6134 | 0.6252 | nA | schematic |
+| ls_co_ab | >= 5 | 7.115 | 8.007 | 6.477 | 6.619 | ns | schematic |
+| ls_co_ba | >= 5 | 7.021 | 7.481 | 6.674 | 6.76 | ns | schematic |
+| ls_co_open_close | >= 5 | 6.463 | 7.381 | 5.689 | 5.876 | ns | schematic |
+| ls_co_early_late | >= 3 | 5.252 | 6.657 | 6.258 | 4.144 | ns | schematic |
+| ls_co_delay | <= 20 | 15.3 | 19.36 | 17.97 | 13.28 | ns | schematic |
+| ls_co_vddd_absent_a | <= 0.3 | 4e-06 | 3e-06 | 3e-06 | 5e-06 | V | schematic |
+| ls_co_vddd_absent_b | <= 0.3 | 3.9e-05 | 2.7e-05 | 2.8e-05 | 5e-05 | V | schematic |
+| ls_co_idle | <= 100 | 0.8944 | 0.9866 | 0.7662 | 0.7953 | nA | schematic |
 | ls_down_delay | <= 20 | 5.296 | 7.465 | 5.331 | 3.547 | ns | schematic |
 | ls_down_thin_gate | <= 1.1 | 1.018 | 1.022 | 1.029 | 1.01 | VDDD | schematic |
 | ls_down_idle | <= 3 | 0.2218 | 0.2625 | 0.04175 | 0.296 | uA | schematic |
@@ -200,8 +209,8 @@ the two process ends (powerup).
 | a1_linear_positive | >= -0.13 and <= 0.13 | -0.02 | -0.028 | -0.04 | -0.036 | mV | schematic |
 | a1_linear_negative | >= -0.13 and <= 0.13 | -0.0037 | -0.0037 | -0.0021 | 0.0084 | mV | schematic |
 | a1_reset_charge | >= -0.5 and <= 0.5 | -0.07807 | -0.04993 | -0.07385 | 0.08721 | fC | schematic |
-| powerup_input_current | <= 10 |  | 0.5704 |  | 1.217 | uA | extracted arrays |
-| powerup_vddd_current | <= 50 |  | 20.99 |  | 31.12 | uA | extracted arrays |
+| powerup_input_current | <= 10 |  | 7.658 |  | 41.98 | uA | extracted arrays |
+| powerup_vddd_current | <= 50 |  | 3.813 |  | 6.403 | uA | extracted arrays |
 | powerup_sign | <= 0 |  | 0 |  | 0 | count | extracted arrays |
 | xy_coupling | <= 270 | 0 | 0 | 0 | 0 | aF | extracted |
 | zf_summing_coupling | <= 380 | 269.2 | 269.2 | 269.2 | 269.2 | aF | extracted |

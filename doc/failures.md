@@ -253,3 +253,16 @@ went in.
   ramp, lowered the peak to 35.9 uA and raised the delay at slow to 19.87 ns. Not kept.
 - Open: powerup_input_current stays in signoff/pending with its figure.
 
+## The zero record gave nothing at slow_cold
+
+- Seen: the first run of `make zero-slow-record` failed all 16 samples at slow_cold with
+  "the operating point needed ngspice's transient fallback"; the 16 at slow were met.
+- Cause: every zero step starts from 0 V supplies, and at -40 C the matrix at t = 0 is
+  singular at the floating top plate xtop3, as in convert and settle. The deck runner
+  refused the fallback in every run, a guard written for a1_loop, whose AC figures
+  depend on the operating point it finds.
+- Fix: the runner accepts a finished fallback only when the caller says that the deck
+  starts from 0 V supplies, and the zero bench, which does, prints how many of its steps
+  needed it (transient_op_runs). a1_loop still refuses it. The second run met both rows
+  at both corners (doc/records.md).
+

@@ -48,3 +48,26 @@ the sign decision, show no offset of their own. The model at the typical paramet
 
 Both model figures come from `make model-records` on commit 7aa752c, with the parameters
 from block runs at typical and the capacitors of the extracted arrays.
+
+## Zero at the slow corners
+
+`make zero-slow-record` runs the zero bench, 16 fixed-seed mismatch samples (the kit's
+mismatch on every transistor and MIM unit), at slow (ss, 3.0 V, 125 C) and slow_cold (ss,
+3.0 V, -40 C), against the specification's zero limits (records/records.limits.toml,
+zero_slow_mean and zero_slow_sigma). CI runs the same samples at typical only. Run on
+commit 0083864 with RECORD_JOBS=6 (14.9 minutes on 8 cores, 85 core-minutes).
+
+| corner | mean of 16 | sigma of 16 | samples from | search |
+| --- | --- | --- | --- | --- |
+| slow | -0.0391 LSB | 0.0099 LSB | -0.0547 to -0.0234 LSB | 3 runs a sample; 3 samples widened once (7 runs) |
+| slow_cold | -0.0029 LSB | 0.0094 LSB | -0.0234 to +0.0078 LSB | 3 runs a sample |
+
+Both rows are met (mean within +-0.5 LSB, sigma at most 0.3 LSB). The search steps by
+1/64 LSB, so, as at typical, sigma measures the step more than the mismatch
+(signoff/pending, zero_resolution). At slow the sign threshold sits about 2.5 steps below
+zero in every sample, a systematic offset of about 0.04 LSB that mismatch hardly moves.
+At slow_cold every step's operating point at t = 0, with every source at 0 V, came from
+ngspice's transient fallback (the floating top plate xtop3, as in convert and settle);
+the zero bench accepts it only for a run that starts from 0 V supplies and prints how
+many steps needed it (transient_op_runs). Its first attempt, on the files of commit e253d7b, refused
+the fallback and gave no figure at slow_cold; its slow figures were the same.
