@@ -166,7 +166,8 @@ model-records` make the records of doc/records.md and doc/model.md, and `make pl
 ## Benches and their cost
 
 One core each, on the extracted arrays. .ci/run on a clean clone of commit 0083864, with
-30 level shifters, took 135.9 core-minutes (19.6 minutes on 8 cores); the clean clone of
+30 level shifters, took 135.9 core-minutes (19.6 minutes on 8 cores), and one of commit
+e69592d, which differs from it in documents only, 137.4 (20.1 minutes); the clean clone of
 fa8b499 had taken 152.0 core-minutes (21.6 minutes) for the same work less the arrays'
 configurations, which its failed albite verdict stopped, on the same machine about 50
 minutes earlier. With 47 shifters, clean clones of commits db2430a and 9e00503 (documents
