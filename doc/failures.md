@@ -245,10 +245,16 @@ went in.
   current into VCM read 42.0 uA at fast and 7.7 uA at slow, against the 10 uA of
   powerup_input_current; with 47 single shifters it had read 1.21 and 0.58 uA.
 - Cause: a changeover shifter powers up on its idle side, so the B gates of every Cx, Cy
-  and CF bottom close onto VCM. Until VDDA passes about 0.75 V the latch and its delay node
-  sit near half of VDDA; then the B drive rises by about 0.37 V in 15 ns, the NMOS gates
-  go from below to above threshold with VCM at 0.25 V, and their channels draw their
-  charge from VCM in one step.
+  and CF bottom close onto VCM. Until VDDA passes about 0.75 V no gate conducts, the
+  latch and its delay node sit near half of VDDA, and the bottom plates float at about
+  0.05 V while VCM, lagging its ramp, reaches 0.24 V. Then the latch resolves, the B drive
+  rises by about 0.37 V in 15 ns, and the bottom plates (with the top plates that follow
+  them) step from about 0.05 V to VCM through the closing gates. A copy of the bench that
+  also saved the Cx bit 3, Cy bit 3 and CF bottoms (fast, order 1, commit e69592d) showed
+  them at 0.05, 0.04 and 0.05 V just before the step and at 0.19, 0.18 and 0.17 V 20 ns
+  after it. The
+  gates cannot close earlier, since no transistor drives them below about 0.7 V of VDDA,
+  and VCM is then already up.
 - Attempt: a 3 um by 3 um MIM from SENSE_B to VSS, to hold B's driver on from the start of the
   ramp, lowered the peak to 35.9 uA and raised the delay at slow to 19.87 ns. Not kept.
 - Open: powerup_input_current stays in signoff/pending with its figure.
