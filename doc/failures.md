@@ -255,9 +255,43 @@ went in.
   after it. The
   gates cannot close earlier, since no transistor drives them below about 0.7 V of VDDA,
   and VCM is then already up.
-- Attempt: a 3 um by 3 um MIM from SENSE_B to VSS, to hold B's driver on from the start of the
-  ramp, lowered the peak to 35.9 uA and raised the delay at slow to 19.87 ns. Not kept.
-- Open: powerup_input_current stays in signoff/pending with its figure.
+- Attempt 1: a 3 um by 3 um MIM from SENSE_B to VSS, to hold B's driver on from the start of
+  the ramp, lowered the peak to 35.9 uA and raised the delay at slow to 19.87 ns. Not kept.
+- Why the cell alone cannot close the gate gently: a closing gate draws about C dV/dt from
+  VCM, where C is about 2.2 pF for the nine pairs that close onto VCM and dV/dt is the
+  slope of B once its transmission gate conducts (the bottom plate follows B less one
+  threshold). B can only rise through XPB, and at ff, -40 C the kit's hv PMOS passes
+  1 uA at 0.61 V of gate drive while the hv NMOS of a bit-3 gate passes 1 uA at 0.55 V (a
+  DC sweep of each at 0.2 V drain). So whenever B's driver turns on, the gate below it
+  already conducts, and B steps to VDDA in a few nanoseconds instead of following the
+  ramp. To stay within 10 uA, B must rise no faster than about 3 V/us at power-up and in
+  a few nanoseconds in operation.
+- The next two attempts fed XPB from a node VB of its own, so that B rises with VB. Each ran
+  order 1 of powerup cut to its first 2.01 us (the row's whole window), on the extracted
+  arrays of commit 4e3c0d0, with the candidate cell in all 17 changeover shifters, and
+  the ls_co bench at the four corners.
+- Attempt 2: VB from VDDA through 100 kohm of rppd, with a 1 pF MIM to VSS in each cell
+  (100 ns). Power-up met the row at 5.59 uA at fast and 3.51 uA at slow. The ls_co bench
+  failed: each B closing shares its charge with the MIM and VB droops by about 0.55 V,
+  then recovers through the resistor, so 160 ns after the edge the cell still draws
+  2.7 uA against the 100 nA of ls_co_idle, B sits 0.43 to 0.57 V below its closed level
+  (ls_co_vddd_absent_b allows 0.3 V), and at slow and slow_cold B never reached 90% of
+  VDDA before the first edge, so no margin was measured. The recharge current 160 ns
+  after an edge is V C_B exp(-t/tau)/tau whatever the MIM, so a linear RC slow enough for
+  power-up cannot also recover within the bench's idle window. Not kept.
+- Attempt 3: VB from VDDA through a long PMOS with its gate at VSS, weak at low VDDA and
+  strong at 3 V, with the same 1 pF MIM. At slow the peak read 9.13 uA (1 um by 2 um),
+  13.44 uA (1 um by 5 um), 11.57 uA (2 um by 1 um) and 25.87 uA (1 um by 10 um); at fast
+  the 1 um by 5 um device read 13.59 uA, and the other three runs at fast were stopped
+  after more than three minutes without finishing. VB itself now lags until the PMOS
+  turns on and then catches up in a step. Not kept.
+- A run with an ideal 10 kohm and 10 pF in the deck as one VB rail for the nine pairs that
+  close onto VCM (not a design, since the resistors and capacitor were ideal) read
+  6.49 uA at fast and 3.52 uA at slow. A shared soft rail of about 100 ns, with a bypass
+  that closes once the rail has caught up with VDDA so that it recovers quickly in
+  operation, is the fix that these runs point to. It needs a block of its own, a VB port
+  on ls_co and a bench of its own, and it is left for later.
+- Open: powerup_input_current stays in signoff/pending with its figure after three attempts.
 
 ## The zero record gave nothing at slow_cold
 
