@@ -4,7 +4,8 @@ The corners of CI are typical, slow (ss, 3.0 V, 125 C), slow_cold (ss, 3.0 V, -4
 fast (ff, 3.6 V, -40 C). We also ran the shortest bench of every block at the crossings
 that the specification's ranges allow, outside CI, with `make crossings` (the
 configuration crossings/crossings.toml and its own limits file, whose rows repeat the
-block rows of signoff/albite.toml).
+block rows of signoff/albite.toml, with the level shifters' rows taken from the same
+file, signoff/rows/shifters.toml, by both).
 
 | corner | process | VDDA | VDDD | temperature | resistors and capacitors |
 | --- | --- | --- | --- | --- | --- |

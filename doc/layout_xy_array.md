@@ -75,7 +75,9 @@ The gate pins sit at their gates inside the cell, not at its edge.
 ## Extracted figures
 
 These figures are extracted by Magic (capacitance only) in `signoff run
-signoff/xy_array.toml`. The row's bench is xy_coupling, which runs
+signoff/xy_array.toml` on commit 3ce281f. The drawing has not changed since, and the
+clean-clone .ci/run of commit 0ea8bd4 printed the same row figure (0.00 aF) and wiring
+capacitance (2647 fF). The row's bench is xy_coupling, which runs
 benches/array_coupling.py with `--skip-own` on the extracted netlist. The netlist is the
 same at every corner, and the run printed the same figure at all four.
 

@@ -64,7 +64,7 @@ The dummies have both plates on VSS, so LVS drops them as shorted dummies. Their
 
 ## Extracted results
 
-Every figure here is extracted. It comes from `signoff run signoff/zf_array.toml` of this version, which ended SIGNOFF PASS, with Magic's capacitance-only extraction. The bench zf_coupling reads that one netlist, which no corner changes, so it runs with no_corners and its figure holds for typical and every other corner.
+Every figure here is extracted. It comes from `signoff run signoff/zf_array.toml` on commit ef292e9, which ended SIGNOFF PASS, with Magic's capacitance-only extraction. The drawing has not changed since, and the clean-clone .ci/run of commit 0ea8bd4 printed the same row figure (269.18 aF, 129.18 aF from SN and 140.00 aF from ZFT) and wiring capacitance (1522 fF). The bench zf_coupling reads that one netlist, which no corner changes, so it runs with no_corners and its figure holds for typical and every other corner.
 
 | check | result |
 | --- | --- |
@@ -105,5 +105,4 @@ ZFT has 47.95 fF to VSS and 0.78 fF to VDDA. With the bottom plates (113.3 fF) a
 
 ## Not done
 
-- signoff/albite.toml does not yet give zf_array its layout, so the converter's benches still simulate the schematic.
 - Density and antenna rules were not run.
