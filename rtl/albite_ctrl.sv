@@ -27,7 +27,14 @@ module albite_ctrl (
     output logic [3:0] xin,       // Cx bottom to VIN, else VCM
     output logic [3:0] yo1,       // Cy bottom to O1, else VCM
     output logic [7:0] zmove,     // Cz bottom off its positive zero level, bit 0 the half element
-    output logic       fo1        // CF bottom to O1, else VCM
+    output logic       fo1,       // CF bottom to O1, else VCM
+
+    // sample-and-hold drives, 1 = switch closed
+    output logic       store,     // A3 a follower, its offset on the store pair
+    output logic       sample_p2, // Ch bottom plate to VCM
+    output logic       sample_p1, // Ch top plate to O1
+    output logic       hold_pos,  // follower connection, z >= 0
+    output logic       hold_neg   // voltage-inverter connection, z < 0
 );
 
   // STATES
@@ -40,7 +47,7 @@ module albite_ctrl (
     DONE     = 4'd5
   } state_t;
 
-  localparam int SWITCHES = 30;
+  localparam int SWITCHES = 35;
 
   state_t     state, state_next;
   logic [2:0] bit_index, bit_index_next;   // trial bit during BITS, 6 down to 0
@@ -51,6 +58,7 @@ module albite_ctrl (
   logic [3:0] y_word, y_word_next;
   logic       z_sign_next, done_next, err_next;
   logic [6:0] z_next;
+  logic       held, held_next;                  // Ch holds a conversion's result
 
   // NEXT STATE AND SAR REGISTER
   always_comb begin
@@ -65,6 +73,7 @@ module albite_ctrl (
     z_next          = z;
     done_next       = 1'b0;
     err_next        = 1'b0;
+    held_next       = held | (state == DONE);
 
     case (state)
       IDLE, DONE: begin
@@ -132,6 +141,7 @@ module albite_ctrl (
       z          <= 7'd0;
       done       <= 1'b0;
       err        <= 1'b0;
+      held       <= 1'b0;
     end else begin
       state      <= state_next;
       bit_index  <= bit_index_next;
@@ -144,6 +154,7 @@ module albite_ctrl (
       z          <= z_next;
       done       <= done_next;
       err        <= err_next;
+      held       <= held_next;
     end
   end
 
@@ -156,8 +167,12 @@ module albite_ctrl (
       input logic       xneg,
       input logic [3:0] xw,
       input logic [3:0] yw,
-      input logic [6:0] c);
+      input logic [6:0] c,
+      input logic       zs,
+      input logic [6:0] zw,
+      input logic       h);
     logic       d_res, d_zf, d_hold, d_cc, d_clamp, d_fo1;
+    logic       d_store, d_sp2, d_sp1, d_hpos, d_hneg;
     logic [3:0] d_xtop, d_ytop, d_xin, d_yo1;
     logic [7:0] bottoms_low;      // 1 = element at the low level of its branch
 
@@ -173,6 +188,13 @@ module albite_ctrl (
     d_xin   = 4'd0;
     d_yo1   = 4'd0;
     bottoms_low = 8'b0000_0001;   // half element at VSS, the rest at VREF
+
+    // S/H: the hold of the last result's sign, or the store until there is one
+    d_store = ~h;
+    d_sp2   = 1'b0;
+    d_sp1   = 1'b0;
+    d_hpos  = h & ~zs;
+    d_hneg  = h & zs;
 
     case (s)
       SAMPLE: begin
@@ -216,6 +238,21 @@ module albite_ctrl (
         if (neg) bottoms_low = ~bottoms_low;
       end
 
+      // DA: in phase 2 A1 gives VCM + |z| VREF/128 from the positive zero state, with the
+      // half element left at VSS, and Ch samples it. A3 stores its offset all clock.
+      DONE: begin
+        d_store = 1'b1;
+        d_hpos  = 1'b0;
+        d_hneg  = 1'b0;
+        if (phase2) begin
+          d_res       = 1'b0;
+          d_fo1       = 1'b1;
+          bottoms_low = {zw, 1'b1};
+          d_sp2       = 1'b1;
+          d_sp1       = 1'b1;
+        end
+      end
+
       default: ;
     endcase
 
@@ -223,7 +260,7 @@ module albite_ctrl (
     // Each drive is taken from the positive zero state, so that every changeover input
     // is low in the idle state, the level that a shifter keeps while VDDD is absent.
     return {d_res, d_zf, d_hold, d_cc, d_clamp, d_xtop, d_ytop, d_xin, d_yo1,
-            bottoms_low ^ 8'b0000_0001, d_fo1};
+            bottoms_low ^ 8'b0000_0001, d_fo1, d_store, d_sp2, d_sp1, d_hpos, d_hneg};
   endfunction
 
   // Dual-edge output register: rise_q is loaded on the rising edge and fall_q on the
@@ -231,12 +268,13 @@ module albite_ctrl (
   // so no switch glitches when the phase and the state change together.
   logic [SWITCHES-1:0] rise_q, fall_q, phase1_value, phase2_value, switches;
   localparam logic [SWITCHES-1:0] IDLE_SWITCHES =
-      {1'b1, 1'b1, 1'b1, 1'b1, 1'b0, 4'd0, 4'd0, 4'd0, 4'd0, 8'd0, 1'b0};
+      {1'b1, 1'b1, 1'b1, 1'b1, 1'b0, 4'd0, 4'd0, 4'd0, 4'd0, 8'd0, 1'b0, 1'b1, 4'd0};
 
   assign phase1_value = decode(state_next, 1'b0, negative_next, x_negative_next,
-                               x_word_next, y_word_next, code_next);
+                               x_word_next, y_word_next, code_next, z_sign_next, z_next,
+                               held_next);
   assign phase2_value = decode(state, 1'b1, negative, x_negative, x_word, y_word,
-                               code);
+                               code, z_sign, z, held);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) rise_q <= IDLE_SWITCHES;
@@ -249,6 +287,7 @@ module albite_ctrl (
   end
 
   assign switches = rise_q ^ fall_q;
-  assign {res, zf, hold, cc, clamp, xtop, ytop, xin, yo1, zmove, fo1} = switches;
+  assign {res, zf, hold, cc, clamp, xtop, ytop, xin, yo1, zmove, fo1,
+          store, sample_p2, sample_p1, hold_pos, hold_neg} = switches;
 
 endmodule

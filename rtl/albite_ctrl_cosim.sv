@@ -6,7 +6,7 @@
 // outputs leave in two words. Ports keep their declared order in the shim.
 module albite_ctrl_cosim (
     input  logic [12:0] in_vec,     // clk rst_n start x_sign x[3:0] y[3:0] dec
-    output logic [7:0]  out_high,   // z_sign z[6:0]
+    output logic [12:0] out_high,   // z_sign z[6:0] store sample_p2 sample_p1 hold_pos hold_neg
     output logic [31:0] out_low     // done err res zf hold cc clamp xtop ytop xin yo1 zmove fo1
 );
 
@@ -18,8 +18,8 @@ module albite_ctrl_cosim (
       .x     (in_vec[8:5]),
       .y     (in_vec[4:1]),
       .dec   (in_vec[0]),
-      .z_sign(out_high[7]),
-      .z     (out_high[6:0]),
+      .z_sign(out_high[12]),
+      .z     (out_high[11:5]),
       .done  (out_low[31]),
       .err   (out_low[30]),
       .res   (out_low[29]),
@@ -32,7 +32,12 @@ module albite_ctrl_cosim (
       .xin   (out_low[16:13]),
       .yo1   (out_low[12:9]),
       .zmove (out_low[8:1]),
-      .fo1   (out_low[0])
+      .fo1   (out_low[0]),
+      .store    (out_high[4]),
+      .sample_p2(out_high[3]),
+      .sample_p1(out_high[2]),
+      .hold_pos (out_high[1]),
+      .hold_neg (out_high[0])
   );
 
 endmodule
