@@ -14,7 +14,8 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # PORT GROUPS
-set switch_outputs [get_ports {res zf hold cc clamp xtop[*] ytop[*] xin[*] yo1[*] zmove[*] fo1}]
+set switch_outputs [get_ports {res zf hold cc clamp xtop[*] ytop[*] xin[*] yo1[*] zmove[*] fo1
+                                 store sample_p2 sample_p1 hold_pos hold_neg}]
 set status_outputs [get_ports {z_sign z[*] done err}]
 set word_inputs [get_ports {start x_sign x[*] y[*]}]
 

@@ -13,6 +13,7 @@ SWITCH_CELL = "sg13g2_buf_2"
 SWITCH_WIDTHS = {
     "res": 1, "zf": 1, "hold": 1, "cc": 1, "clamp": 1,
     "xtop": 4, "ytop": 4, "xin": 4, "yo1": 4, "zmove": 8, "fo1": 1,
+    "store": 1, "sample_p2": 1, "sample_p1": 1, "hold_pos": 1, "hold_neg": 1,
 }
 
 

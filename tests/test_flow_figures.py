@@ -50,7 +50,7 @@ def test_known_log_gives_its_slacks_and_counts(capsys):
     assert printed["setup_slack_fast_ns"] == pytest.approx(9.1563)
     assert printed["route_violations"] == 3     # two markers and one antenna
     assert printed["cells"] == 698
-    assert printed["switch_outputs_buf_2"] == 30
+    assert printed["switch_outputs_buf_2"] == 35
 
 
 def test_worst_is_taken_whichever_corner_holds_it(capsys):
@@ -88,7 +88,7 @@ def test_a_missing_log_fails(capsys):
 def test_a_switch_output_on_another_cell_fails(capsys):
     code, printed, out = run("drc_empty.rpt", "checks_wrong_driver.log", capsys)
     assert code == 1
-    assert printed["switch_outputs_buf_2"] == 28
+    assert printed["switch_outputs_buf_2"] == 33
     assert "zmove[5] is driven by sg13g2_buf_4" in out.err
     assert "hold is driven by none" in out.err
 
@@ -101,5 +101,6 @@ def test_a_switch_output_without_driver_fails(capsys):
 
 def test_the_switch_list_has_every_bit():
     ports = figures.switch_ports()
-    assert len(ports) == 30
+    assert len(ports) == 35
     assert "zmove[7]" in ports and "zmove[8]" not in ports and "xin[3]" in ports
+    assert "hold_neg" in ports and "store" in ports
