@@ -7,7 +7,10 @@ module albite_model (
     input  logic [3:0] xin, yo1,                    // changeover drives, one shifter a pair
     input  logic [7:0] zmove,
     input  logic       fo1,
-    output logic       dec                          // 1 when Vx > Vy, as A2's decision
+    input  logic       store, sample_p2, sample_p1, // sample-and-hold drives, 1 = closed
+    input  logic       hold_pos, hold_neg,
+    output logic       dec,                         // 1 when Vx > Vy, as A2's decision
+    output real        aout                         // volts
 );
   timeunit 1ns;
   timeprecision 1ps;
@@ -46,9 +49,15 @@ module albite_model (
   real a2_offset;             // Vx - Vy at which A2's decision changes after the hold, V
   real o1_swing;              // O1 clips at VCM +- this, V
 
+  // A3 AND CH
+  real a3_gain;               // open-loop DC gain, V/V
+  real ch;                    // hold capacitor, fF
+  real cp1;                   // stray of Ch's top plate P1 to VSS, fF
+
   // node voltages, taken from VCM
   real u_sn, u_zft, u_o1;
   real vx_held;
+  real v_ch;                  // O1 that Ch sampled against VCM
 
   // PARAMETERS
   function automatic real required(input string name);
@@ -74,6 +83,11 @@ module albite_model (
     sres_charge = required("sres_fc");
     a2_offset   = required("a2_offset_mv") * 1e-3;
     o1_swing    = required("o1_swing_v");
+    a3_gain     = 10.0 ** (required("a3_gain_db") / 20.0);
+    ch          = required("ch_ff");
+    cp1         = required("cp1_ff");
+    if (!(ch > 0.0) || cp1 < 0.0)
+      $fatal(1, "albite_model: Ch is %f fF and its stray %f fF", ch, cp1);
     for (int i = 0; i < CAPS; i++) begin
       if (capacitance[i] < 0.0 || (i < PSN && !(capacitance[i] > 0.0)))
         $fatal(1, "albite_model: capacitor %0d is %f fF", i, capacitance[i]);
@@ -85,6 +99,7 @@ module albite_model (
     u_zft   = 0.0;
     u_o1    = 0.0;
     vx_held = 0.0;
+    v_ch    = 0.0;
   end
 
   // CHANGEOVER PAIRS
@@ -124,6 +139,35 @@ module albite_model (
   always @(fcm)  begin fcm_d  <= #LATE_OPEN fcm_d & fcm;   fcm_d  <= #LATE_CLOSE fcm;  end
   always @(fo1)  begin fo1_d  <= #LATE_OPEN fo1_d & fo1;   fo1_d  <= #LATE_CLOSE fo1;  end
 
+  // sample and hold: the store and P2 early, P1 and the holds late
+  logic store_d = 1'b0, sample_p2_d = 1'b0, sample_p1_d = 1'b0;
+  logic hold_pos_d = 1'b0, hold_neg_d = 1'b0;
+
+  always @(store) begin
+    store_d <= #EARLY_OPEN store_d & store;
+    store_d <= #EARLY_CLOSE store;
+  end
+
+  always @(sample_p2) begin
+    sample_p2_d <= #EARLY_OPEN sample_p2_d & sample_p2;
+    sample_p2_d <= #EARLY_CLOSE sample_p2;
+  end
+
+  always @(sample_p1) begin
+    sample_p1_d <= #LATE_OPEN sample_p1_d & sample_p1;
+    sample_p1_d <= #LATE_CLOSE sample_p1;
+  end
+
+  always @(hold_pos) begin
+    hold_pos_d <= #LATE_OPEN hold_pos_d & hold_pos;
+    hold_pos_d <= #LATE_CLOSE hold_pos;
+  end
+
+  always @(hold_neg) begin
+    hold_neg_d <= #LATE_OPEN hold_neg_d & hold_neg;
+    hold_neg_d <= #LATE_CLOSE hold_neg;
+  end
+
   // CHARGE BALANCE
   // At every change of a delayed drive or an input the charge of each floating island
   // is kept, Sres adds its charge as it opens, and the node voltages are solved again.
@@ -131,7 +175,7 @@ module albite_model (
   int  top [CAPS];
   int  bottom [CAPS];
   real level [CAPS];          // bottom voltage from VCM where DRIVEN
-  logic res_was = 1'b0, hold_was = 1'b0;
+  logic res_was = 1'b0, hold_was = 1'b0, sample_p1_was = 1'b0;
 
   function automatic logic closed(input logic drive);
     return drive === 1'b1;
@@ -175,8 +219,10 @@ module albite_model (
     real q_sn, q_zft, u_free, slope;
     int  zft_node;
 
-    // A2 stores O1 as the hold opens, before this event moves anything
+    // A2 stores O1 as the hold opens, and Ch as P1's gate opens, before this event moves
+    // anything. P2 opened at VCM first, so Ch holds O1 from VCM.
     if (closed(hold_was) && !closed(hold_d)) vx_held = u_o1;
+    if (closed(sample_p1_was) && !closed(sample_p1_d)) v_ch = u_o1;
 
     // topology after the event
     zft_node = closed(zf_d) ? ON_SN : ON_ZFT;
@@ -237,17 +283,46 @@ module albite_model (
                                     - (bottom[i] == TO_O1 ? u_o1 : level[i]));
     end
 
-    res_was  = res_d;
-    hold_was = hold_d;
+    res_was       = res_d;
+    hold_was      = hold_d;
+    sample_p1_was = sample_p1_d;
 
     // A2 compares only with the hold open, the clamp released and Cc switched out
     dec = !closed(hold_d) && !closed(clamp_d) && !closed(cc_d) && (vx_held - u_o1 > a2_offset);
+
+    hold_output();
   endtask
 
-  initial dec = 1'b0;
+  // SAMPLE AND HOLD
+  // A3's offset is cancelled by its store pair and not modelled, so AOUT sits at VCM in
+  // the store and until a hold connection closes.
+  task automatic hold_output();
+    real u_island;
+    if ((closed(hold_pos_d) || closed(hold_neg_d))
+        && closed(hold_pos_d) + closed(hold_neg_d) + closed(store_d) + closed(sample_p1_d)
+           + closed(sample_p2_d) > 1)
+      $error("albite_model: a hold connection closed with another S/H gate");
+
+    if (closed(hold_pos_d)) begin
+      // follower: P2 on the island, P1 on A3's output
+      aout = vcm + v_ch * a3_gain / (1.0 + a3_gain);
+    end else if (closed(hold_neg_d)) begin
+      // inverter: P1 and its stray keep (ch + cp1) v on the island, A3 drives P2 to -A u
+      u_island = v_ch * (ch + cp1) / (ch * (1.0 + a3_gain) + cp1);
+      aout = vcm - a3_gain * u_island;
+    end else begin
+      aout = vcm;
+    end
+  endtask
+
+  initial begin
+    dec  = 1'b0;
+    aout = 0.0;
+  end
 
   always @(res_d or zf_d or hold_d or cc_d or clamp_d or xtop_d or ytop_d or xin_d or xcm_d
-           or ycm_d or yo1_d or zref_d or zss_d or fcm_d or fo1_d or vin or vcm or vref)
+           or ycm_d or yo1_d or zref_d or zss_d or fcm_d or fo1_d or store_d or sample_p2_d
+           or sample_p1_d or hold_pos_d or hold_neg_d or vin or vcm or vref)
     settle();
 
 endmodule

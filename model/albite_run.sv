@@ -5,17 +5,19 @@ module albite_run;
   timeprecision 1ps;
 
   localparam int PERIOD = 1000;
+  localparam int HOLD_READ = 100;   // ns after the edge that closes the hold, past the late shifter
 
   logic clk = 1'b0, rst_n = 1'b0, start = 1'b0;
   logic x_sign = 1'b0;
   logic [3:0] x = 4'd0, y = 4'd0;
-  real vin, vcm, vref;
+  real vin, vcm, vref, aout;
 
   logic dec, z_sign, done, err;
   logic [6:0] z;
   logic res, zf, hold, cc, clamp, fo1;
   logic [3:0] xtop, ytop, xin, yo1;
   logic [7:0] zmove;
+  logic store, sample_p2, sample_p1, hold_pos, hold_neg;
 
   albite_ctrl ctrl (.*);
   albite_model model (.*);
@@ -24,7 +26,8 @@ module albite_run;
 
   // VECTORS
   // A file of "x_sign x y VIN-VCM" lines (+vectors=FILE), or one vector by +x_sign,
-  // +x, +y and +vdiff. Every vector prints "z = CODE" in its order.
+  // +x, +y and +vdiff. Every vector prints "z = CODE" in its order, and then "aout = VOLTS"
+  // once the hold of its sign has closed, or "aout = none" if no hold closed.
   int    file, count, found, sign_in, x_in, y_in;
   real   vdiff;
   string path;
@@ -38,6 +41,14 @@ module albite_run;
     end
     return count == 0;
   endfunction
+
+  // Called in the DONE clock: the next rising edge closes the hold of the result.
+  task automatic read_aout();
+    @(posedge clk);
+    #HOLD_READ;
+    if (hold_pos === 1'b1 || hold_neg === 1'b1) $display("aout = %.6f", aout);
+    else                                       $display("aout = none");
+  endtask
 
   initial begin
     vcm  = 1.5;
@@ -69,12 +80,15 @@ module albite_run;
       vin = vcm + vdiff;
       @(negedge clk);
       start = 1'b1;
+      if (count > 0) read_aout();
       @(posedge done);
       #1;
       if (err) $display("z = error");
       else     $display("z = %0d", z_sign ? -int'(z) : int'(z));
       count++;
     end
+    @(negedge clk);
+    read_aout();
     $display("vectors = %0d", count);
     $finish;
   end

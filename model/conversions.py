@@ -6,9 +6,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BINARY = ROOT / "build" / "model" / "obj" / "albite_run"
+VCM = 1.5
 VREF = 1.0
 FULL_SCALE = 127
 RESULT = re.compile(r"^z = (-?\d+|error)$")
+AOUT = re.compile(r"^aout = (.*)$")
+VOLTS = re.compile(r"^-?\d+\.\d+$")
 COUNT = re.compile(r"^vectors = (\d+)$")
 
 # sign (1 = negative x), x, y, VIN - VCM in volts; the vectors of the specification's table
@@ -34,32 +37,65 @@ def ideal_code(sign, x, y, vdiff, vref=VREF):
     return max(-FULL_SCALE, min(FULL_SCALE, raw))
 
 
-def read_codes(text, expected):
-    """The signed codes that the run top printed, in order; any other outcome fails."""
-    codes, count = [], None
+def aout_error_lsb(code, aout, vcm=VCM, vref=VREF):
+    """AOUT against VCM + z VREF/128, in LSB."""
+    return (aout - vcm) * 128.0 / vref - code
+
+
+def read_results(text, expected):
+    """(code, AOUT in volts) of every vector that the run top printed, in order.
+
+    Each code must be followed by its AOUT before the next code; a refused vector, a
+    hold that never closed, or a missing or garbled line fails.
+    """
+    results, count = [], None
     for line in text.splitlines():
         line = line.strip()
         match = RESULT.match(line)
         if match:
             if match.group(1) == "error":
-                raise ModelError(f"vector {len(codes) + 1} was refused with ERR")
-            codes.append(int(match.group(1)))
+                raise ModelError(f"vector {len(results) + 1} was refused with ERR")
+            if results and results[-1][1] is None:
+                raise ModelError(f"vector {len(results)} has no aout line")
+            results.append([int(match.group(1)), None])
+            continue
+        match = AOUT.match(line)
+        if match:
+            if not results or results[-1][1] is not None:
+                raise ModelError(f"aout line without its code: {line!r}")
+            if match.group(1) == "none":
+                raise ModelError(f"no hold closed after vector {len(results)}")
+            if not VOLTS.match(match.group(1)):
+                raise ModelError(f"aout not understood: {line!r}")
+            results[-1][1] = float(match.group(1))
             continue
         match = COUNT.match(line)
         if match:
             count = int(match.group(1))
     if count is None:
         raise ModelError("the model run did not finish its vector list")
-    if count != len(codes) or count != expected:
-        raise ModelError(f"the model converted {len(codes)} vectors of {expected}")
-    for code in codes:
+    if count != len(results) or count != expected:
+        raise ModelError(f"the model converted {len(results)} vectors of {expected}")
+    if results and results[-1][1] is None:
+        raise ModelError(f"vector {len(results)} has no aout line")
+    for code, _ in results:
         if abs(code) > FULL_SCALE:
             raise ModelError(f"code {code} is beyond full scale")
-    return codes
+    return [tuple(result) for result in results]
+
+
+def read_codes(text, expected):
+    """The signed codes that the run top printed, in order; any other outcome fails."""
+    return [code for code, _ in read_results(text, expected)]
 
 
 def convert(vectors, plusargs, folder, binary=BINARY, timeout=600):
     """Codes of the model for a list of (sign, x, y, vdiff), one process for the list."""
+    return [code for code, _ in convert_with_aout(vectors, plusargs, folder, binary, timeout)]
+
+
+def convert_with_aout(vectors, plusargs, folder, binary=BINARY, timeout=600):
+    """(code, AOUT in volts) of the model for a list of (sign, x, y, vdiff)."""
     binary = Path(binary)
     if not binary.is_file():
         raise ModelError(f"{binary} is missing; make model builds it")
@@ -73,7 +109,7 @@ def convert(vectors, plusargs, folder, binary=BINARY, timeout=600):
     (folder / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise ModelError(f"the model run failed, see {folder}/model.log")
-    return read_codes(result.stdout, len(vectors))
+    return read_results(result.stdout, len(vectors))
 
 
 # LINEARITY AT X = Y

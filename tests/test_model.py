@@ -15,6 +15,8 @@ from spicerun import MeasureError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 NOMINAL = ROOT / "model" / "nominal.args"
+# the sample-and-hold's plusargs, until the parameters carry them
+SAMPLE_HOLD_NAMES = {"a3_gain_db", "ch_ff", "cp1_ff"}
 
 MIM = {(parameters.spice_number("21.6u"), parameters.spice_number("21.6u")): 700e-15,
        (parameters.spice_number("4.08u"), parameters.spice_number("4.08u")): 25e-15,
@@ -100,7 +102,7 @@ def test_a_missing_block_figure_or_parameter_fails():
 
 def test_nominal_args_name_every_parameter():
     names = [line.split("=")[0].lstrip("+") for line in NOMINAL.read_text().split()]
-    assert sorted(names) == sorted(parameters.PLUSARG_NAMES)
+    assert sorted(names) == sorted(set(parameters.PLUSARG_NAMES) | SAMPLE_HOLD_NAMES)
 
 
 # CONVERT LOG
@@ -138,19 +140,43 @@ def test_vector_table_gives_the_deck_ideals():
 
 # MODEL OUTPUT
 
+RUN_LOG = "z = 63\naout = 1.992188\nz = -1\naout = 1.492188\nvectors = 2\n"
+
+
 def test_model_output_is_read_in_order():
-    assert conversions.read_codes("z = 63\nz = -1\nvectors = 2\n", 2) == [63, -1]
+    assert conversions.read_codes(RUN_LOG, 2) == [63, -1]
+    assert conversions.read_results(RUN_LOG, 2) == [(63, 1.992188), (-1, 1.492188)]
 
 
 def test_short_refused_or_unfinished_model_output_fails():
     with pytest.raises(conversions.ModelError):
-        conversions.read_codes("z = 63\n", 1)
+        conversions.read_codes("z = 63\naout = 1.992188\n", 1)
     with pytest.raises(conversions.ModelError):
-        conversions.read_codes("z = 63\nvectors = 1\n", 2)
+        conversions.read_codes("z = 63\naout = 1.992188\nvectors = 1\n", 2)
     with pytest.raises(conversions.ModelError):
-        conversions.read_codes("z = error\nvectors = 1\n", 1)
+        conversions.read_codes("z = error\naout = 1.5\nvectors = 1\n", 1)
     with pytest.raises(conversions.ModelError):
-        conversions.read_codes("z = 130\nvectors = 1\n", 1)
+        conversions.read_codes("z = 130\naout = 2.5\nvectors = 1\n", 1)
+
+
+@pytest.mark.parametrize("text", [
+    "z = 63\nvectors = 1\n",                                     # no aout
+    "z = 63\nz = -1\naout = 1.492188\nvectors = 2\n",           # first aout missing
+    "aout = 1.5\nz = 63\naout = 1.992188\nvectors = 1\n",        # aout before its code
+    "z = 63\naout = 1.992188\naout = 1.992188\nvectors = 1\n",   # doubled
+    "z = 63\naout = none\nvectors = 1\n",                       # no hold closed
+    "z = 63\naout = 1,99\nvectors = 1\n",
+    "z = 63\naout = nan\nvectors = 1\n",
+    "z = 63\naout =\nvectors = 1\n",
+])
+def test_missing_or_garbled_aout_fails(text):
+    with pytest.raises(conversions.ModelError):
+        conversions.read_results(text, 1 if text.count("z =") == 1 else 2)
+
+
+def test_aout_error_in_lsb():
+    assert conversions.aout_error_lsb(63, 1.5 + 63 / 128) == pytest.approx(0.0, abs=1e-9)
+    assert conversions.aout_error_lsb(-126, 1.5 - 126.125 / 128) == pytest.approx(-0.125)
 
 
 # LINEARITY AND GRID
@@ -250,6 +276,11 @@ def code_of(build, args, vector):
     return conversions.read_codes(result.stdout, 1)[0]
 
 
+def result_of(build, args, vector):
+    result = icarus(build, args, *conversions.VECTORS[vector])
+    return conversions.read_results(result.stdout, 1)[0]
+
+
 def test_nominal_model_rounds_every_vector(icarus_model):
     expected = {1: 63, 2: 126, 3: -126, 4: -12, 5: -125, 6: 1, 7: -1, 8: 127}
     for vector, code in expected.items():
@@ -283,3 +314,31 @@ def test_a_missing_parameter_stops_the_model(icarus_model):
     result = icarus(icarus_model, args, *conversions.VECTORS[1])
     assert "cz3 is missing" in result.stdout + result.stderr
     assert "z = " not in result.stdout
+
+
+def da_level(code, a1_gain):
+    """O1 - VCM of the DA: |z| units over CF, less the loss of A1's gain on SN and ZFT
+    (every Cz, CF, Cp_sn and Cp_zft, with Szf closed)."""
+    return abs(code) * 25.0 / (3200.0 + (3187.5 + 3200.0 + 350.0 + 200.0) / a1_gain)
+
+
+def test_follower_hold_gives_a3_gain(icarus_model):
+    # vector 2: z = 126, aout = VCM + v A / (1 + A)
+    code, aout = result_of(icarus_model, nominal(a3_gain_db=40), 2)
+    v = da_level(code, 10.0 ** (84 / 20))
+    assert code == 126
+    assert aout == pytest.approx(1.5 + v * 100.0 / 101.0, abs=2e-6)
+
+
+def test_inverter_hold_carries_the_stray_of_p1(icarus_model):
+    # vector 3: z = -126, aout = VCM - A v (Ch + Cp1) / (Ch (1 + A) + Cp1)
+    code, aout = result_of(icarus_model, nominal(a3_gain_db=40, cp1_ff=400), 3)
+    v = da_level(code, 10.0 ** (84 / 20))
+    assert code == -126
+    assert aout == pytest.approx(1.5 - 100.0 * v * 4400.0 / (4000.0 * 101.0 + 400.0), abs=2e-6)
+
+
+def test_nominal_aout_is_within_the_logic_bound(icarus_model):
+    for vector in (2, 3, 6, 7):
+        code, aout = result_of(icarus_model, nominal(), vector)
+        assert abs(conversions.aout_error_lsb(code, aout)) < 0.25
