@@ -4,7 +4,7 @@
 
 module albite_ctrl_reset_tb;
 
-  localparam int OUTPUTS = 40;
+  localparam int OUTPUTS = 45;
 
   // The words and the decision stay unknown throughout, as they can be at power-up.
   logic       clk = 1'b0;
@@ -17,6 +17,7 @@ module albite_ctrl_reset_tb;
   logic       res, zf, hold, cc, clamp, fo1;
   logic [3:0] xtop, ytop, xin, yo1;
   logic [7:0] zmove;
+  logic       store, sample_p2, sample_p1, hold_pos, hold_neg;
 
   albite_ctrl dut (.*);
 
@@ -24,24 +25,29 @@ module albite_ctrl_reset_tb;
 
   logic [OUTPUTS-1:0] outputs, unknown = '0;
   assign outputs = {z_sign, z, done, err, res, zf, hold, cc, clamp, xtop, ytop, xin, yo1, zmove,
-                    fo1};
+                    fo1, store, sample_p2, sample_p1, hold_pos, hold_neg};
 
   function automatic string bit_name(input int i);
-    if (i == 39) return "z_sign";
-    if (i >= 32) return $sformatf("z[%0d]", i - 32);
-    if (i == 31) return "done";
-    if (i == 30) return "err";
-    if (i == 29) return "res";
-    if (i == 28) return "zf";
-    if (i == 27) return "hold";
-    if (i == 26) return "cc";
-    if (i == 25) return "clamp";
-    if (i >= 21) return $sformatf("xtop[%0d]", i - 21);
-    if (i >= 17) return $sformatf("ytop[%0d]", i - 17);
-    if (i >= 13) return $sformatf("xin[%0d]", i - 13);
-    if (i >= 9) return $sformatf("yo1[%0d]", i - 9);
-    if (i >= 1) return $sformatf("zmove[%0d]", i - 1);
-    return "fo1";
+    if (i == 44) return "z_sign";
+    if (i >= 37) return $sformatf("z[%0d]", i - 37);
+    if (i == 36) return "done";
+    if (i == 35) return "err";
+    if (i == 34) return "res";
+    if (i == 33) return "zf";
+    if (i == 32) return "hold";
+    if (i == 31) return "cc";
+    if (i == 30) return "clamp";
+    if (i >= 26) return $sformatf("xtop[%0d]", i - 26);
+    if (i >= 22) return $sformatf("ytop[%0d]", i - 22);
+    if (i >= 18) return $sformatf("xin[%0d]", i - 18);
+    if (i >= 14) return $sformatf("yo1[%0d]", i - 14);
+    if (i >= 6) return $sformatf("zmove[%0d]", i - 6);
+    if (i == 5) return "fo1";
+    if (i == 4) return "store";
+    if (i == 3) return "sample_p2";
+    if (i == 2) return "sample_p1";
+    if (i == 1) return "hold_pos";
+    return "hold_neg";
   endfunction
 
   // Each output bit counts once, the first time it is seen unknown.

@@ -20,10 +20,12 @@ module albite_ctrl_tb;
   logic       res, zf, hold, cc, clamp, fo1;
   logic [3:0] xtop, ytop, xin, yo1;
   logic [7:0] zmove;
+  logic       store, sample_p2, sample_p1, hold_pos, hold_neg;
 
   real vin = 1.5;
   real vcm = 1.5;
   real vref = 1.0;
+  real aout;
 
   albite_ctrl dut (.*);
   albite_model model (.*);
@@ -38,6 +40,16 @@ module albite_ctrl_tb;
   // sets another bound, at most 1 LSB, for parameters other than the design values.
   real bound_lsb = 0.75;
   real worst_error_lsb = 0.0;
+
+  // Once a hold has closed, AOUT must lie within 0.25 LSB of VCM + z VREF/128 until the
+  // next DONE. At full scale the model's follower loses 127 (1/A3 + (Cz + CF + Cp)/(A1 CF)),
+  // 0.08 LSB at the floors of 66 and 84 dB, and its inverter gains 127 Cp1/Ch, 0.13 LSB at
+  // 0.1%, less the same gain terms. The bound stays below the 0.5 LSB of a DA that moves
+  // the half element as well. +aout_bound_lsb= sets another bound, at most the 0.5 LSB
+  // of the AOUT row.
+  real aout_bound_lsb = 0.25;
+  real worst_aout_lsb = 0.0;
+  int  aout_checks = 0;                      // holds whose AOUT was checked
   int  failures = 0;
   int  conversions = 0;
   int  cycle = 0;
@@ -89,16 +101,46 @@ module albite_ctrl_tb;
       fail("unknown decision taken");
   end
 
+  // SAMPLE AND HOLD STATE
+  // held follows the sequencer's flop: set at the edge that leaves DONE, cleared by RST_N.
+  // The S/H drives are the store and the DA sample in DONE, the hold of z's sign after
+  // it, and the store alone from reset to the first DONE.
+  logic held = 1'b0;
+
+  task automatic check_sample_hold();
+    logic phase2;
+    phase2 = clk === 1'b0;
+    if (hold_pos && hold_neg) fail("both hold connections closed");
+    if ((hold_pos || hold_neg) && (store || sample_p2 || sample_p1))
+      fail($sformatf("hold closed with store %b, sample_p2 %b, sample_p1 %b", store, sample_p2,
+                     sample_p1));
+    if ((sample_p2 || sample_p1) && !(done && phase2 && store))
+      fail($sformatf("sample gate closed with DONE %b, phase 2 %b, store %b", done, phase2, store));
+
+    if (done) begin
+      if (!store) fail("store open in the DONE clock");
+      if (phase2 && !(sample_p2 && sample_p1)) fail("Ch not sampling in DONE phase 2");
+    end else if (held) begin
+      if (store || hold_pos !== !z_sign || hold_neg !== z_sign)
+        fail($sformatf("after DONE: store %b, hold_pos %b, hold_neg %b with z_sign %b", store,
+                       hold_pos, hold_neg, z_sign));
+    end else if (!store || hold_pos || hold_neg) begin
+      fail($sformatf("before the first DONE after reset: store %b, hold_pos %b, hold_neg %b",
+                     store, hold_pos, hold_neg));
+    end
+  endtask
+
   // SWITCH ORDER
   // Every check runs 1 ps after the drives change, on the settled state of one edge.
-  logic [29:0] drives, settled;
+  logic [34:0] drives, settled;
   realtime hold_opened = -1.0e9;
-  assign drives = {res, zf, hold, cc, clamp, xtop, ytop, xin, yo1, zmove, fo1};
+  assign drives = {res, zf, hold, cc, clamp, xtop, ytop, xin, yo1, zmove, fo1,
+                   store, sample_p2, sample_p1, hold_pos, hold_neg};
 
   always @(drives) begin
     logic b_res, b_zf, b_hold, b_cc, b_clamp;
     #0.001;
-    {b_res, b_zf, b_hold, b_cc, b_clamp} = settled[29:25];
+    {b_res, b_zf, b_hold, b_cc, b_clamp} = settled[34:30];
 
     if (rst_n !== 1'bx) begin
       if ($isunknown(drives)) fail($sformatf("unknown switch drive %b", drives));
@@ -110,22 +152,97 @@ module albite_ctrl_tb;
         fail($sformatf("A2 unclamped, neither follower nor deciding: hold %b cc %b res %b",
                        hold, cc, res));
       if (!cc && hold) fail("Sc open with the hold closed");
+      check_sample_hold();
 
       // transitions of this edge
       if (b_hold === 1'b1 && hold === 1'b0) begin
         hold_opened = $realtime;
         if (!(b_cc && cc)) fail("hold opened without Cc");
       end
+      if (settled[4] === 1'b0 && store === 1'b1 && !(done && clk) && rst_n !== 1'b0)
+        fail("store closed other than at DONE's rising edge or by RST_N");
       if (b_cc === 1'b1 && cc === 1'b0) begin
         if (!(b_hold === 1'b0 && b_clamp === 1'b1 && !clamp && $realtime - hold_opened >= 400.0))
           fail($sformatf({"Sc opened with hold %b and clamp %b before the edge, clamp %b, ",
                           "%0.1f ns after the hold opened"},
                          b_hold, b_clamp, clamp, $realtime - hold_opened));
       end
-      if ((settled[24:17] !== drives[24:17] || b_zf !== zf) && !(res || !hold))
+      if ((settled[29:22] !== drives[29:22] || b_zf !== zf) && !(res || !hold))
         fail("top gates or Szf moved with A1 out of reset and the hold closed");
     end
     settled = drives;
+  end
+
+  // DONE AND DA
+  // Phase 1 of the DONE clock is the idle state with the store closed. Phase 2 converts
+  // |z| from the positive zero state while Ch samples it.
+  task automatic check_done_phase(input logic phase2);
+    string where;
+    logic [7:0] moved;
+    where = phase2 ? "DONE phase 2" : "DONE phase 1";
+    moved = phase2 ? {z, 1'b0} : 8'd0;
+    if (res !== !phase2 || zf !== 1'b1)
+      fail($sformatf("%s: res %b zf %b", where, res, zf));
+    if (hold !== 1'b1 || cc !== 1'b1 || clamp !== 1'b0) fail($sformatf("%s: A2 not a follower", where));
+    if (xtop !== 4'd0 || ytop !== 4'd0 || xin !== 4'd0 || yo1 !== 4'd0)
+      fail($sformatf("%s: Cx or Cy off its idle state", where));
+    if (zmove !== moved || fo1 !== phase2)
+      fail($sformatf("%s: zmove %b fo1 %b with z %0d", where, zmove, fo1, z));
+    if (store !== 1'b1 || sample_p2 !== phase2 || sample_p1 !== phase2
+        || hold_pos !== 1'b0 || hold_neg !== 1'b0)
+      fail($sformatf("%s: store %b, sample_p2 %b, sample_p1 %b, holds %b%b", where, store,
+                     sample_p2, sample_p1, hold_pos, hold_neg));
+  endtask
+
+  task automatic check_aout(input int code, input string where);
+    real error;
+    error = (aout - vcm) * 128.0 / vref - code;
+    if (error < 0.0) error = -error;
+    if (error > worst_aout_lsb) worst_aout_lsb = error;
+    if (!(error <= aout_bound_lsb))
+      fail($sformatf("AOUT %0.6f V %s, %0.3f LSB off code %0d", aout, where, error, code));
+  endtask
+
+  // The held AOUT is checked at every clock edge from the falling one after the hold
+  // closed to the next DONE's rising edge, and as RST_N falls, each time on the values
+  // before the edge.
+  logic aout_due = 1'b0;
+  logic aout_seen = 1'b0;
+
+  task automatic check_held_aout(input string where);
+    if (!aout_due) return;
+    check_aout(last_code, where);
+    if (!aout_seen) aout_checks++;
+    aout_seen = 1'b1;
+  endtask
+
+  always @(negedge rst_n) begin
+    check_held_aout("in the hold as RST_N falls");
+    held = 1'b0;
+    aout_due = 1'b0;
+  end
+
+  always @(posedge clk) begin
+    check_held_aout("in the hold");
+    if (rst_n === 1'b1 && done === 1'b1) begin
+      held = 1'b1;
+      aout_due = 1'b1;
+      aout_seen = 1'b0;
+    end
+    #0.002;
+    if (rst_n === 1'b1 && done === 1'b1) begin
+      aout_due = 1'b0;
+      check_done_phase(1'b0);
+    end
+  end
+
+  always @(negedge clk) begin
+    check_held_aout("in the hold");
+    #0.002;
+    if (rst_n === 1'b1 && done === 1'b1) begin
+      check_done_phase(1'b1);
+      check_aout(0, "in the store");
+    end
   end
 
   // IDLE LEVELS
@@ -138,6 +255,10 @@ module albite_ctrl_tb;
     if (zmove !== 8'd0 || fo1 !== 1'b0)
       fail($sformatf("%s: Cz or CF bottom off its idle level", where));
     if (done !== 1'b0 || err !== 1'b0) fail($sformatf("%s: DONE or ERR high", where));
+    if (store !== 1'b1 || sample_p2 !== 1'b0 || sample_p1 !== 1'b0 || hold_pos !== 1'b0
+        || hold_neg !== 1'b0)
+      fail($sformatf("%s: S/H not in the store", where));
+    check_aout(0, where);
   endtask
 
   // IDEAL CODE
@@ -224,11 +345,12 @@ module albite_ctrl_tb;
   endtask
 
   // REFUSAL
-  // Y = 0 gives DONE with ERR and Z = 0 within two clocks, and A1 never leaves its reset.
+  // Y = 0 gives DONE with ERR and Z = 0 within two clocks, and A1 stays in reset in its
+  // phase 1. The DA of Z = 0 then puts AOUT at VCM on the follower connection.
   task automatic refuse();
     int first, count;
     logic sampled;
-    convert(0, 1, 1, 0.494140625);           // leaves Z = 63 to be cleared
+    convert(1, 1, 1, 0.494140625);           // leaves Z = -63 to be cleared
     x_sign = 1'b0;
     x = 4'd3;
     y = 4'd0;
@@ -247,6 +369,9 @@ module albite_ctrl_tb;
     else if (done_cycle - first > 1) fail($sformatf("Y = 0 refused %0d clocks after START", done_cycle - first));
     if (done_count > count && !(last_err === 1'b1 && last_code == 0))
       fail($sformatf("Y = 0 gave code %0d with ERR %b", last_code, last_err));
+    if (hold_pos !== 1'b1 || hold_neg !== 1'b0)
+      fail($sformatf("Y = 0 left hold_pos %b, hold_neg %b", hold_pos, hold_neg));
+    check_aout(0, "after Y = 0");
     convert(1, 3, 5, 0.016276042);           // a clean conversion afterwards
   endtask
 
@@ -353,6 +478,8 @@ module albite_ctrl_tb;
   initial begin
     if ($value$plusargs("bound_lsb=%f", bound_lsb) && bound_lsb > 1.0)
       $fatal(1, "+bound_lsb=%f is beyond the 1 LSB of the specification", bound_lsb);
+    if ($value$plusargs("aout_bound_lsb=%f", aout_bound_lsb) && aout_bound_lsb > 0.5)
+      $fatal(1, "+aout_bound_lsb=%f is beyond the 0.5 LSB of the AOUT row", aout_bound_lsb);
 
     #1 rst_n = 1'b0;
     #1200 rst_n = 1'b1;
@@ -389,9 +516,16 @@ module albite_ctrl_tb;
       reset_during(k, 1'b1);
     end
 
+    repeat (2) @(posedge clk);               // the last hold closes and is checked
+    if (aout_checks < conversions)
+      fail($sformatf("AOUT checked in %0d holds for %0d conversions", aout_checks, conversions));
+
     $display("conversions = %0d", conversions);
     $display("worst_error_lsb = %0.4f", worst_error_lsb);
     $display("bound_lsb = %0.3f", bound_lsb);
+    $display("aout_checks = %0d", aout_checks);
+    $display("worst_aout_lsb = %0.4f", worst_aout_lsb);
+    $display("aout_bound_lsb = %0.3f", aout_bound_lsb);
     $display("failures = %0d", failures);
     $finish;
   end
