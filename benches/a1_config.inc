@@ -1,9 +1,10 @@
-* A1 with both arrays, A2 on O1 and the bias cell, their switches held by DC gate drives
+* A1 with both arrays, A2 and the S/H on O1 and the bias cell, their switches held by DC gate drives
 * in one configuration of the conversion. INN is a port of its own, so that the loop can
 * be opened at the INN-SN join. A 1e12 H choke from O1 to SN stands for the charge held
 * on SN once Sres is open; it sets the operating point and is open at every frequency
 * of the sweep.
 .subckt a1_config INN SN O1 VDDA VSS res=1 zf=0 hold=1 cc=1 clamp=0 xt=0 yt=0 xi=0 yo=0 fo=0 zs=1
++ store=1 sample=0
 xa1 INN SN o1 vcm g_res g_res_b ib_a1 VDDA VSS a1_ota
 xxy SN vin vcm o1
 + g_xt0 g_xt0_b g_xt1 g_xt1_b g_xt2 g_xt2_b g_xt3 g_xt3_b
@@ -19,7 +20,9 @@ xzf SN o1 vcm vref g_zf g_zf_b g_fc g_fc_b g_fo g_fo_b
 + VDDA VSS zf_array
 xa2 o1 vcm a2_out g_hold g_hold_b g_cc g_cc_b g_clamp g_clamp_b ib_a2 VDDA VSS a2_cmp
 xdown a2_out dec vddd VDDA VSS ls_down
-xbias ibias ib_a1 ib_a2 VDDA VSS bias
+xa3 o1 vcm aout g_store g_store_b g_sp2 g_sp2_b g_sp1 g_sp1_b g_hpos g_hpos_b
++ g_hneg g_hneg_b ib_a3 VDDA VSS a3_sh
+xbias ibias ib_a1 ib_a2 ib_a3 VDDA VSS bias
 lhold o1 SN 1e12
 * wire load estimate, as in albite_core
 cwo1 o1 VSS 200f
@@ -37,6 +40,9 @@ vin_source vin_s VSS 1.5
 rin vin_s vin 1k
 ibias_source VSS ibias 10u
 rbias VSS ibias 10meg
+vaout_return aout_return VSS 1.5
+raout aout aout_return 100k
+caout aout VSS 10p
 
 * gate drives
 vres g_res VSS {(res) * vdd}
@@ -49,6 +55,16 @@ vcc g_cc VSS {(cc) * vdd}
 vcc_b g_cc_b VSS {(1 - (cc)) * vdd}
 vclamp g_clamp VSS {(clamp) * vdd}
 vclamp_b g_clamp_b VSS {(1 - (clamp)) * vdd}
+vstore g_store VSS {(store) * vdd}
+vstore_b g_store_b VSS {(1 - (store)) * vdd}
+vsp2 g_sp2 VSS {(sample) * vdd}
+vsp2_b g_sp2_b VSS {(1 - (sample)) * vdd}
+vsp1 g_sp1 VSS {(sample) * vdd}
+vsp1_b g_sp1_b VSS {(1 - (sample)) * vdd}
+vhpos g_hpos VSS 0
+vhpos_b g_hpos_b VSS {vdd}
+vhneg g_hneg VSS 0
+vhneg_b g_hneg_b VSS {vdd}
 vfo g_fo VSS {(fo) * vdd}
 vfo_b g_fo_b VSS {(1 - (fo)) * vdd}
 vfc g_fc VSS {(1 - fo) * vdd}

@@ -1,17 +1,14 @@
 #!/usr/bin/env python3
-"""A1's loop gain in every configuration it takes, each with its real load.
-
-Each configuration runs as an ngspice process of its own: with all ten in one deck the
-operating point failed at the slow and fast corners, while each one alone converges.
-The loop is opened at the INN-SN join, first with a voltage and then with a current
-injection (Tian). Prints each configuration's margin, crossover and open-loop gain,
-the worst margin as pm_deg and the lowest open-loop DC gain as gain_db.
-"""
+"""A1's loop gain in every configuration it takes, each with its real load."""
 
 import sys
 from pathlib import Path
 
 from spicerun import MeasureError, run_deck, signoff_environment
+
+# With every configuration in one deck the operating point failed at the slow and fast
+# corners, while each one alone converges, so each runs as an ngspice process of its own.
+# The loop is opened at the INN-SN join, by a voltage and then a current injection (Tian).
 
 # name: switch state words of a1_config, and what the configuration is
 CONFIGS = {
@@ -35,6 +32,8 @@ CONFIGS = {
                    "IDLE and DONE, A2 a follower"),
     "balance": ("res=0 zf=1 hold=0 cc=0 clamp=1 xt=0 yt=0 xi=0 yo=0 fo=1 zs=128",
                 "charge balance at the MSB trial"),
+    "da_full": ("res=0 zf=1 hold=1 cc=1 clamp=0 xt=0 yt=0 xi=0 yo=0 fo=1 zs=255 store=1 sample=1",
+                "DA half clock at |z| = 127, Ch sampling O1"),
 }
 
 DECK = """albite-ratio A1 loop gain, {comment}

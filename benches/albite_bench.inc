@@ -13,6 +13,12 @@ rin vin_s vin 1k
 ibias_source 0 ibias pwl(0 0 0.5u 10u)
 rbias 0 ibias 10meg
 
+* AOUT LOAD
+* 10 pF and 100 kohm to a mid-rail of the load's own, never to the VCM pin
+vaout_return aout_return 0 pwl(0 0 0.5u 1.5)
+raout aout aout_return 100k
+caout aout 0 10p
+
 * LOGIC INPUTS
 * CLK rises at every whole microsecond; START is taken at 1 us and DONE rises at 11 us.
 vclk clk 0 pulse(0 {vddd} 0.999u 2n 2n 498n 1u)
@@ -33,8 +39,8 @@ xlogic clk rst_n start x_sign x3 x2 x1 x0 y3 y2 y1 y0 dec
 + z_sign z6 z5 z4 z3 z2 z1 z0 done err
 + res zf hold cc clamp xt3 xt2 xt1 xt0 yt3 yt2 yt1
 + yt0 xi3 xi2 xi1 xi0 yo3 yo2 yo1 yo0 zm7 zm6 zm5
-+ zm4 zm3 zm2 zm1 zm0 fo albite_logic
-xcore vdda vddd 0 vin vcm vref ibias dec
++ zm4 zm3 zm2 zm1 zm0 fo store sp2 sp1 hpos hneg albite_logic
+xcore vdda vddd 0 vin vcm vref ibias dec aout
 + res zf hold cc clamp xt3 xt2 xt1 xt0 yt3 yt2 yt1
 + yt0 xi3 xi2 xi1 xi0 yo3 yo2 yo1 yo0 zm7 zm6 zm5
-+ zm4 zm3 zm2 zm1 zm0 fo albite_core
++ zm4 zm3 zm2 zm1 zm0 fo store sp2 sp1 hpos hneg albite_core

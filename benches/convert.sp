@@ -58,8 +58,19 @@ end
 * XSPICE lowers trtol to 1 for its event devices; 7 is ngspice's own default for analog
 set xtrtol=7
 save v(z_sign) v(z6) v(z5) v(z4) v(z3) v(z2) v(z1) v(z0) v(done) v(err) i(vdda) v(xcore.o1)
+save v(aout) v(vcm) v(vref)
+* AOUT is read on the vectors of full scale and +-1 LSB in both signs, 1 us after the
+* hold closes at 12 us; the others end after DONE, to save time.
+let analog_output = 0
+if (vector_number eq 0) | (vector_number eq 2) | (vector_number eq 3) | (vector_number eq 6) | (vector_number eq 7)
+  let analog_output = 1
+end
 * largest step 10 ns; the error control takes finer steps at every edge
-tran 2n 11.3u 0 10n
+if analog_output eq 1
+  tran 2n 13.03u 0 10n
+else
+  tran 2n 11.3u 0 10n
+end
 wrdata o1.txt v(xcore.o1)
 meas tran t_done when v(done) = vddd_level rise = 1
 meas tran idda avg i(vdda) from = 1u to = 11u
@@ -101,6 +112,18 @@ let idda_ua = -idda * 1e6
 print code
 print err_lsb
 print idda_ua
+
+* ANALOG OUTPUT
+* Against VCM + code VREF/128 at the converter's own pins, for the code of this run.
+if analog_output eq 1
+  meas tran aout_level find v(aout) at = 13.02u
+  meas tran vcm_level find v(vcm) at = 13.02u
+  meas tran vref_level find v(vref) at = 13.02u
+  let aout_from_vcm = aout_level - vcm_level
+  let aout_err_lsb = abs(aout_from_vcm - code * vref_level / 128) * 128 / vref_level
+  print aout_err_lsb
+  echo "analog output: code $&code, AOUT - VCM $&aout_from_vcm V, VREF $&vref_level V, error $&aout_err_lsb LSB"
+end
 if refused eq 1
   echo "conversion: vector $&vector_number, sign $&sign_bit, x $&x_magnitude, y $&y_magnitude, VIN - VCM $&input_diff V, code $&code, ERR"
 else

@@ -20,6 +20,9 @@ CONVERSION = re.compile(
     r"^conversion: vector (?P<vector>\d+), sign (?P<sign>[01]), x (?P<x>\d+), y (?P<y>\d+), "
     r"VIN - VCM (?P<vdiff>\S+) V, code (?P<code>-?\d+), "
     r"(?:ideal (?P<ideal>\S+), error (?P<error>\S+) LSB|(?P<refused>ERR))$")
+ANALOG_OUTPUT = re.compile(
+    r"^analog output: code (?P<code>-?\d+), AOUT - VCM (?P<aout>\S+) V, VREF (?P<vref>\S+) V, "
+    r"error (?P<error>\S+) LSB$")
 NETLIST_INCLUDE = re.compile(r"^\.include\s+\"?cells\.spice\"?\s*$", re.IGNORECASE)
 
 
@@ -85,6 +88,35 @@ def conversion_of(log_text):
     return parse_conversion(lines[0])
 
 
+def analog_output_of(log_text, code):
+    """AOUT - VCM in LSB of VREF/128 that the deck printed for its code, or None when
+    the run ended before the hold; more than one line, a garbled one, or one for another
+    code fails."""
+    lines = [line.strip() for line in log_text.splitlines()
+             if line.strip().startswith("analog output:")]
+    if not lines:
+        return None
+    if len(lines) > 1:
+        raise MeasureError(f"the run's log holds {len(lines)} analog output lines, not one")
+    match = ANALOG_OUTPUT.match(lines[0])
+    if not match:
+        raise MeasureError(f"garbled analog output line: {lines[0]}")
+    try:
+        printed_code = int(match["code"])
+        aout, vref, error = float(match["aout"]), float(match["vref"]), float(match["error"])
+    except ValueError as problem:
+        raise MeasureError(f"unparsed analog output line: {lines[0]}") from problem
+    if not all(math.isfinite(number) for number in (aout, vref, error)) or not 0.5 < vref < 1.5:
+        raise MeasureError(f"a number of the analog output line is out of range: {lines[0]}")
+    if printed_code != code:
+        raise MeasureError(f"the analog output line is for code {printed_code}, "
+                           f"the conversion gave {code}")
+    lsb = aout * 128.0 / vref
+    if abs(abs(lsb - code) - error) > 1e-3 + 2e-5 * abs(lsb):
+        raise MeasureError(f"the deck's AOUT error {error} is not |AOUT - code|")
+    return lsb
+
+
 def model_refuses(vector, plusargs, folder):
     """True when the model answers the vector with ERR, False when it gives a code."""
     try:
@@ -145,12 +177,20 @@ def main():
             print("model_diff_lsb = 0")
             return 0
 
-        model_code, = conversions.convert([vector], plusargs, folder)
+        (model_code, model_aout), = conversions.convert_with_aout([vector], plusargs, folder)
+        aout_lsb = analog_output_of((run_folder / "run.log").read_text(), conversion.code)
     except (OSError, MeasureError, conversions.ModelError) as error:
         print(f"model_agreement: {error}", file=sys.stderr)
         return 1
     print(f"model_code = {model_code}")
     print(f"model_diff_lsb = {abs(model_code - conversion.code)}")
+
+    # ANALOG OUTPUT
+    # Both from VCM in LSB of their own VREF, so the bench's VCM and VREF cancel.
+    if aout_lsb is not None:
+        model_lsb = (model_aout - conversions.VCM) * 128.0 / conversions.VREF
+        print(f"model_aout_lsb = {model_lsb:.6f}")
+        print(f"model_aout_diff_lsb = {abs(model_lsb - aout_lsb):.6f}")
     return 0
 
 

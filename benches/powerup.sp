@@ -32,6 +32,12 @@ vin_pin vin_bench vin 0
 ibias_source 0 ibias pwl(0 0 {t_analog} 0 {t_analog + 2u} 10u)
 rbias 0 ibias 10meg
 
+* AOUT LOAD
+* 10 pF and 100 kohm to a mid-rail of the load's own, never to the VCM pin
+vaout_return aout_return 0 pwl(0 0 {t_analog} 0 {t_analog + 2u} 1.5)
+raout aout aout_return 100k
+caout aout 0 10p
+
 * LOGIC INPUTS
 * x = y = 1. CLK runs from the start.
 vclk clk 0 pulse(0 {vddd} 0.999u 2n 2n 498n 1u)
@@ -54,7 +60,7 @@ xlogic clk rst_n start x_sign x3 x2 x1 x0 y3 y2 y1 y0 dec
 + z_sign z6 z5 z4 z3 z2 z1 z0 done err
 + l_res l_zf l_hold l_cc l_clamp l_xt3 l_xt2 l_xt1 l_xt0 l_yt3 l_yt2 l_yt1
 + l_yt0 l_xi3 l_xi2 l_xi1 l_xi0 l_yo3 l_yo2 l_yo1 l_yo0 l_zm7 l_zm6 l_zm5
-+ l_zm4 l_zm3 l_zm2 l_zm1 l_zm0 l_fo albite_logic
++ l_zm4 l_zm3 l_zm2 l_zm1 l_zm0 l_fo l_store l_sp2 l_sp1 l_hpos l_hneg albite_logic
 xbuf_res res l_res vddd 0 sg13g2_buf_2
 xbuf_zf zf l_zf vddd 0 sg13g2_buf_2
 xbuf_hold hold l_hold vddd 0 sg13g2_buf_2
@@ -85,10 +91,15 @@ xbuf_zm2 zm2 l_zm2 vddd 0 sg13g2_buf_2
 xbuf_zm1 zm1 l_zm1 vddd 0 sg13g2_buf_2
 xbuf_zm0 zm0 l_zm0 vddd 0 sg13g2_buf_2
 xbuf_fo fo l_fo vddd 0 sg13g2_buf_2
-xcore vdda vddd 0 vin vcm vref ibias dec
+xbuf_store store l_store vddd 0 sg13g2_buf_2
+xbuf_sp2 sp2 l_sp2 vddd 0 sg13g2_buf_2
+xbuf_sp1 sp1 l_sp1 vddd 0 sg13g2_buf_2
+xbuf_hpos hpos l_hpos vddd 0 sg13g2_buf_2
+xbuf_hneg hneg l_hneg vddd 0 sg13g2_buf_2
+xcore vdda vddd 0 vin vcm vref ibias dec aout
 + res zf hold cc clamp xt3 xt2 xt1 xt0 yt3 yt2 yt1
 + yt0 xi3 xi2 xi1 xi0 yo3 yo2 yo1 yo0 zm7 zm6 zm5
-+ zm4 zm3 zm2 zm1 zm0 fo albite_core
++ zm4 zm3 zm2 zm1 zm0 fo store sp2 sp1 hpos hneg albite_core
 
 .option klu
 

@@ -1,10 +1,10 @@
-.subckt albite_core VDDA VDDD VSS VIN VCM VREF IBIAS DEC
+.subckt albite_core VDDA VDDD VSS VIN VCM VREF IBIAS DEC AOUT
 + RES ZF HOLD CC CLAMP XT3 XT2 XT1 XT0 YT3 YT2 YT1
 + YT0 XI3 XI2 XI1 XI0 YO3 YO2 YO1 YO0 ZM7 ZM6 ZM5
-+ ZM4 ZM3 ZM2 ZM1 ZM0 FO
++ ZM4 ZM3 ZM2 ZM1 ZM0 FO STORE SP2 SP1 HPOS HNEG
 
 * BIAS
-xbias IBIAS ib_a1 ib_a2 VDDA VSS bias
+xbias IBIAS ib_a1 ib_a2 ib_a3 VDDA VSS bias
 
 * A1 AND THE ARRAYS
 * INN is tied to SN here; the loop bench opens this join.
@@ -26,6 +26,10 @@ xzf sn o1 VCM VREF g_zf g_zf_b g_fc g_fc_b g_fo g_fo_b
 xa2 o1 VCM a2_out g_hold g_hold_b g_cc g_cc_b g_clamp g_clamp_b ib_a2 VDDA VSS a2_cmp
 xdown a2_out DEC VDDD VDDA VSS ls_down
 
+* A3 AND THE ANALOG OUTPUT
+xa3 o1 VCM AOUT g_store g_store_b g_sp2 g_sp2_b g_sp1 g_sp1_b g_hpos g_hpos_b
++ g_hneg g_hneg_b ib_a3 VDDA VSS a3_sh
+
 * SHIFTERS
 * Early shifters drive Sres and the A2 switches, late ones every bottom plate and the xy
 * top gates, so that the hold is open before a top gate leaves SN floating. Szf switches
@@ -43,6 +47,15 @@ xls_yt3 YT3 g_yt3 g_yt3_b VDDD VDDA VSS ls_up_late
 xls_yt2 YT2 g_yt2 g_yt2_b VDDD VDDA VSS ls_up_late
 xls_yt1 YT1 g_yt1 g_yt1_b VDDD VDDA VSS ls_up_late
 xls_yt0 YT0 g_yt0 g_yt0_b VDDD VDDA VSS ls_up_late
+
+* S/H SHIFTERS
+* The store and P2's sample gate open early, then P1's gate (late), and the hold
+* connection closes last, so that P2's charge is fixed before P1 leaves O1.
+xls_store STORE g_store g_store_b VDDD VDDA VSS ls_up
+xls_sp2 SP2 g_sp2 g_sp2_b VDDD VDDA VSS ls_up
+xls_sp1 SP1 g_sp1 g_sp1_b VDDD VDDA VSS ls_up_late
+xls_hpos HPOS g_hpos g_hpos_b VDDD VDDA VSS ls_up_late
+xls_hneg HNEG g_hneg g_hneg_b VDDD VDDA VSS ls_up_late
 
 * CHANGEOVER SHIFTERS
 * One a bottom plate. Side A is closed while the input is high, side B while it is low,

@@ -1,4 +1,4 @@
-.subckt bias IBIAS IB_A1 IB_A2 VDDA VSS
+.subckt bias IBIAS IB_A1 IB_A2 IB_A3 VDDA VSS
 
 * REFERENCE
 * The drop across XRBIAS lifts the cascode gates above the mirror gates, so
@@ -14,6 +14,10 @@ XNMIRROR_A1 SOURCE_A1 GATE VSS VSS sg13_hv_nmos w=24u l=3u
 * A2 OUTPUT
 XNCASCODE_A2 IB_A2 IBIAS SOURCE_A2 VSS sg13_hv_nmos w=16u l=2u
 XNMIRROR_A2 SOURCE_A2 GATE VSS VSS sg13_hv_nmos w=24u l=3u
+
+* A3 OUTPUT
+XNCASCODE_A3 IB_A3 IBIAS SOURCE_A3 VSS sg13_hv_nmos w=16u l=2u
+XNMIRROR_A3 SOURCE_A3 GATE VSS VSS sg13_hv_nmos w=24u l=3u
 
 * wire load estimate, removed when drawn
 CWIBIAS IBIAS VSS 5f

@@ -19,10 +19,14 @@ CAPACITOR_NAMES = ([f"cx{i}" for i in range(4)] + [f"cy{i}" for i in range(4)]
 # SN and ZFT parasitics, the SN-O1 and ZFT-O1 capacitance, in fF
 PARASITIC_NAMES = ["cp_sn", "cp_zft", "c_sn_o1", "c_zft_o1"]
 BLOCK_NAMES = ["a1_gain_db", "a1_offset_mv", "a1_input_ff", "a1_feedback_ff", "sres_fc",
-               "a2_offset_mv"]
-BLOCK_FIGURES = ["a1_gain_db", "a1_offset_mv", "sres_fc", "a2_offset_mv"]
+               "a2_offset_mv", "a3_gain_db", "ch_ff", "cp1_ff"]
+BLOCK_FIGURES = ["a1_gain_db", "a1_offset_mv", "sres_fc", "a2_offset_mv", "a3_gain_db", "ch_ff",
+                 "cp1_ff"]
 PLUSARG_NAMES = CAPACITOR_NAMES + PARASITIC_NAMES + ["a1_gain_db", "a1_offset_mv", "sres_fc",
-                                                     "a2_offset_mv", "o1_swing_v"]
+                                                     "a2_offset_mv", "o1_swing_v", "a3_gain_db",
+                                                     "ch_ff", "cp1_ff"]
+HOLD_BLOCK = "a3_sh"
+HOLD_PLATES = {"p1", "p2"}
 
 # A1 clips past the linear range that a1_ota holds it to (VCM +- 1.05 V at 3.0 V). Only
 # inputs beyond full scale reach it, and there every trial keeps its sign.
@@ -171,6 +175,22 @@ def map_capacitors(netlist_text, mim_farads):
     return values
 
 
+def hold_capacitor(netlist_text):
+    """(farads of plain C elements, cap_cmim sizes) between Ch's plates P1 and P2 in a3_sh."""
+    lines = read_subcircuits(netlist_text, [HOLD_BLOCK])[HOLD_BLOCK]
+    farads, sizes = 0.0, []
+    for plus, minus, value, size in capacitors(lines):
+        if {plus.lower(), minus.lower()} != HOLD_PLATES:
+            continue
+        if size:
+            sizes.append(size)
+        else:
+            farads += value
+    if not sizes and farads <= 0.0:
+        raise MeasureError(f"{HOLD_BLOCK}: no capacitor between p1 and p2")
+    return farads, sizes
+
+
 def mim_units(netlist_text):
     """The cap_cmim sizes (w, l) that make up each bit of the model, one entry a device."""
     units = {name: [] for name in CAPACITOR_NAMES}
@@ -207,8 +227,9 @@ rcm vcm_s vcm 100
 ccm vcm 0 1n
 ibias_source 0 ibias 10u
 rbias 0 ibias 10meg
-xbias ibias ib_a1 ib_a2 vdda 0 bias
+xbias ibias ib_a1 ib_a2 ib_a3 vdda 0 bias
 vsink_a2 vdda ib_a2 0
+vsink_a3 vdda ib_a3 0
 
 * Sres open, with a 1e12 H choke from O1 to SN for the reset operating point
 vres res 0 0
@@ -271,8 +292,9 @@ vin_source vin_s 0 pwl(0 0 200n 1.5)
 rin vin_s vin 1k
 ibias_source 0 ibias pwl(0 0 200n 10u)
 rbias 0 ibias 10meg
-xbias ibias ib_a1 ib_a2 vdda 0 bias
+xbias ibias ib_a1 ib_a2 ib_a3 vdda 0 bias
 vsink_a2 vdda ib_a2 0
+vsink_a3 vdda ib_a3 0
 
 * SWITCH DRIVES
 * Sres opens at 1 us over 2 ns, the bottom plates change over 5 ns later (late flavour)
@@ -313,6 +335,61 @@ print sres_fc
 .end
 """
 
+A3_DECK = """A3 open-loop gain in its store, and the stray of Ch's top plate P1
+.include {header}
+.include {netlist}
+
+.param sp1 = 1
+vdd vdda 0 {{vdd}}
+vcm vcm 0 dc 1.5 ac 1
+vo1 o1 0 dc 2.0 ac 1
+ibias_source 0 ibias 10u
+rbias 0 ibias 10meg
+xbias ibias ib_a1 ib_a2 ib_a3 vdda 0 bias
+vsink_a1 vdda ib_a1 0
+vsink_a2 vdda ib_a2 0
+vaout_return aout_return 0 1.5
+raout aout aout_return 100k
+caout aout 0 10p
+
+* DA phase 2: A3 a follower storing its offset, Ch on O1 and VCM
+vstore store 0 {{vdd}}
+vstore_b store_b 0 0
+vsp2 sp2 0 {{vdd}}
+vsp2_b sp2_b 0 0
+vsp1 sp1 0 {{sp1 * vdd}}
+vsp1_b sp1_b 0 {{(1 - sp1) * vdd}}
+vhpos hpos 0 0
+vhpos_b hpos_b 0 {{vdd}}
+vhneg hneg 0 0
+vhneg_b hneg_b 0 {{vdd}}
+xa3 o1 vcm aout store store_b sp2 sp2_b sp1 sp1_b hpos hpos_b hneg hneg_b ib_a3 vdda 0 a3_sh
+
+* With VCM and O1 moving together Ch carries no current, so O1 charges only P1's stray
+* and the O1 side of P1's gate; the second run, with that gate open, takes the latter.
+* The follower's own gain is aout / (vcm - aout), from the pins alone. With P1's gate
+* open, P1 is reached only by capacitors, and 1e11 ohm on every node gives the
+* operating point; at 10 kHz it is 40 times P1's stray reactance and real.
+.option rshunt = 1e11
+
+.control
+set num_threads=1
+ac lin 1 10 10
+let a3_gain_db = db(v(aout) / (v(vcm) - v(aout)))
+ac lin 1 10k 10k
+let with_gate = -imag(i(vo1)) / (2 * pi * 1e4)
+alterparam sp1 = 0
+reset
+ac lin 1 10k 10k
+let without_gate = -imag(i(vo1)) / (2 * pi * 1e4)
+let cp1_ff = (ac2.with_gate - without_gate) * 1e15
+let a3_gain_db = ac1.a3_gain_db
+print a3_gain_db
+print cp1_ff
+.endc
+.end
+"""
+
 A2_DECK = """A2 sign threshold after the hold, bisected on Vx - Vy
 .include {header}
 .include {netlist}
@@ -327,8 +404,9 @@ rcm vcm_s vcm 100
 ccm vcm 0 1n
 ibias_source 0 ibias pwl(0 0 100n 10u)
 rbias 0 ibias 10meg
-xbias ibias ib_a1 ib_a2 vdda 0 bias
+xbias ibias ib_a1 ib_a2 ib_a3 vdda 0 bias
 vsink_a1 vdda ib_a1 0
+vsink_a3 vdda ib_a3 0
 
 * A1 OUTPUT STAND-IN
 * Vx = VCM + vsign until the hold opens at 1.2 us, then Vy = VCM.
@@ -406,7 +484,8 @@ def block_runs(header, netlist, folder, halvings=8):
     """Run the three block decks in folder and return their figures with the MIM values."""
     folder = Path(folder)
     netlist_text = Path(netlist).read_text()
-    sizes = mim_sizes(netlist_text)
+    hold_farads, hold_sizes = hold_capacitor(netlist_text)
+    sizes = sorted(set(mim_sizes(netlist_text)) | set(hold_sizes))
     places, prints = mim_lines(sizes)
     mim_names = [f"mim{index}_ff" for index in range(len(sizes))]
     a1 = checked_run(folder / "a1", A1_DECK.format(header=header, netlist=netlist, mims=places,
@@ -417,10 +496,14 @@ def block_runs(header, netlist, folder, halvings=8):
     a2 = checked_run(folder / "a2", A2_DECK.format(header=header, netlist=netlist,
                                                    halvings=halvings, step=A2_STEP),
                      ["a2_offset_mv"])
+    a3 = checked_run(folder / "a3", A3_DECK.format(header=header, netlist=netlist),
+                     ["a3_gain_db", "cp1_ff"])
     mim_farads = {size: a1[name] * 1e-15 for size, name in zip(sizes, mim_names)}
+    ch_ff = (hold_farads + sum(mim_farads[size] for size in hold_sizes)) * 1e15
     return {"a1_gain_db": a1["a1_gain_db"], "a1_offset_mv": a1["a1_offset_mv"],
             "a1_input_ff": a1["input_ff"], "a1_feedback_ff": a1["feedback_ff"],
-            "sres_fc": sres["sres_fc"], "a2_offset_mv": a2["a2_offset_mv"]}, mim_farads
+            "sres_fc": sres["sres_fc"], "a2_offset_mv": a2["a2_offset_mv"],
+            "a3_gain_db": a3["a3_gain_db"], "ch_ff": ch_ff, "cp1_ff": a3["cp1_ff"]}, mim_farads
 
 
 def model_parameters(header, netlist, core, folder, halvings=8):
@@ -438,7 +521,8 @@ def combine(capacitances, blocks, sn_wire_ff):
     values = dict(capacitances)
     values["cp_sn"] += blocks["a1_input_ff"] + sn_wire_ff
     values["c_sn_o1"] += blocks["a1_feedback_ff"]
-    for name in ("a1_gain_db", "a1_offset_mv", "sres_fc", "a2_offset_mv"):
+    for name in ("a1_gain_db", "a1_offset_mv", "sres_fc", "a2_offset_mv", "a3_gain_db", "ch_ff",
+                 "cp1_ff"):
         values[name] = blocks[name]
     values["o1_swing_v"] = O1_SWING_V
     return {name: values[name] for name in PLUSARG_NAMES}

@@ -15,8 +15,6 @@ from spicerun import MeasureError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 NOMINAL = ROOT / "model" / "nominal.args"
-# the sample-and-hold's plusargs, until the parameters carry them
-SAMPLE_HOLD_NAMES = {"a3_gain_db", "ch_ff", "cp1_ff"}
 
 MIM = {(parameters.spice_number("21.6u"), parameters.spice_number("21.6u")): 700e-15,
        (parameters.spice_number("4.08u"), parameters.spice_number("4.08u")): 25e-15,
@@ -78,7 +76,8 @@ def test_wire_loads_of_the_core():
 
 def blocks():
     return {"a1_gain_db": 100.0, "a1_offset_mv": -0.3, "a1_input_ff": 135.0,
-            "a1_feedback_ff": 0.02, "sres_fc": -0.29, "a2_offset_mv": 0.14}
+            "a1_feedback_ff": 0.02, "sres_fc": -0.29, "a2_offset_mv": 0.14,
+            "a3_gain_db": 80.0, "ch_ff": 4012.0, "cp1_ff": 6.5}
 
 
 def test_plusargs_carry_every_parameter_once():
@@ -89,6 +88,7 @@ def test_plusargs_carry_every_parameter_once():
     args = parameters.plusargs(values)
     assert len(args) == len(parameters.PLUSARG_NAMES)
     assert "+sres_fc=-0.29" in args and "+a2_offset_mv=0.14" in args
+    assert "+ch_ff=4012" in args and "+cp1_ff=6.5" in args
 
 
 def test_a_missing_block_figure_or_parameter_fails():
@@ -102,7 +102,7 @@ def test_a_missing_block_figure_or_parameter_fails():
 
 def test_nominal_args_name_every_parameter():
     names = [line.split("=")[0].lstrip("+") for line in NOMINAL.read_text().split()]
-    assert sorted(names) == sorted(set(parameters.PLUSARG_NAMES) | SAMPLE_HOLD_NAMES)
+    assert sorted(names) == sorted(parameters.PLUSARG_NAMES)
 
 
 # CONVERT LOG
@@ -130,6 +130,51 @@ def test_header_is_the_deck_top_before_the_netlist():
         model_agreement.header_from_deck(".temp 27\n.include cells.spice\n")
     with pytest.raises(MeasureError):
         model_agreement.header_from_deck(".lib a b\n.temp 27\n")
+
+
+ANALOG_LINE = "analog output: code -126, AOUT - VCM -0.986628 V, VREF 1 V, error 0.288384 LSB\n"
+
+
+def test_analog_output_line_in_lsb():
+    assert model_agreement.analog_output_of(ANALOG_LINE, -126) == pytest.approx(-126.2884, abs=1e-3)
+    scaled = ANALOG_LINE.replace("VREF 1 V", "VREF 0.8 V").replace("0.288384", "31.860480")
+    assert model_agreement.analog_output_of(scaled, -126) == pytest.approx(-157.8605, abs=1e-3)
+    # a run that ended at DONE has no analog output
+    assert model_agreement.analog_output_of("conversion: vector 1\n", 63) is None
+
+
+def test_a_wrong_garbled_or_doubled_analog_output_line_fails():
+    with pytest.raises(MeasureError, match="code"):
+        model_agreement.analog_output_of(ANALOG_LINE, 126)
+    with pytest.raises(MeasureError, match="not \\|AOUT"):
+        model_agreement.analog_output_of(ANALOG_LINE.replace("0.288384", "0.5"), -126)
+    with pytest.raises(MeasureError, match="garbled"):
+        model_agreement.analog_output_of(ANALOG_LINE.replace("VREF 1 V", "VREF V"), -126)
+    with pytest.raises(MeasureError, match="unparsed"):
+        model_agreement.analog_output_of(ANALOG_LINE.replace("-0.986628", "-0.98x"), -126)
+    with pytest.raises(MeasureError, match="2 analog"):
+        model_agreement.analog_output_of(ANALOG_LINE * 2, -126)
+
+
+HOLD_NETLIST = """.subckt a3_sh O1 VCM AOUT
+xhold p1 p2 cap_cmim w=51.6u l=51.6u
+xhold2 p2 p1 cap_cmim w=10u l=10u
+cwire p1 p2 1.5f
+cwire_p1 p1 VSS 2f
+xmiller first miller cap_cmim w=25.8u l=25.8u
+.ends
+"""
+
+
+def test_hold_capacitor_is_read_between_its_plates():
+    farads, sizes = parameters.hold_capacitor(HOLD_NETLIST)
+    assert farads == pytest.approx(1.5e-15)
+    assert [value for size in sorted(sizes) for value in size] == pytest.approx(
+        [10e-6, 10e-6, 51.6e-6, 51.6e-6])
+    with pytest.raises(MeasureError, match="p1 and p2"):
+        parameters.hold_capacitor(HOLD_NETLIST.replace("p2", "p3"))
+    with pytest.raises(MeasureError, match="a3_sh"):
+        parameters.hold_capacitor(HOLD_NETLIST.replace("a3_sh", "a2_cmp"))
 
 
 def test_vector_table_gives_the_deck_ideals():
