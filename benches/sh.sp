@@ -121,8 +121,10 @@ set num_threads=1
 
 * LOOP GAIN
 * Return ratio at the pair's input, with the stimulus on VCM, as in a2_loop. In the
-* store the island carries the stimulus through its gate and Cs1 onto INN; that share
-* (gamma, from the divider that the closed INN gate makes with Cs1) is taken out first.
+* store the island carries the stimulus through its gate and the INN store capacitor onto
+* INN, and that share (gamma, from the divider that the closed INN gate makes with the
+* capacitor) is taken out first. Against a copy of the cell broken at INN's gate, the
+* store's margin still reads about 3 deg high and the holds' within 0.5 deg.
 ac dec 40 100 1g
 let gamma = (v(aout_store) - v(xstore.inn))/(v(aout_store) - v(xstore.island))
 let loop_store = (v(xstore.inn) - gamma*v(xstore.island))/(v(xstore.inp) - v(xstore.inn))
@@ -189,7 +191,9 @@ let inverter_gain_lsb = (negative_full + full - negative_zero)/lsb
 
 * OPEN-LOOP GAIN
 * A3's large-signal gain over each hold, from VCM to full scale, with INP held by its
-* store capacitor: the change of AOUT over the change of the pair's input voltage.
+* store capacitor: the change of AOUT over the change of the pair's input voltage. The
+* return ratio above is no measure of it, because VCM moves both inputs and the pair's
+* common-mode response inflates its low-frequency gain by about 7 dB.
 meas tran input_positive_full find input at=$&t_final2
 meas tran input_negative_full find input at=$&t_final3
 meas tran input_positive_zero find input at=$&t_final4

@@ -4,15 +4,14 @@
 xreference IB IB VDDA VDDA sg13_hv_pmos w=8u l=2u ng=2               ; 10 uA from the bias cell
 
 * FIRST STAGE
-* The pair is degenerated so that gm, not the tail current, sets the unity-gain
-* frequency. The tail then slews Cc at 5 V/us, twice what an undegenerated pair
-* would allow at the same phase margin.
+* The pair is degenerated, so Cc stays at 1 pF for a 2.6 to 4.4 MHz loop and the tail
+* slews it at 10 V/us. The output stage, not the first, then limits a full-scale step.
 xtail tail IB VDDA VDDA sg13_hv_pmos w=8u l=2u ng=2                   ; 10 uA
 xdegenerate_n tail source_n VDDA rppd w=0.5u l=23u                    ; about 12 kohm
 xdegenerate_p tail source_p VDDA rppd w=0.5u l=23u
 xinput_n mirror inn source_n tail sg13_hv_pmos w=8u l=1u ng=2
 xinput_p first inp source_p tail sg13_hv_pmos w=8u l=1u ng=2
-xmirror mirror mirror VSS VSS sg13_hv_nmos w=8u l=8u ng=1             ; long for first-stage gain, wide to keep FIRST in saturation
+xmirror mirror mirror VSS VSS sg13_hv_nmos w=8u l=8u ng=1             ; long for gain, wide to keep FIRST in saturation
 xmirror_out first mirror VSS VSS sg13_hv_nmos w=8u l=8u ng=1
 
 * SECOND STAGE
@@ -24,26 +23,29 @@ xmiller first miller cap_cmim w=25.8u l=25.8u                         ; 1 pF
 xnull miller AOUT VSS rppd w=0.5u l=35u                               ; about 18 kohm, zero just above the output pole
 
 * STORE PAIR
-xstore_n inn island cap_cmim w=25.8u l=25.8u                          ; 1 pF, top plate on the input
-xstore_p inp VCM cap_cmim w=25.8u l=25.8u
-xfollow_n AOUT STORE inn VSS sg13_hv_nmos w=1u l=0.45u ng=1            ; copies, so their charge is common mode
-xfollow_p AOUT STORE_B inn VDDA sg13_hv_pmos w=1.6u l=0.4u ng=1
-xreference_n VCM STORE inp VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xreference_p VCM STORE_B inp VDDA sg13_hv_pmos w=1.6u l=0.4u ng=1
-xisland_n VCM STORE island VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xisland_p VCM STORE_B island VDDA sg13_hv_pmos w=1.6u l=0.4u ng=1
+xstore_inn inn island cap_cmim w=25.8u l=25.8u                        ; 1 pF, top plate on the input
+xstore_inp inp VCM cap_cmim w=25.8u l=25.8u
+xgate_inn_n AOUT STORE inn VSS sg13_hv_nmos w=1u l=0.45u ng=1          ; same gates on both inputs, so their charge is common mode
+xgate_inn_p AOUT STORE_B inn VDDA sg13_hv_pmos w=1.6u l=0.4u ng=1
+xgate_inp_n VCM STORE inp VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xgate_inp_p VCM STORE_B inp VDDA sg13_hv_pmos w=1.6u l=0.4u ng=1
+xgate_island_n VCM STORE island VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xgate_island_p VCM STORE_B island VDDA sg13_hv_pmos w=1.6u l=0.4u ng=1
 
 * HOLD CAPACITOR
+* Cp1 is about 4 fF (2.1 fF on the three P1 gates, 2 fF of wiring), and SP1's signal
+* charge acts as another 0.5 fF or so, so Ch is 5.5 pF for about 0.08%. A larger Ch would
+* no longer settle through SP1 within the half clock at ss 125 C.
 xhold p1 p2 cap_cmim w=60.5u l=60.5u                                  ; 5.5 pF, top plate on P1
 
 * SAMPLE GATES
-xsample_p1_n O1 SP1 p1 VSS sg13_hv_nmos w=1u l=0.45u ng=1             ; 8 kohm at 2.5 V, ss 125 C, so Ch settles within the half clock
+xsample_p1_n O1 SP1 p1 VSS sg13_hv_nmos w=1u l=0.45u ng=1             ; 8 kohm at 2.5 V, ss 125 C
 xsample_p1_p O1 SP1_B p1 VDDA sg13_hv_pmos w=1.6u l=0.4u ng=1
-xsample_p2_n VCM SP2 p2 VSS sg13_hv_nmos w=4u l=0.45u ng=1             ; 1.5 kohm, P2 moves up to a volt
+xsample_p2_n VCM SP2 p2 VSS sg13_hv_nmos w=4u l=0.45u ng=1             ; 1.5 kohm, P2 moves by up to a volt
 xsample_p2_p VCM SP2_B p2 VDDA sg13_hv_pmos w=6u l=0.4u ng=1
 
 * FOLLOWER CONNECTION
-xpositive_p1_n AOUT HPOS p1 VSS sg13_hv_nmos w=0.3u l=0.45u ng=1        ; in the loop, so its resistance hardly matters
+xpositive_p1_n AOUT HPOS p1 VSS sg13_hv_nmos w=0.3u l=0.45u ng=1       ; inside the loop, so its resistance hardly matters
 xpositive_p1_p AOUT HPOS_B p1 VDDA sg13_hv_pmos w=0.5u l=0.4u ng=1
 xpositive_p2_n island HPOS p2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xpositive_p2_p island HPOS_B p2 VDDA sg13_hv_pmos w=1.6u l=0.4u ng=1
