@@ -76,10 +76,11 @@ PLOT_PYTHON := build/venv/bin/python
 plots: rtl layout
 	test -x $(PLOT_PYTHON) || python3 -m venv build/venv
 	$(PLOT_PYTHON) -c 'import matplotlib' 2>/dev/null || $(PLOT_PYTHON) -m pip install -q matplotlib
-	signoff sim signoff/albite.toml convert --corner typical --at vector=2 --out $(PLOTS)/convert > $(PLOTS).convert.log 2>&1 || true
+	signoff sim signoff/albite.toml convert --corner typical --at vector=2,3 --out $(PLOTS)/convert > $(PLOTS).convert.log 2>&1 || true
 	signoff sim signoff/albite.toml a1_loop --corner slow --out $(PLOTS)/a1_loop > $(PLOTS).a1_loop.log 2>&1
 	signoff sim signoff/albite.toml settle --corner slow,slow_cold --out $(PLOTS)/settle > $(PLOTS).settle.log 2>&1
 	$(PLOT_PYTHON) doc/plots.py conversion $(PLOTS)/convert/spec/convert/typical_vector_2.0/o1.txt
+	$(PLOT_PYTHON) doc/plots.py hold $(PLOTS)/convert/spec/convert/typical_vector_3.0/aout.txt
 	$(PLOT_PYTHON) doc/plots.py loop $(PLOTS)/a1_loop/spec/a1_loop/slow
 	$(PLOT_PYTHON) doc/plots.py settle $(PLOTS)/settle/spec/settle/slow/o1.txt $(PLOTS)/settle/spec/settle/slow_cold/o1.txt
 
@@ -105,7 +106,7 @@ convert: convert-input rtl layout model
 	  echo "converting $(if $(X)$(Y)$(VIN),X=$(X) Y=$(Y) VIN=$(VIN) V,vector $(or $(VECTOR),1)) at $(CORNER), a few minutes"; \
 	  rm -rf $(CONVERT_OUT); mkdir -p $(dir $(CONVERT_OUT)); \
 	  signoff sim signoff/albite.toml convert --corner $(CORNER) $$at --out $(CONVERT_OUT) > $(CONVERT_OUT).log 2>&1; \
-	  line=$$(grep -h '^conversion:' $(CONVERT_OUT)/spec/convert/*/run.log 2>/dev/null); \
+	  line=$$(grep -h '^conversion:\|^analog output:' $(CONVERT_OUT)/spec/convert/*/run.log 2>/dev/null); \
 	  if [ -n "$$line" ]; then echo "$$line"; else tail -20 $(CONVERT_OUT).log; exit 1; fi
 
 signoff: rtl model
@@ -136,6 +137,7 @@ model-records: model layout
 	test -x $(PLOT_PYTHON) || python3 -m venv build/venv
 	$(PLOT_PYTHON) -c 'import matplotlib' 2>/dev/null || $(PLOT_PYTHON) -m pip install -q matplotlib
 	$(PLOT_PYTHON) doc/plots.py transfer $(MODEL_RECORDS)/transfer_x1y1.txt
+	$(PLOT_PYTHON) doc/plots.py aout $(MODEL_RECORDS)/aout_x1y1.txt
 
 # The specification's crossings, outside CI; results go to doc/crossings.md.
 crossings: rtl layout

@@ -58,7 +58,7 @@ end
 * XSPICE lowers trtol to 1 for its event devices; 7 is ngspice's own default for analog
 set xtrtol=7
 save v(z_sign) v(z6) v(z5) v(z4) v(z3) v(z2) v(z1) v(z0) v(done) v(err) i(vdda) v(xcore.o1)
-save v(aout) v(vcm) v(vref)
+save v(aout) v(vcm) v(vref) v(xcore.xa3.p1) v(xcore.xa3.p2)
 * AOUT is read on the vectors of full scale and +-1 LSB in both signs, 1 us after the
 * hold closes at 12 us; the others end after DONE, to save time.
 let analog_output = 0
@@ -68,6 +68,8 @@ end
 * largest step 10 ns; the error control takes finer steps at every edge
 if analog_output eq 1
   tran 2n 13.03u 0 10n
+  set wr_singlescale
+  wrdata aout.txt v(aout) v(xcore.o1) v(xcore.xa3.p1) v(xcore.xa3.p2)
 else
   tran 2n 11.3u 0 10n
 end
@@ -112,6 +114,11 @@ let idda_ua = -idda * 1e6
 print code
 print err_lsb
 print idda_ua
+if refused eq 1
+  echo "conversion: vector $&vector_number, sign $&sign_bit, x $&x_magnitude, y $&y_magnitude, VIN - VCM $&input_diff V, code $&code, ERR"
+else
+  echo "conversion: vector $&vector_number, sign $&sign_bit, x $&x_magnitude, y $&y_magnitude, VIN - VCM $&input_diff V, code $&code, ideal $&ideal, error $&err_lsb LSB"
+end
 
 * ANALOG OUTPUT
 * Against VCM + code VREF/128 at the converter's own pins, for the code of this run.
@@ -123,11 +130,6 @@ if analog_output eq 1
   let aout_err_lsb = abs(aout_from_vcm - code * vref_level / 128) * 128 / vref_level
   print aout_err_lsb
   echo "analog output: code $&code, AOUT - VCM $&aout_from_vcm V, VREF $&vref_level V, error $&aout_err_lsb LSB"
-end
-if refused eq 1
-  echo "conversion: vector $&vector_number, sign $&sign_bit, x $&x_magnitude, y $&y_magnitude, VIN - VCM $&input_diff V, code $&code, ERR"
-else
-  echo "conversion: vector $&vector_number, sign $&sign_bit, x $&x_magnitude, y $&y_magnitude, VIN - VCM $&input_diff V, code $&code, ideal $&ideal, error $&err_lsb LSB"
 end
 .endc
 .end

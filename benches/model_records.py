@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Records of the charge-balance model at one corner: transfer curves with DNL and INL, and
-the conversion error over capacitor mismatch."""
+"""Records of the charge-balance model at one corner: transfer curves with DNL and INL, AOUT
+against code, and the conversion error over capacitor mismatch."""
 
 import math
 import random
@@ -92,6 +92,22 @@ def write_table(path, rows, lsb, title):
         dnl_text = "nan" if dnl is None else f"{dnl:.6f}"
         lines.append(f"{input_lsb * lsb:.9f} {code} {dnl_text} {inl:.6f}")
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ANALOG OUTPUT
+
+def aout_table(plusargs, folder):
+    """(code, AOUT - (VCM + code VREF/128) in LSB) at x = y = 1 for every code, each input
+    at the centre of its code."""
+    vectors = [(0, 1, 1, code * LSB_V) for code in range(-126, 127)]
+    results = conversions.convert_with_aout(vectors, plusargs, folder)
+    rows = []
+    for (_, _, _, vdiff), (code, aout) in zip(vectors, results):
+        if code != round(vdiff / LSB_V):
+            raise MeasureError(f"the model gave code {code} at the centre of code "
+                               f"{round(vdiff / LSB_V)}")
+        rows.append((code, conversions.aout_error_lsb(code, aout)))
+    return rows
 
 
 # CAPACITOR MISMATCH
@@ -235,6 +251,15 @@ def records(env):
     print(f"positive_error_lsb = {positive - 0.5:.7f}")
     print(f"negative_lsb = {negative:.7f}")
     print(f"negative_error_lsb = {negative + 0.5:.7f}")
+
+    # analog output
+    rows = aout_table(plusargs, folder / "aout")
+    lines = [f"# model AOUT at x = y = 1, {env['CORNER']}", "# code aout_error_lsb"]
+    lines += [f"{code} {error:.6f}" for code, error in rows]
+    (folder / "aout_x1y1.txt").write_text("\n".join(lines) + "\n")
+    worst_code, worst_error = max(rows, key=lambda row: abs(row[1]))
+    print(f"aout_worst_lsb = {worst_error:.6f}")
+    print(f"aout_worst_code = {worst_code}")
 
     # mismatch draws
     eight = [conversions.VECTORS[number] for number in sorted(conversions.VECTORS)]

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""usage: plots.py conversion O1.TXT | loop A1_LOOP_DIR | settle SLOW.TXT SLOW_COLD.TXT | transfer TABLE"""
+"""usage: plots.py conversion O1.TXT | loop A1_LOOP_DIR | settle SLOW.TXT SLOW_COLD.TXT | transfer TABLE
+       | hold AOUT.TXT | aout TABLE"""
 
 import sys
 from pathlib import Path
@@ -109,8 +110,42 @@ def transfer(path):
     save(figure, "transfer")
 
 
+def hold(path):
+    time, aout, o1, p1, p2 = columns(path, 5)
+    start = 10.8e-6
+    points = [index for index, t in enumerate(time) if t >= start]
+    figure, axes = plt.subplots(figsize=(7, 3.2))
+    for values, label in ((o1, "O1"), (p1, "P1 (Ch top)"), (p2, "P2 (Ch bottom)"),
+                          (aout, "AOUT")):
+        axes.plot([time[i] * 1e6 for i in points], [values[i] for i in points],
+                  linewidth=0.9, label=label)
+    for edge, text in ((11.0, "DONE: store"), (11.5, "DA, sample"), (12.0, "inverter hold")):
+        axes.axvline(edge, color="grey", linewidth=0.5)
+        axes.text(edge + 0.02, 2.7, text, fontsize=7)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("V")
+    axes.set_ylim(0.3, 2.9)
+    axes.legend(fontsize=7, loc="lower left")
+    axes.grid(True, linewidth=0.3)
+    axes.set_title("S/H at code -126, vector 3 (x = -15, y = 1), typical", fontsize=9)
+    save(figure, "aout_hold")
+
+
+def aout(path):
+    code, error = columns(path, 2)
+    figure, axes = plt.subplots(figsize=(5, 3))
+    axes.plot(code, error, linewidth=0.8)
+    axes.axhspan(-0.5, 0.5, color="grey", alpha=0.15)
+    axes.set_xlabel("code")
+    axes.set_ylabel("AOUT - (VCM + z VREF/128) (LSB)")
+    axes.set_ylim(-0.6, 0.6)
+    axes.grid(True, linewidth=0.3)
+    axes.set_title("model AOUT error at x = y = 1, extracted arrays, typical", fontsize=9)
+    save(figure, "aout_error")
+
+
 PLOTS = {"conversion": (conversion, 1), "loop": (loop, 1), "settle": (settle, 2),
-         "transfer": (transfer, 1)}
+         "transfer": (transfer, 1), "hold": (hold, 1), "aout": (aout, 1)}
 
 if __name__ == "__main__":
     if len(sys.argv) < 2 or sys.argv[1] not in PLOTS or len(sys.argv) != PLOTS[sys.argv[1]][1] + 2:

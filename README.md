@@ -11,8 +11,11 @@ Switched-Capacitor Multiplier/Divider with Digital and Analog Outputs", section 
 One folded-cascode OTA (A1) forms Vx from the Cx and Cy arrays and then the trial levels
 Vy from Cz against CF. A two-stage Miller op-amp (A2) first follows O1 and stores its
 own offset on the hold pair Ca/Cb, then compares with its Miller capacitor switched out.
-A SystemVerilog sequencer runs the 11-clock conversion at 1 MHz, and level shifters
-carry its switch drives from the 1.2 V logic to the 3.3 V switches.
+After each conversion A1 turns the code back into a voltage, and a third op-amp (A3)
+samples and holds it as the analog output AOUT = VCM + z VREF/128, offset-free in either
+polarity through a voltage-inverter switch (section III of the same paper). A
+SystemVerilog sequencer runs the 11-clock conversion at 1 MHz, and level shifters carry
+its switch drives from the 1.2 V logic to the 3.3 V switches.
 
 ```
    VIN  VCM                                    VREF  VSS
@@ -31,8 +34,12 @@ carry its switch drives from the 1.2 V logic to the 3.3 V switches.
                                          |   a2_cmp   |--> ls_down --> albite_ctrl
                                          |   A2, Cc   |
                                          +------------+
+          O1, VCM --> +---------------------+
+                      | a3_sh: Ch, A3,      |--> AOUT
+                      | voltage-inverter sw |
+                      +---------------------+
    albite_ctrl --> ls_up, ls_up_late (one a lone gate), ls_co (one a changeover pair) --> every gate
-   IBIAS --> bias --> A1, A2
+   IBIAS --> bias --> A1, A2, A3
 ```
 
 ## Ports
@@ -47,6 +54,7 @@ carry its switch drives from the 1.2 V logic to the 3.3 V switches.
 | CLK, RST_N, START | in | VDDD | 1 MHz clock, asynchronous reset, start (held high converts back to back) |
 | X_SIGN, X[3:0], Y[3:0] | in | VDDD | numerator and denominator, captured at START; Y = 0 is refused |
 | Z_SIGN, Z[6:0], DONE, ERR | out | VDDD | result, held until the next DONE; ERR comes with DONE when Y = 0 |
+| AOUT | out | VDDA | VCM + z VREF/128 of the last conversion, valid from 1 us after the clock that follows DONE until the next DONE; VCM after reset and after ERR; drives up to 10 pF and 100 kohm returned to a mid-rail of the load's own, never to the VCM pin |
 
 VDDA must be up before or with VIN, VCM and VREF. VDDD may come first or last: while VDDD
 is absent, every lone gate's shifter (ls_up, ls_up_late) holds its switch open and every

@@ -306,3 +306,36 @@ went in.
   needed it (transient_op_runs). a1_loop still refuses it. The second run met both rows
   at both corners (doc/records.md).
 
+
+## Ch did not settle through the smallest P1 gate
+
+- Seen: in the first cut of a3_sh, with P1's sample gate at the smallest size (NMOS
+  0.5 um, PMOS 0.8 um) and Ch at 4 pF, AOUT carried a 3.9 mV residue at ss, 125 C: Ch had
+  not followed P2's 1 V move within the DA half clock.
+- Cause: near 2.5 V at ss, 125 C both devices of the smallest gate conduct weakly, and its
+  resistance against 4 pF left part of the step unsettled at the end of the half clock.
+- Fix: P1's sample gate is NMOS 1 um and PMOS 1.6 um (about 8 kohm at 2.5 V, ss 125 C),
+  P2's is 4 and 6 um, and the two hold gates on P1 shrink to 0.3 and 0.5 um, since they
+  sit inside A3's loop. P1's stray grows with its gate, so Ch grows to 5.5 pF to keep
+  Cp1/Ch near 0.08%. The sh bench then read a store and hold residue of at most
+  0.025 LSB at every corner.
+
+## A3's loop gain read 7 dB high with the stimulus on VCM
+
+- Seen: A3's DC gain taken as in a2_loop, INN/(INP - INN) with the AC stimulus on VCM,
+  read about 7 dB above a broken-loop check on a scratch copy of the cell.
+- Cause: a stimulus on VCM moves both inputs of A3 through the store pair, so the pair's
+  common-mode response adds to the differential one at low frequency.
+- Fix: sh takes A3's gain from the transient, from VCM to either full scale with INP held
+  by its store capacitor, which is the gain that the hold sees. It agrees with the
+  broken-loop check (73 to 76 dB). The loop's phase margin still comes from the AC run,
+  where the store figure reads about 3 deg high against the broken loop and the hold
+  figures agree within 0.5 deg; the bench says so beside the measure.
+
+## The model's A3 block run had no operating point with P1's gate open
+
+- Seen: the first A3 block deck of the model parameters stopped with "the operating point
+  needed ngspice's transient fallback".
+- Cause: with P1's sample gate open, P1 is reached only by capacitors and off gates.
+- Fix: the deck puts 1e11 ohm on every node (.option rshunt), as a1_loop does; at 10 kHz
+  it is about 40 times P1's stray reactance and adds only a real part.
