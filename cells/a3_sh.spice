@@ -4,7 +4,7 @@
 xreference IB IB VDDA VDDA sg13_hv_pmos w=8u l=2u ng=2               ; 10 uA from the bias cell
 
 * FIRST STAGE
-* The pair is degenerated, so Cc stays at 1 pF for a 2.6 to 4.4 MHz loop and the tail
+* The pair is degenerated, so Cc stays at 1 pF for a 3.0 to 5.3 MHz loop and the tail
 * slews it at 10 V/us. The output stage, not the first, then limits a full-scale step.
 xtail tail IB VDDA VDDA sg13_hv_pmos w=8u l=2u ng=2                   ; 10 uA
 xdegenerate_n tail source_n VDDA rppd w=0.5u l=23u                    ; about 12 kohm
@@ -20,7 +20,7 @@ xsink AOUT first VSS VSS sg13_hv_nmos w=64u l=1u ng=8                 ; gm 0.5 m
 
 * COMPENSATION
 xmiller first miller cap_cmim w=25.8u l=25.8u                         ; 1 pF
-xnull miller AOUT VSS rppd w=0.5u l=35u                               ; about 18 kohm, zero just above the output pole
+xnull miller AOUT VSS rppd w=0.5u l=65u                               ; about 33 kohm, zero near 5 MHz to offset the INN gate's lag in the store
 
 * STORE PAIR
 xstore_inn inn island cap_cmim w=25.8u l=25.8u                        ; 1 pF, top plate on the input

@@ -339,3 +339,19 @@ went in.
 - Cause: with P1's sample gate open, P1 is reached only by capacitors and off gates.
 - Fix: the deck puts 1e11 ohm on every node (.option rshunt), as a1_loop does; at 10 kHz
   it is about 40 times P1's stray reactance and adds only a real part.
+
+## A3's store margin was below 60 deg at ff_hot_low
+
+- Seen: at the crossing ff_hot_low (ff, VDDA 3.0 V, 125 C, bcs passives) sh read
+  60.7 deg for the store, a figure that its own note put about 3 deg high. Broken
+  exactly, the store had 58.0 deg there and both holds 63.2 deg.
+- Cause: the return ratio with the stimulus on VCM moved both inputs of A3, and the
+  share that reached INN through the island was taken out only approximately. The store's
+  feedback runs through the INN gate into the 1 pF store capacitor, and at ff, 125 C that
+  lag met a weaker output stage and bcs passives, against an 18 kohm nulling resistor.
+- Fix: sh breaks the loop in a copy of the cell (a3_sh_open), between AOUT and the
+  switches, and takes Middlebrook's double injection there. The same run checks the
+  copy's closed loop against the cell's and gives no margin when they differ. The nulling
+  resistor grows to about 33 kohm, which brings its zero near 5 MHz, so the store has at
+  least 67.9 deg and the holds at least 73.5 deg at the corners and crossings, with Cc,
+  the bandwidth and the other sh figures nearly unchanged.
