@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the requirements and
 the plan. A second review of the plan added cases S1 to S3, and a third, of the built
 circuit and the plan for the corners and layout work, added F1 to F7 and P1 to P5, and a
-fourth, of the circuit with its arrays drawn, added F8 to F13. Each row gives the failing
+fourth, of the circuit with its arrays drawn, added F8 to F13. A fifth, of the plan for
+the analog output and the changeover shifters, added Q1 to Q5. Each row gives the failing
 case, its severity, the fix, and the bench or run that covers it. Figures are from the
 schematic, in the runs named in the README's results unless a row says otherwise.
 
@@ -269,4 +270,46 @@ schematic, in the runs named in the README's results unless a row says otherwise
      - The step deck owns a probe MIM unit and checks its draw; no figure names a device
        inside an array.
      - zero on the extracted arrays (16 samples at typical in CI, mean -0.0078 LSB)
-
+   * - Q1
+     - At z = -126 (vector 3) P1 is sampled at VCM + 0.984 V and then joins the island at
+       VCM, so its stray hands its charge to Ch and AOUT = VCM - (Va - VCM)(1 + Cp1/Ch):
+       10 to 35 fF on 2 pF would be 0.6 to 2.2 LSB.
+     - serious
+     - P1 is the MIM's top plate with the smallest gates that still settle Ch in the DA
+       half clock, P2's sample gate opens first, and Ch is 5.5 pF for Cp1 of about
+       4.1 fF (0.075%). The inverter's gain error has its own row in sh.
+     - sh (sh_inverter_gain at +-0.992 V, every corner and crossing); convert (aout_error)
+       on vectors 3 and 7
+   * - Q2
+     - Storing only in the DA half clock, A3 could not bring AOUT back from a full-scale
+       code to VCM + Vos, and the residue would enter the next AOUT.
+     - serious
+     - A3 stores for the whole DONE clock, from the DONE rising edge, and AOUT is valid
+       until that edge. The store is a pair of equal capacitors and gates, so their charge
+       is common mode.
+     - sh: the store from -0.992 V before a +0.992 V hold and the reverse (sh_store_settle,
+       every corner); the logic bench checks the store in every conversion
+   * - Q3
+     - AOUT was read 300 ns after the hold closed, during A3's slew, and the block rows
+       allowed 0.85 LSB against the 0.5 LSB row.
+     - serious
+     - convert reads AOUT 1 us after the hold's gate closes (13.02 us), and the 0.5 LSB is
+       split: DA ratios 0.1, settling and A3's gain 0.1, inverter gain 0.15, offset,
+       injection and droop 0.15. sh's rows follow the split.
+     - convert (aout_error, vectors 2, 3, 6 and 7, every corner); sh
+   * - Q4
+     - The cost plan gave 2.2 minutes a conversion, a fifth less per simulated microsecond
+       than the circuit cost, while the S/H adds shifters and A3.
+     - serious
+     - AOUT is read on four vectors a corner (2, 3, 6, 7) and the others still end after
+       DONE; sh covers the S/H's range at every corner.
+     - the core-minutes that .ci/run prints; signoff/pending (convert_cost, ci_cost)
+   * - Q5
+     - After a code of +-126, AOUT's 100 kohm load returned to VCM would drive about
+       10 uA through VCM's 100 ohm source, moving VCM by 1 mV (1.9 LSB at x = 15, y = 1)
+       for the next conversion.
+     - serious
+     - AOUT's load returns to a 1.5 V source of its own in every deck, never to the VCM
+       pin, and the datasheet's application note says so.
+     - the AOUT load in albite_bench.inc (convert, zero, settle), powerup, a1_config.inc
+       and sh

@@ -143,30 +143,11 @@ module albite_model (
   logic store_d = 1'b0, sample_p2_d = 1'b0, sample_p1_d = 1'b0;
   logic hold_pos_d = 1'b0, hold_neg_d = 1'b0;
 
-  always @(store) begin
-    store_d <= #EARLY_OPEN store_d & store;
-    store_d <= #EARLY_CLOSE store;
-  end
-
-  always @(sample_p2) begin
-    sample_p2_d <= #EARLY_OPEN sample_p2_d & sample_p2;
-    sample_p2_d <= #EARLY_CLOSE sample_p2;
-  end
-
-  always @(sample_p1) begin
-    sample_p1_d <= #LATE_OPEN sample_p1_d & sample_p1;
-    sample_p1_d <= #LATE_CLOSE sample_p1;
-  end
-
-  always @(hold_pos) begin
-    hold_pos_d <= #LATE_OPEN hold_pos_d & hold_pos;
-    hold_pos_d <= #LATE_CLOSE hold_pos;
-  end
-
-  always @(hold_neg) begin
-    hold_neg_d <= #LATE_OPEN hold_neg_d & hold_neg;
-    hold_neg_d <= #LATE_CLOSE hold_neg;
-  end
+  always @(store)     begin store_d     <= #EARLY_OPEN store_d & store;         store_d     <= #EARLY_CLOSE store;     end
+  always @(sample_p2) begin sample_p2_d <= #EARLY_OPEN sample_p2_d & sample_p2; sample_p2_d <= #EARLY_CLOSE sample_p2; end
+  always @(sample_p1) begin sample_p1_d <= #LATE_OPEN sample_p1_d & sample_p1;  sample_p1_d <= #LATE_CLOSE sample_p1;  end
+  always @(hold_pos)  begin hold_pos_d  <= #LATE_OPEN hold_pos_d & hold_pos;    hold_pos_d  <= #LATE_CLOSE hold_pos;   end
+  always @(hold_neg)  begin hold_neg_d  <= #LATE_OPEN hold_neg_d & hold_neg;    hold_neg_d  <= #LATE_CLOSE hold_neg;   end
 
   // CHARGE BALANCE
   // At every change of a delayed drive or an input the charge of each floating island

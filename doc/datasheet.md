@@ -13,9 +13,13 @@ Multiplier/Divider with Digital and Analog Outputs", section II-B). A folded-cas
 levels Vy from Cz against CF. A two-stage Miller op-amp (A2) first follows O1 and stores
 its own offset on a hold pair, then compares Vx with Vy with its Miller capacitor switched
 out. A1 stores its own offset on Cy or CF while it is in reset, so neither offset reaches
-the code. A SystemVerilog sequencer on sg13g2_stdcell runs the conversion, and 30 level
-shifters carry its 30 switch drives from the 1.2 V logic to the 3.3 V switches: one for
-each lone gate, and one for each changeover pair of bottom-plate gates.
+the code. After each conversion A1 gives |z| back as a voltage, and a third op-amp (A3)
+samples and holds it as AOUT = VCM + z VREF/128, through a follower connection for z >= 0
+and a voltage-inverter connection for z < 0, with its own offset stored on a capacitor
+pair (section III of the same paper). A SystemVerilog sequencer on sg13g2_stdcell runs
+the conversion, and 35 level shifters carry its 35 switch drives from the 1.2 V logic to
+the 3.3 V switches: one for each lone gate, and one for each changeover pair of
+bottom-plate gates.
 
 ## Main figures
 
@@ -57,6 +61,7 @@ capacitor draws.
 | Z_SIGN, Z[6:0] | out | VDDD | result, sign and magnitude, held until the next DONE |
 | DONE | out | VDDD | high for one clock when Z is new |
 | ERR | out | VDDD | high with DONE when Y = 0, which is not converted (Z = 0) |
+| AOUT | out | VDDA | VCM + z VREF/128 of the last conversion, held (see Analog output) |
 
 VDDA must be up before or with VIN, VCM and VREF. VDDD may come first or last: while VDDD
 is absent, every lone gate's shifter holds its switch open, and every changeover shifter
@@ -94,11 +99,59 @@ about 5 ns after A1's reset and A2's hold.
 | 1 | ZERO | A2 holds Vx; A1 resets against CF, then O1 = VCM and A2 decides the sign |
 | 2 | POLARITY | A1 in reset while Cz moves to the zero state of the sign |
 | 3 to 9 | BIT6 to BIT0 | each edge keeps or drops the last trial and applies the next; A2 decides in phase 2 |
-| 10 | DONE | Z and DONE valid; A1 back in reset, A2 a follower again |
+| 10 | DONE and DA | Z and DONE valid; A1 back in reset, A2 a follower again, A3 stores its offset; in phase 2 A1 gives VCM + \|z\| VREF/128 and Ch samples it |
 
 START while busy is ignored. RST_N low returns the converter to IDLE within one clock,
 with A1 in reset and every bottom plate at its idle level. X = 0 gives Z = 0. Beyond full
 scale A1 clips and every trial keeps its sign, so Z = +-127.
+
+## Analog output
+
+In the DONE clock A1 resets as after every conversion, and in its second half (the DA
+half clock) it moves the CF bottom to O1 and the Cz bits of |z| from VREF to VSS, so
+O1 = VCM + |z| VREF/128 with the same capacitor ratios and the same offset store as the
+conversion. A3 runs as a follower for the whole DONE clock and stores its offset on a pair
+of equal capacitors, one in series with each input. Ch (5.5 pF) samples O1 against VCM in
+the DA half clock, its top plate P1 on O1 and its bottom plate P2 on VCM. At the next
+rising edge the store and P2's gate open first, P1's gate after it, and then the hold
+connection of z's sign closes:
+
+- z >= 0, follower: P2 to A3's inverting side, P1 to AOUT, so AOUT = VCM + (Va - VCM).
+- z < 0, voltage inverter: the plates change places, so AOUT = VCM - (Va - VCM)(1 + Cp1/Ch),
+  where Cp1 is the stray of P1, about 0.08% of Ch.
+
+| interval | AOUT |
+| --- | --- |
+| from 1 us after the rising edge that ends DONE until the next DONE rising edge | VCM + z VREF/128 of the last conversion |
+| the DONE clock | VCM plus A3's offset, while A3 stores it |
+| the first microsecond of a hold | settling towards the new value |
+| after RST_N, until the first DONE | VCM plus A3's offset (A3 storing) |
+| after a conversion refused with ERR | VCM, since the DA converts Z = 0 |
+| while VDDD is absent | undefined; every S/H gate is open and AOUT may sit at either rail |
+
+The held value droops by at most 0.1 LSB in 20 us at 125 C. A longer idle needs a new
+conversion to refresh it.
+
+AOUT drives up to 10 pF and 100 kohm. Return the load to a mid-rail of its own, never to
+the VCM pin: 10 uA through VCM's source resistance (100 ohm in the benches) moves the VCM
+that the next conversion uses by 1 mV, 1.9 LSB at x = 15, y = 1. Every bench returns the
+load to a 1.5 V source of its own.
+
+AOUT's error against VCM + z VREF/128 is allotted 0.5 LSB in four shares. The schematic
+figures below are the worst over the four corners.
+
+| share | allotted | measured | run |
+| --- | --- | --- | --- |
+| DA ratios (the arrays, as in the conversion) | 0.1 LSB | 0.075 LSB from the model with the extracted ratios (code 126) | convert (post), every corner |
+| settling and A3's finite gain | 0.1 LSB | DA settling reaches about 0.24 LSB at slow (below); A3's gain 73.5 dB or more | convert, sh |
+| inverter gain, Cp1/Ch | 0.15 LSB | 0.138 LSB | sh, every corner and crossing |
+| offset, injection and droop | 0.15 LSB | offset mean -0.079 LSB (inverter) and -0.027 LSB (follower), sigma under 0.005 LSB; droop 0.032 LSB | sh_offset, 16 samples at typical; sh |
+| total, transistors with the logic acting | 0.5 LSB | 0.39 LSB (vector 3 at slow) | convert, vectors 2, 3, 6 and 7 |
+
+At slow A1 slews the DA step into Ch through P1's gate more slowly than at the other
+corners, and Ch samples O1 about 0.24 LSB above its final value, beyond that share. The
+total stays within the row at every corner, and the margin is smallest for negative
+full-scale codes, where the inverter's gain adds to it.
 
 ## Curves
 
@@ -109,7 +162,7 @@ POLARITY, and climbs towards Vx with each kept trial.
 
 ![O1 over one conversion](o1_conversion.png)
 
-A1's loop gain in each of its ten configurations, with the extracted arrays as its load, at
+A1's loop gain in each of its eleven configurations (the DA half clock with Ch on O1 among them), with the extracted arrays as its load, at
 slow (`signoff sim signoff/albite.toml a1_loop --corner slow` on commit a1aa5f8). The worst phase margin is
 84.5 deg.
 
@@ -127,6 +180,21 @@ typical (`make model-records` on commit 7aa752c). The worst DNL is 0.049 LSB and
 worst INL 0.030 LSB, both at code -63.
 
 ![transfer and DNL](transfer.png)
+
+The sample-and-hold at code -126 (vector 3, x = -15, y = 1) at typical, with the
+extracted arrays (`make plots`, `signoff sim signoff/albite.toml convert --corner typical
+--at vector=3` on commit 40bd182): A3 stores from 11 us, O1 moves to VCM + 0.984 V in the
+DA half clock and Ch's plates follow it, and at 12 us the inverter connection takes P1 to
+VCM and AOUT to VCM - 0.986 V within about 300 ns.
+
+![S/H at a negative code](aout_hold.png)
+
+The model's AOUT error against code at x = y = 1, at typical with the extracted capacitor
+ratios and A3's block figures (`make model-records` on commit 40bd182). The negative codes
+carry the inverter's Cp1/Ch, -0.29 LSB at code -126, and the positive ones the DA ratios
+alone.
+
+![model AOUT error](aout_error.png)
 
 The two arrays as drawn (doc/layout_xy_array.md and doc/layout_zf_array.md).
 

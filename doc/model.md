@@ -16,6 +16,13 @@ ones (every bottom plate and the xy top gates) 5 ns later on both edges. Sres th
 opens before a bottom plate moves, and the hold before a top gate leaves SN. Settling is
 not modelled: every island is at its final value at once.
 
+The sample-and-hold follows the same drives: the store and P2's gate take the early delays,
+P1's gate and the two hold connections the late ones. Ch keeps O1 - VCM as P1's gate opens.
+In the follower connection AOUT = VCM + v A/(1 + A). In the inverter connection P1 and its
+stray keep (Ch + Cp1) v on the island while A3 drives P2, so the island sits at
+v (Ch + Cp1)/(Ch (1 + A) + Cp1) and AOUT is VCM less A times it. A3's offset is cancelled
+by its store and not modelled, so AOUT is VCM in the store and before the first hold.
+
 ## Parameters
 
 Every parameter is a plusarg, read once at time 0, and a missing one stops the model.
@@ -33,6 +40,9 @@ model/nominal.args holds the design values (ideal units, 84 dB, no residues).
 | sres_fc | fC | net charge Sres leaves on SN as it opens | sres block run, -Cy (O1 - VCM) after a transfer at VIN = VCM, x = y = 1 |
 | a2_offset_mv | mV | Vx - Vy at which A2's decision turns after the hold | a2 block run, eight halvings from +-0.5 LSB |
 | o1_swing_v | V | A1 clipping about VCM | fixed at 1.05 V, the linear range that a1_ota holds |
+| a3_gain_db | dB | A3 open-loop DC gain | a3 block run, A3 storing, AOUT/(VCM - AOUT) at 10 Hz with the AC on VCM |
+| ch_ff | fF | Ch | the netlist, the capacitors of a3_sh between p1 and p2 |
+| cp1_ff | fF | P1's stray | a3 block run, the current that O1 drives at 10 kHz with VCM moving with it, with P1's sample gate closed less with it open |
 
 A cap_cmim in the netlist takes the kit's value at the run's corner, which the a1 deck
 prints for one MIM of each size. Extracted devices are renumbered, so capacitors are
@@ -41,14 +51,22 @@ between two top-side nets is left out, because the nets are either joined or one
 floats. The parasitics of each xy top net and the junctions of the top gates and Szf are
 left out as well. Only the finite-gain term sees them, below 0.001 LSB at 100 dB.
 
+Two of A3's figures are approximations, and both say which way they err. With the AC on
+VCM both of A3's inputs move, so a3_gain_db reads high against sh's large-signal gain
+(89.9 against 78.5 dB at typical); at either figure the follower's gain term is below
+0.03 LSB at full scale. cp1_ff takes the channel of P1's closed sample gate with it,
+9.25 fF at typical against about 4.1 fF of junctions, overlap and wiring, which acts in
+the same direction as the gate's signal charge; the model's AOUT agreed with the
+transistors within 0.06 LSB at typical on vectors 2, 3, 6 and 7 with it.
+
 ## Benches
 
 `make model` builds the model with the sequencer under Verilator into
 build/model/obj/albite_run. It converts a list of `x_sign x y VIN-VCM` lines
 (+vectors=FILE) or one vector (+x_sign, +x, +y, +vdiff), back to back at 1 MHz, and
-prints `z = CODE` for each.
+prints `z = CODE` and, once the hold of that conversion has closed, `aout = VOLTS` for each.
 
-- model_dnl (command bench) runs the three block decks through $SIGNOFF_HEADER and
+- model_dnl (command bench) runs the four block decks through $SIGNOFF_HEADER and
   $SIGNOFF_NETLIST, maps the arrays' capacitors, and prints the parameters. It then
   prints grid_error_lsb, the worst |z - ideal| over every sign, x and y with VIN - VCM at
   quarter-LSB steps of the code within +-1.5 V (393722 conversions), and dnl_lsb, the worst
@@ -56,7 +74,9 @@ prints `z = CODE` for each.
   1/8192 LSB. About 35 s of one core a corner.
 - The convert bench's post script (benches/model_agreement.py) repeats the block runs at
   the run's corner, converts the run's vector on the model and prints model_code and
-  model_diff_lsb. About 6 s of one core a run.
+  model_diff_lsb. On the vectors that run on to AOUT it also prints model_aout_lsb and
+  model_aout_diff_lsb, the model's AOUT against the transistors', both from VCM in LSB.
+  About 6 s of one core a run.
 
 A post script is given SIGNOFF_HEADER, but the file is not there, so the script takes the
 header from the top of the run's deck, every line before the netlist's include.
@@ -116,6 +136,14 @@ was searched in steps of 1/64 LSB.
 
 The model places both about 0.03 LSB lower than the transistors do, two steps of their
 search.
+
+### Analog output against code
+
+The same run converts every code from -126 to +126 at x = y = 1, each input at the centre
+of its code, and prints AOUT - (VCM + z VREF/128) for each in aout_x1y1.txt, which
+doc/aout_error.png draws (`make model-records` on commit 40bd182, typical: A3 89.9 dB,
+Ch 5500 fF, Cp1 9.25 fF). The worst is -0.287 LSB at code -126, the inverter's Cp1/Ch.
+Positive codes stay within 0.08 LSB, the DA ratios of the extracted arrays alone.
 
 ### Capacitor mismatch
 
