@@ -329,8 +329,8 @@ went in.
 - Fix: sh takes A3's gain from the transient, from VCM to either full scale with INP held
   by its store capacitor, which is the gain that the hold sees. It agrees with the
   broken-loop check (73 to 76 dB). The phase margin was left to the AC run at first,
-  with the store figure about 3 deg high against the broken loop; the next entries show
-  why that was not enough.
+  with the store figure about 3 deg high against the broken loop; the entry on the
+  store's margin at ff_hot_low below shows why that was not enough.
 
 ## The model's A3 block run had no operating point with P1's gate open
 
