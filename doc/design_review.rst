@@ -278,8 +278,9 @@ schematic, in the runs named in the README's results unless a row says otherwise
      - P1 is the MIM's top plate with the smallest gates that still settle Ch in the DA
        half clock, P2's sample gate opens first, and Ch is 5.5 pF for Cp1 of about
        4.1 fF (0.075%). The inverter's gain error has its own row in sh.
-     - sh (sh_inverter_gain at +-0.992 V, every corner and crossing); convert (aout_error)
-       on vectors 3 and 7
+     - sh (sh_inverter_gain at +-0.992 V: -0.138 LSB at fast and at the crossing
+       ss_passives_bcs, the worst); convert (aout_error) on vectors 3 and 7, 0.40 LSB at
+       worst (vector 3, slow)
    * - Q2
      - Storing only in the DA half clock, A3 could not bring AOUT back from a full-scale
        code to VCM + Vos, and the residue would enter the next AOUT.
@@ -288,7 +289,7 @@ schematic, in the runs named in the README's results unless a row says otherwise
        until that edge. The store is a pair of equal capacitors and gates, so their charge
        is common mode.
      - sh: the store from -0.992 V before a +0.992 V hold and the reverse (sh_store_settle,
-       every corner); the logic bench checks the store in every conversion
+       0.029 LSB at worst, slow); the logic bench checks the store in every conversion
    * - Q3
      - AOUT was read 300 ns after the hold closed, during A3's slew, and the block rows
        allowed 0.85 LSB against the 0.5 LSB row.
@@ -296,14 +297,18 @@ schematic, in the runs named in the README's results unless a row says otherwise
      - convert reads AOUT 1 us after the hold's gate closes (13.02 us), and the 0.5 LSB is
        split: DA ratios 0.1, settling and A3's gain 0.1, inverter gain 0.15, offset,
        injection and droop 0.15. sh's rows follow the split.
-     - convert (aout_error, vectors 2, 3, 6 and 7, every corner); sh
+     - convert (aout_error, vectors 2, 3, 6 and 7, every corner: 0.40 LSB at worst, of
+       which about 0.18 LSB is DA settling at slow, over its 0.1 LSB share, see the
+       datasheet's analog output); sh
    * - Q4
      - The cost plan gave 2.2 minutes a conversion, a fifth less per simulated microsecond
        than the circuit cost, while the S/H adds shifters and A3.
      - serious
      - AOUT is read on four vectors a corner (2, 3, 6, 7) and the others still end after
        DONE; sh covers the S/H's range at every corner.
-     - the core-minutes that .ci/run prints; signoff/pending (convert_cost, ci_cost)
+     - the core-minutes that .ci/run prints: 133.2 and 164.5 on clean clones of 4f1d6f1
+       and bcc0112, with a conversion at 2.44 and 2.76 minutes in the second; over the
+       150 aimed at, so signoff/pending keeps convert_cost and ci_cost
    * - Q5
      - After a code of +-126, AOUT's 100 kohm load returned to VCM would drive about
        10 uA through VCM's 100 ohm source, moving VCM by 1 mV (1.9 LSB at x = 15, y = 1)

@@ -24,7 +24,8 @@ SOURCES = {
     "xy_coupling": "extracted",
     "zf_coupling": "extracted",
 }
-FIGURE_SOURCES = {"convert.model_diff_lsb": "model against extracted arrays"}
+FIGURE_SOURCES = {"convert.model_diff_lsb": "model against extracted arrays",
+                  "convert.model_aout_diff_lsb": "model against extracted arrays"}
 
 
 def rows_of(paths):

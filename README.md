@@ -69,12 +69,10 @@ input vector and two output words instead of a single output vector.
 ## Results
 
 Every figure below comes from `signoff run signoff/albite.toml` in .ci/run on a clean clone
-of commit 0083864, with 30 level shifters (5 ls_up, 8 ls_up_late, 17 ls_co). It ended
-SIGNOFF PASS on xy_array and zf_array, and SIGNOFF OPEN on albite: 52 of its 53 rows met,
-the three planted faults of albite and the layout fault caught, and one row missed that
-stands in signoff/pending (powerup_input_current, below). An earlier clean clone of commit
-fa8b499 (the same circuits, with that row not yet under its pending key) printed the same
-albite figures and stopped at albite's SIGNOFF FAIL, before the arrays' configurations. The arrays are drawn and simulated extracted (capacitance only) in every
+of commit bcc0112, with the sample-and-hold and 35 level shifters (7 ls_up, 11 ls_up_late,
+17 ls_co). It ended SIGNOFF PASS on xy_array and zf_array, and SIGNOFF OPEN on albite: 67
+of its 68 rows met, the four planted faults of albite and the layout fault caught, and one
+row missed that stands in signoff/pending (powerup_input_current, below). The arrays are drawn and simulated extracted (capacitance only) in every
 whole-circuit bench and in a1_loop; the other blocks are schematics (kit transistors and
 capacitors, estimated wire loads), which is why signoff prints "met on the schematic". The
 model rows use the capacitors of the extracted arrays. doc/datasheet.md holds every row at
@@ -84,10 +82,10 @@ each corner.
 | --- | --- | --- | --- | --- |
 | conversion error, vectors 1 to 8 | <= 1 LSB | 0.25 LSB worst, every code exact to the rounding (63, 126, -126, -12, -125, 1, -1, 127) | extracted arrays | convert, typical |
 | conversion error, vectors 1 to 8 | <= 1 LSB | 0.25 LSB worst, the same codes at every corner | extracted arrays | convert, slow, slow_cold, fast |
-| VDDA current over a conversion | <= 400 uA | 209 to 226 uA | extracted arrays | convert, typical |
-| code at VIN = VCM, mean of 16 samples | within +-0.5 LSB | -0.0068 LSB (-0.0391 at slow and -0.0029 at slow_cold, outside CI, doc/records.md) | extracted arrays | zero, typical with mismatch |
-| code at VIN = VCM, sigma of 16 samples | <= 0.3 LSB (stretch 0.1) | 0.0106 LSB at a 1/64 LSB step, so mostly the step (see signoff/pending) | extracted arrays | zero, typical with mismatch |
-| A1 phase margin, worst configuration | >= 60 deg | 84.5 deg, worst of the ten configurations | extracted arrays | a1_loop, slow |
+| VDDA current over a conversion | <= 400 uA | 263 to 281 uA, A3 included | extracted arrays | convert, typical |
+| code at VIN = VCM, mean of 16 samples | within +-0.5 LSB | -0.0098 LSB (-0.0391 at slow and -0.0029 at slow_cold, outside CI before the S/H, doc/records.md) | extracted arrays | zero, typical with mismatch |
+| code at VIN = VCM, sigma of 16 samples | <= 0.3 LSB (stretch 0.1) | 0.0112 LSB at a 1/64 LSB step, so mostly the step (see signoff/pending) | extracted arrays | zero, typical with mismatch |
+| A1 phase margin, worst configuration | >= 60 deg | 84.5 deg, worst of the eleven configurations (the DA half clock with Ch 102 deg) | extracted arrays | a1_loop, slow |
 | A1 open-loop DC gain, lowest configuration | >= 66 dB | 100.3 dB, reading about 3 dB low (see doc/failures.md) | extracted arrays | a1_loop, slow_cold |
 | A1 settling to 0.5 LSB | <= 500 ns | 373 ns (slow), 319 ns (slow_cold) | extracted arrays | settle, slow and slow_cold |
 | A2 follower phase margin | >= 60 deg | 67.8 deg | schematic | a2_loop, slow |
@@ -95,10 +93,17 @@ each corner.
 | error of the model over every x, y and sign | <= 1 LSB (project row) | 0.50 LSB, the rounding alone | model, extracted capacitors | model_dnl, every corner |
 | model against transistors | <= 1 LSB | 0 LSB, the same code on all 32 conversions | model against extracted arrays | convert (post script), every corner |
 | sequencer around the model | no failure, no unknown after reset | 0 failures in 1491 conversions, 0 unknown outputs | model and RTL | logic, no corner |
-| sequencer through the stock flow | no violation, slack >= 0 | 0 violations, setup 8.46 ns, hold 0.12 ns (slow and fast Liberty, 5% derate), 30 switch outputs | routed logic | flow, no corner |
+| sequencer through the stock flow | no violation, slack >= 0 | 0 violations, setup 8.44 ns, hold 0.14 ns (slow and fast Liberty, 5% derate), 35 switch outputs | routed logic | flow, no corner |
+| AOUT against VCM + z VREF/128, 1 us after the hold | <= 0.5 LSB (project row) | 0.40 LSB worst (vector 3, slow); 0.34, 0.30 and 0.38 LSB at typical, slow_cold and fast | schematic S/H, extracted arrays | convert, vectors 2, 3, 6, 7, every corner |
+| model's AOUT against the transistors' | <= 0.25 LSB (project row) | 0.15 LSB worst (vector 3, slow) | model against extracted arrays | convert (post script), every corner |
+| S/H inverter gain error at full scale | within +-0.15 LSB (project row) | -0.138 LSB (fast) | schematic | sh, every corner |
+| A3 phase margin and open-loop gain, 10 pF and 100 kohm | >= 60 deg, >= 66 dB (project rows) | 75.6 deg (fast), 75.3 dB (slow) | schematic | sh, every corner |
+| S/H store and hold settling, droop over 20 us | <= 0.1 LSB each (project rows) | 0.029, 0.007 and 0.025 LSB | schematic | sh, every corner |
+| S/H offset in each connection, 16 samples | mean within +-0.1 LSB, sigma <= 0.05 LSB (project rows) | follower -0.035 and 0.0045 LSB, inverter -0.079 and 0.0039 LSB | schematic | sh_offset, typical with mismatch |
+| A3 current | <= 60 uA (project row) | 59.0 uA (fast) | schematic | sh, every corner |
 | changeover shifter margins and delay | A-to-B and B-to-A >= 5 ns, delay <= 20 ns (project rows) | 6.48 and 6.67 ns (slow_cold), delay 19.36 ns (slow) | schematic | ls_co, every corner |
-| input current at power-up, VDDD absent | <= 10 uA (project row) | missed: 42.0 uA into VCM at fast, 7.7 uA at slow (doc/failures.md) | extracted arrays | powerup, slow and fast |
-| VDDD into the VDDA pin, VDDA absent | printed, no limit | 1.9 uA (slow), 5.6 uA (fast) | extracted arrays | powerup, slow and fast |
+| input current at power-up, VDDD absent | <= 10 uA (project row) | missed: 42.0 uA into VCM at fast, 7.2 uA at slow (doc/failures.md) | extracted arrays | powerup, slow and fast |
+| VDDD into the VDDA pin, VDDA absent | printed, no limit | 2.4 uA (slow), 7.0 uA (fast) | extracted arrays | powerup, slow and fast |
 
 At slow_cold the operating point at t = 0, with every source at 0 V, needs ngspice's
 transient fallback in convert and settle (and in the zero record at slow_cold), because the unselected top plate ytop1 is reached
@@ -124,16 +129,20 @@ needs ngspice 45 with d_cosim and Icarus's libvvp, Icarus Verilog, Magic, KLayou
 for the sequencer's flow, and the IHP SG13G2 kit under PDK_ROOT.
 
 One conversion at a vector of the specification's table (1 to 8) builds what the bench
-needs, then prints its input, code and ideal on one line (about three minutes at typical):
+needs, then prints its input, code and ideal on one line, and on vectors 2, 3, 6 and 7 and
+any other input AOUT 1 us after its hold closes on a second (about three minutes at
+typical):
 
     make convert VECTOR=2
     conversion: vector 2, sign 0, x 15, y 1, VIN - VCM 0.0657552 V, code 126, ideal 126.25, error 0.249999 LSB
+    analog output: code 126, AOUT - VCM 0.984705 V, VREF 1 V, error 0.0422652 LSB
 
 Any other input is given as X (an integer from -15 to 15), Y (0 to 15) and VIN in volts,
 from 0 V to the corner's VDDA. VCM is 1.5 V, and the deck converts it as vector 0:
 
     make convert X=-7 Y=3 VIN=1.2
     conversion: vector 0, sign 1, x 7, y 3, VIN - VCM -0.3 V, code 90, ideal 89.6, error 0.4 LSB
+    analog output: code 90, AOUT - VCM 0.703125 V, VREF 1 V, error 1.8E-05 LSB
 
 The ideal is 128 x (VIN - VCM) / (y VREF), clipped at +-127, and the error is
 |code - ideal|. Y = 0 is refused by the sequencer, as in silicon, so the line ends in ERR
@@ -173,29 +182,28 @@ model-records` make the records of doc/records.md and doc/model.md, and `make pl
 
 ## Benches and their cost
 
-One core each, on the extracted arrays. .ci/run on a clean clone of commit 0083864, with
-30 level shifters, took 135.9 core-minutes (19.6 minutes on 8 cores), and one of commit
-e69592d, which differs from it in documents only, 137.4 (20.1 minutes); the clean clone of
-fa8b499 had taken 152.0 core-minutes (21.6 minutes) for the same work less the arrays'
-configurations, which its failed albite verdict stopped, on the same machine about 50
-minutes earlier. With 47 shifters, clean clones of commits db2430a and 9e00503 (documents
-apart, the same code) took 166.8 and 186.9 core-minutes, and three earlier runs without
-the model, logic and flow benches 170.5, 197.7 and 165.7 with nothing in the circuits
-changed, so the machine's own speed moves the figure by about a sixth (see
-signoff/pending, convert_cost and ci_cost). In one sitting, a conversion with 30 shifters
-cost 0.78 to 0.88 of one with 47 (doc/failures.md). The times of convert, zero, settle
-and powerup below are from the run of 0083864 (from each run's deck to its log, eight
-runs sharing the machine), the others from the run of db2430a.
+One core each, on the extracted arrays. .ci/run on a clean clone of commit bcc0112, with
+the sample-and-hold and 35 level shifters, took 164.5 core-minutes (25.4 minutes on 8
+cores). A clean clone of commit 4f1d6f1, the same circuits but for one resistor of A3, had
+taken 133.2 (22.9 minutes) half an hour earlier, and before the S/H clean clones of the
+same code read 135.9 to 152.0, and with 47 shifters 165.7 to 197.7, so the machine's own
+speed moves the figure by about a fifth (see signoff/pending, convert_cost and ci_cost).
+In one sitting, a conversion with 30 shifters cost 0.78 to 0.88 of one with 47
+(doc/failures.md). The times below are from the run of bcc0112 (from each run's deck to
+its log, eight runs sharing the machine), those of the logic, flow and array benches
+from earlier runs.
 
 | bench | form | cost |
 | --- | --- | --- |
-| convert | whole circuit with the logic, one conversion from 0 V supplies | 2.0 minutes on average: 1.9 at typical, 1.85 at slow, 2.1 at slow_cold, 2.2 at fast (2.5 at most), 64 core-minutes for the 32 |
-| zero | command, three runs to the ZERO decision (1/64 LSB), one ngspice process each | three runs of about 44 seconds a sample, 35 minutes for the 16 samples |
-| settle | whole circuit, x = -15, y = 1, to the MSB decision | 1.7 minutes at slow, 1.9 at slow_cold |
-| powerup | whole circuit with buffers on VDDD, both supply orders, to the ZERO decision | 1.1 to 2.1 minutes a run, four runs |
-| a1_loop | command, ten AC runs with the arrays, A2 and the bias | about 1 minute |
-| model_dnl | command, three block decks, then 400 000 conversions on the model | about 32 seconds a corner |
-| convert (post) | the three block decks and the run's vector on the model | about 6 seconds a run |
+| convert | whole circuit with the logic, one conversion from 0 V supplies, to 11.3 us (vectors 1, 4, 5, 8) | 2.44 minutes on average (2.39 at slow to 2.59 at slow_cold, 2.73 at most), 39 core-minutes for the 16 |
+| convert (AOUT) | the same conversion run on to 1 us after the hold closes, 13.03 us (vectors 2, 3, 6, 7) | 2.76 minutes on average (2.67 at slow to 2.90 at slow_cold, 3.07 at most), 44 core-minutes for the 16 |
+| zero | command, three runs to the ZERO decision (1/64 LSB), one ngspice process each | about 2.2 minutes a sample, 35 minutes for the 16 samples |
+| settle | whole circuit, x = -15, y = 1, to the MSB decision | 1.6 minutes at slow, 1.9 at slow_cold |
+| powerup | whole circuit with buffers on VDDD, both supply orders, to the ZERO decision | 1.2 to 4.7 minutes a run (the most at fast, VDDA first), 10 minutes for the four |
+| sh, sh_offset | a3_sh alone with its five shifters through the kit's buffer: store, sample and both holds from the opposite full scale, 20 us of droop, exact loop gain in a broken copy; the offset alone with mismatch | about 25 seconds a corner; about 5 seconds a sample, 16 samples |
+| a1_loop | command, eleven AC runs with the arrays, A2, the S/H and the bias | about 1 minute |
+| model_dnl | command, four block decks, then 400 000 conversions on the model | about 47 seconds a corner |
+| convert (post) | the four block decks and the run's vector on the model | about 6 seconds a run |
 | a1_ota | A1 in a SAMPLE loop | under 1 minute |
 | a1_noise | A1's input noise for the budget's estimate; no row uses it, so it runs only by `signoff sim` | seconds |
 | a2_loop, a2_decide | A2 follower loop, A2 through four conversions | seconds, 30 seconds |

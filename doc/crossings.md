@@ -17,7 +17,8 @@ file, signoff/rows/shifters.toml, by both).
 | vdda_high_vddd_low | tt | 3.6 V | 1.08 V | 27 C | typical |
 
 The benches are a1_loop (on the extracted arrays), a1_ota, a2_loop, a2_decide, ls_up,
-ls_co, ls_down and bias, all on the schematic of their own block.
+ls_co, ls_down, bias and sh, all on the schematic of their own block. The sample-and-hold's
+rows come from signoff/rows/sh.toml, as in CI.
 
 ## Results
 
@@ -33,9 +34,16 @@ missed ls_co_open_close there by 11 ps (doc/failures.md). ls_co's bench also run
 ls_up_late, so its open-before-close row spans all three shifters. The figures are from
 the schematic, with the arrays extracted in a1_loop.
 
+With the analog output, `signoff sim crossings/crossings.toml` ran a1_loop (which gained
+the DA half clock with Ch on O1) and bias (which gained A3's mirror) at the six crossings
+on commit 4f1d6f1, and sh on commit e1a8958, the cell as it stands. A first cut of A3 read
+60.7 deg in its store at ff_hot_low by a measure that its bench put about 3 deg high, and
+58.0 deg when the loop was broken exactly; its nulling resistor was raised (doc/failures.md).
+The other benches hold no part of the S/H, so their figures stand from the runs above.
+
 | row | limit | worst | range over the six crossings | status |
 | --- | --- | --- | --- | --- |
-| a1_phase_margin | at least 60 | 86.855 deg at ss_passives_bcs | 86.855 to 88.313 | met |
+| a1_phase_margin | at least 60 | 86.85 deg at ss_passives_bcs | 86.85 to 88.308 | met |
 | a1_dc_gain | at least 66 | 100.344 dB at ss_cold | 100.34 to 101.88 | met |
 | a2_phase_margin | at least 60 | 67.3665 deg at ff_hot_low | 67.367 to 69.569 | met |
 | ls_open_close | at least 5 | 5.598 ns at ss_passives_bcs | 5.598 to 9.540 | met |
@@ -59,6 +67,8 @@ the schematic, with the arrays extracted in a1_loop.
 | bias_a2 | at least 9.5, at most 10.5 | 9.869522 uA at ss_cold | 9.8695 to 9.8985 | met |
 | bias_a1_high | at least 9.5, at most 10.5 | 9.881161 uA at ss_cold | 9.8812 to 9.9148 | met |
 | bias_a2_high | at least 9.5, at most 10.5 | 9.881161 uA at ss_cold | 9.8812 to 9.9148 | met |
+| bias_a3 | at least 9.5, at most 10.5 | 9.869522 uA at ss_cold | 9.8695 to 9.8985 | met |
+| bias_a3_high | at least 9.5, at most 10.5 | 9.881161 uA at ss_cold | 9.8812 to 9.9148 | met |
 | bias_pin | at most 2 | 1.264565 V at ss_cold | 0.98222 to 1.2646 | met |
 | a2_follower_settle | at most 400 | 178.61 ns at ff_passives_wcs | 140.55 to 178.61 | met |
 | a2_decision_time | at most 400 | 107.625 ns at ff_passives_wcs | 57.327 to 107.62 | met |
@@ -71,5 +81,12 @@ the schematic, with the arrays extracted in a1_loop.
 | a1_linear_positive | at least -0.13, at most 0.13 | -0.042 mV at ss_passives_bcs | -0.042 to -0.006 | met |
 | a1_linear_negative | at least -0.13, at most 0.13 | -0.0074 mV at vdda_low_vddd_high | -0.0074 to 0.0053 | met |
 | a1_reset_charge | at least -0.5, at most 0.5 | -0.1357369 fC at ff_hot_low | -0.13574 to 0.071033 | met |
+| sh_inverter_gain | at least -0.15, at most 0.15 | -0.1384302 LSB at ss_passives_bcs | -0.13843 to -0.09495 | met |
+| sh_store_settle | at most 0.1 | 0.020864 LSB at ff_passives_wcs | 0.009984 to 0.020864 | met |
+| sh_hold_settle | at most 0.1 | 0.00704 LSB at ss_cold | 0 to 0.00704 | met |
+| sh_droop | at most 0.1 | 0.032768 LSB at ff_passives_wcs | 0 to 0.032768 | met |
+| sh_phase_margin | at least 60 | 67.9249 deg at ff_hot_low | 67.925 to 85.641 | met |
+| sh_dc_gain | at least 66 | 73.52695 dB at ff_passives_wcs | 73.527 to 80.469 | met |
+| sh_supply_current | at most 60 | 58.53105 uA at vdda_high_vddd_low | 57.263 to 58.531 | met |
 
 The power-up orders are covered in CI by the powerup bench at slow and fast, not here.

@@ -23,21 +23,25 @@ bottom-plate gates.
 
 ## Main figures
 
-From .ci/run on a clean clone of commit 0083864, at the
+From .ci/run on a clean clone of commit bcc0112, at the
 four corners: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 125 C), slow_cold (ss, 3.0 V,
 -40 C) and fast (ff, 3.6 V, -40 C), with VDDD at 1.2, 1.08, 1.08 and 1.32 V. Every limit is the specification's.
 
 | figure | limit | result | source |
 | --- | --- | --- | --- |
 | conversion error, eight vectors, every corner | <= 1 LSB | 0.25 LSB worst, every code exact to the rounding (63, 126, -126, -12, -125, 1, -1, 127) | extracted arrays |
-| VDDA current over a conversion, typical | <= 400 uA | 209 to 226 uA | extracted arrays |
-| code at VIN = VCM, 16 mismatch samples, typical | mean within +-0.5 LSB, sigma <= 0.3 LSB | mean -0.0068 LSB, sigma 0.0106 LSB at a 1/64 LSB step | extracted arrays |
-| the same at slow and slow_cold, outside CI (doc/records.md) | mean within +-0.5 LSB, sigma <= 0.3 LSB | mean -0.0391 and -0.0029 LSB, sigma 0.0099 and 0.0094 LSB | extracted arrays |
-| A1 phase margin and DC gain with the arrays as load | >= 60 deg, >= 66 dB | 84.5 deg (slow), 100.3 dB (slow_cold) | extracted arrays |
+| VDDA current over a conversion, typical, A3 included | <= 400 uA | 263 to 281 uA | extracted arrays |
+| code at VIN = VCM, 16 mismatch samples, typical | mean within +-0.5 LSB, sigma <= 0.3 LSB | mean -0.0098 LSB, sigma 0.0112 LSB at a 1/64 LSB step | extracted arrays |
+| the same at slow and slow_cold, outside CI (doc/records.md, commit 0083864, before the S/H) | mean within +-0.5 LSB, sigma <= 0.3 LSB | mean -0.0391 and -0.0029 LSB, sigma 0.0099 and 0.0094 LSB | extracted arrays |
+| A1 phase margin and DC gain with the arrays as load, the DA half clock with Ch included | >= 60 deg, >= 66 dB | 84.5 deg (slow), 100.3 dB (slow_cold) | extracted arrays |
 | A1 settling to 0.5 LSB, slow at 3.0 V | <= 500 ns | 373 ns (125 C), 319 ns (-40 C) | extracted arrays |
 | model DNL at x = y | <= 0.5 LSB | 0.045 to 0.054 LSB | model, extracted capacitors |
 | model against transistors, eight vectors, every corner | <= 1 LSB | 0 LSB, the same code on every run | model against extracted arrays |
-| sequencer | no failure, no unknown after reset, no violation or negative slack | 0 failures in 1491 conversions, 0 unknowns, 0 violations, setup 8.46 ns, hold 0.12 ns | model and RTL, routed logic |
+| sequencer | no failure, no unknown after reset, no violation or negative slack | 0 failures in 1491 conversions, 0 unknowns, 0 violations, setup 8.44 ns, hold 0.14 ns | model and RTL, routed logic |
+| AOUT against VCM + z VREF/128, vectors 2, 3, 6 and 7, every corner (project row) | <= 0.5 LSB | 0.40 LSB worst (vector 3, slow) | schematic S/H, extracted arrays |
+| model's AOUT against the transistors' (project row) | <= 0.25 LSB | 0.15 LSB worst (vector 3, slow) | model against extracted arrays |
+| S/H alone: inverter gain error, A3 margin, gain and current, every corner (project rows) | <= 0.15 LSB, >= 60 deg, >= 66 dB, <= 60 uA | -0.138 LSB (fast), 75.6 deg (fast), 75.3 dB (slow), 59.0 uA (fast) | schematic |
+| S/H offset, 16 mismatch samples, typical (project rows) | mean within +-0.1 LSB, sigma <= 0.05 LSB | follower -0.035 and 0.0045 LSB, inverter -0.079 and 0.0039 LSB | schematic |
 
 The records outside CI (doc/records.md and doc/model.md) add conversions under mismatch,
 the first transitions around zero, the full transfer curve and the error over 1,000
@@ -71,13 +75,13 @@ bottom on its idle level.
 ## Power-up
 
 Both supply orders, with 2 us ramps, at slow and fast (`signoff sim signoff/albite.toml
-powerup --corner slow,fast` on commit b7ae308, schematic with the extracted arrays):
+powerup --corner slow,fast` in .ci/run on commit bcc0112, schematic with the extracted arrays):
 
 | condition | figure | slow | fast |
 | --- | --- | --- | --- |
-| VDDA, VIN, VCM and VREF ramping together, VDDD absent | largest current into VIN, VCM or VREF | 7.7 uA | 42.0 uA |
-| VDDD up, VDDA held at 0 V, inputs at 0 V | largest current that VDDD drives into the VDDA pin | 1.9 uA | 5.6 uA |
-| VDDD up, VDDA held at 0 V, inputs at 0 V | largest VDDD current | 3.8 uA | 6.4 uA |
+| VDDA, VIN, VCM and VREF ramping together, VDDD absent | largest current into VIN, VCM or VREF | 7.2 uA | 42.0 uA |
+| VDDD up, VDDA held at 0 V, inputs at 0 V | largest current that VDDD drives into the VDDA pin | 2.4 uA | 7.0 uA |
+| VDDD up, VDDA held at 0 V, inputs at 0 V | largest VDDD current | 4.8 uA | 7.9 uA |
 | either order, then a conversion at x = y = 1 | sign decision | right | right |
 
 With VDDD first, every shifter whose input the reset state holds high passes a current
@@ -142,28 +146,31 @@ figures below are the worst over the four corners.
 
 | share | allotted | measured | run |
 | --- | --- | --- | --- |
-| DA ratios (the arrays, as in the conversion) | 0.1 LSB | 0.075 LSB from the model with the extracted ratios (code 126) | convert (post), every corner |
-| settling and A3's finite gain | 0.1 LSB | DA settling reaches about 0.24 LSB at slow (below); A3's gain 73.5 dB or more | convert, sh |
-| inverter gain, Cp1/Ch | 0.15 LSB | 0.138 LSB | sh, every corner and crossing |
-| offset, injection and droop | 0.15 LSB | offset mean -0.079 LSB (inverter) and -0.027 LSB (follower), sigma under 0.005 LSB; droop 0.032 LSB | sh_offset, 16 samples at typical; sh |
-| total, transistors with the logic acting | 0.5 LSB | 0.39 LSB (vector 3 at slow) | convert, vectors 2, 3, 6 and 7 |
+| DA ratios (the arrays, as in the conversion) | 0.1 LSB | 0.075 LSB at code 126, the model's DA with the extracted ratios | convert (post), every corner |
+| settling and A3's finite gain | 0.1 LSB | about 0.18 LSB of DA settling at slow (below); A3's gain 75.3 dB or more (0.02 LSB) | convert, sh |
+| inverter gain, Cp1/Ch | 0.15 LSB | -0.138 LSB (fast) | sh, every corner |
+| offset, injection and droop | 0.15 LSB | offset mean -0.079 LSB (inverter) and -0.035 LSB (follower), sigma under 0.005 LSB; droop 0.025 LSB | sh_offset, 16 samples at typical; sh |
+| total, transistors with the logic acting | 0.5 LSB | 0.40 LSB (vector 3, slow) | convert, vectors 2, 3, 6 and 7 |
 
-At slow A1 slews the DA step into Ch through P1's gate more slowly than at the other
-corners, and Ch samples O1 about 0.24 LSB above its final value, beyond that share. The
-total stays within the row at every corner, and the margin is smallest for negative
-full-scale codes, where the inverter's gain adds to it.
+At slow, A1 slews the DA step into Ch through P1's gate and O1 is still settling at the
+end of the DA half clock. Vectors 2 and 3 read +126.10 and -126.40 LSB there, so Ch held
+about 126.25 LSB against the model's DA level of 126.07, and the settling share is
+overrun by about 0.08 LSB. The total stays within its row at every corner, with the least
+margin for negative full-scale codes, where the inverter's gain adds to it.
 
 ## Curves
 
 A conversion of vector 2 (x = 15, y = 1, VIN - VCM = 65.76 mV, code 126) at typical, with
 the extracted arrays (`signoff sim signoff/albite.toml convert --corner typical --at
-vector=2` on commit a1aa5f8): O1 holds Vx at about 2.49 V at the end of SAMPLE, returns to VCM in ZERO and
-POLARITY, and climbs towards Vx with each kept trial.
+vector=2` in `make plots` on commit 40bd182): O1 holds Vx at about 2.49 V at the end of
+SAMPLE, returns to VCM in ZERO and POLARITY, and climbs towards Vx with each kept trial.
+In DONE it resets, and in the DA half clock it gives VCM + 126 VREF/128 for Ch.
 
 ![O1 over one conversion](o1_conversion.png)
 
-A1's loop gain in each of its eleven configurations (the DA half clock with Ch on O1 among them), with the extracted arrays as its load, at
-slow (`signoff sim signoff/albite.toml a1_loop --corner slow` on commit a1aa5f8). The worst phase margin is
+A1's loop gain in each of its eleven configurations (the DA half clock with Ch on O1
+among them), with the extracted arrays as its load, at slow (`signoff sim
+signoff/albite.toml a1_loop --corner slow` on commit 40bd182). The worst phase margin is
 84.5 deg.
 
 ![A1 loop gain](a1_loop.png)
@@ -171,13 +178,13 @@ slow (`signoff sim signoff/albite.toml a1_loop --corner slow` on commit a1aa5f8)
 A1's settling after the three hardest steps of a conversion at x = -15, y = 1 (the
 SAMPLE transfer at the smallest feedback factor, the POLARITY reset into the negative zero
 state and the MSB trial), at slow and slow_cold on the extracted arrays (`signoff sim
-signoff/albite.toml settle --corner slow,slow_cold` on commit a1aa5f8). The band is 0.5 LSB.
+signoff/albite.toml settle --corner slow,slow_cold` on commit 40bd182). The band is 0.5 LSB.
 
 ![settling](settle.png)
 
 The model's transfer curve and DNL at x = y = 1, with the extracted capacitor ratios at
-typical (`make model-records` on commit 7aa752c). The worst DNL is 0.049 LSB and the
-worst INL 0.030 LSB, both at code -63.
+typical (`make model-records` on commit 40bd182). The worst DNL is 0.049 LSB (code 63)
+and the worst INL 0.030 LSB (code -63).
 
 ![transfer and DNL](transfer.png)
 
@@ -201,7 +208,8 @@ The two arrays as drawn (doc/layout_xy_array.md and doc/layout_zf_array.md).
 ![xy_array](xy_array.png)
 ![zf_array](zf_array.png)
 
-`make plots` reruns the benches behind the first three pictures and draws them again.
+`make plots` reruns the benches behind the first three pictures and the S/H waveform and
+draws them again, and `make model-records` draws the model's transfer and AOUT error.
 
 ## Noise
 
@@ -222,27 +230,55 @@ Rows without a corner value run at typical alone, or at no corner (logic, flow),
 the two process ends (powerup).
 
 <!-- figures: begin -->
-<!-- written by doc/figure_table.py from the values.csv of .ci/run on a clean clone of commit 0083864 (signoff run of albite, xy_array and zf_array) -->
+<!-- written by doc/figure_table.py from the values.csv of .ci/run on a clean clone of commit bcc0112 (signoff run of albite, xy_array and zf_array) -->
 
 | row | limit | typical | slow | slow_cold | fast | unit | source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | convert_typical | <= 1 | 0.25 |  |  |  | LSB | extracted arrays |
 | convert | <= 1 | 0.25 | 0.25 | 0.25 | 0.25 | LSB | extracted arrays |
-| supply_current | <= 400 | 226.4 |  |  |  | uA | extracted arrays |
-| zero_code_mean | >= -0.5 and <= 0.5 (mean of 16) | -0.006836 |  |  |  | LSB | extracted arrays |
-| zero_code_sigma | <= 0.3 (sigma of 16) | 0.01063 |  |  |  | LSB | extracted arrays |
-| zero_code_sigma_stretch | <= 0.1 (sigma of 16), stretch | 0.01063 |  |  |  | LSB | extracted arrays |
-| a1_phase_margin | >= 60 | 87.91 | 84.49 | 88.17 | 86.3 | deg | extracted arrays |
+| supply_current | <= 400 | 281 |  |  |  | uA | extracted arrays |
+| zero_code_mean | >= -0.5 and <= 0.5 (mean of 16) | -0.009766 |  |  |  | LSB | extracted arrays |
+| zero_code_sigma | <= 0.3 (sigma of 16) | 0.01123 |  |  |  | LSB | extracted arrays |
+| zero_code_sigma_stretch | <= 0.1 (sigma of 16), stretch | 0.01123 |  |  |  | LSB | extracted arrays |
+| a1_phase_margin | >= 60 | 87.91 | 84.5 | 88.17 | 86.3 | deg | extracted arrays |
 | a1_dc_gain | >= 66 | 101.9 | 101 | 100.3 | 101.4 | dB | extracted arrays |
-| a1_settle | <= 500 |  | 372.7 | 318.9 |  | ns | extracted arrays |
+| a1_settle | <= 500 |  | 372.8 | 319 |  | ns | extracted arrays |
 | a2_phase_margin | >= 60 | 69.16 | 67.77 | 69.57 | 69.55 | deg | schematic |
-| model_dnl | <= 0.5 | 0.04892 | 0.04471 | 0.04471 | 0.05421 | LSB | model, extracted capacitors |
+| model_dnl | <= 0.5 | 0.04892 | 0.04471 | 0.04473 | 0.05421 | LSB | model, extracted capacitors |
 | model_agreement | <= 1 | 0 | 0 | 0 | 0 | LSB | model against extracted arrays |
 | logic_bench | <= 0 | 0 |  |  |  | count | model, RTL |
 | logic_reset | <= 0 | 0 |  |  |  | count | model, RTL |
 | flow_violations | <= 0 | 0 |  |  |  | count | routed logic |
-| flow_setup_slack | >= 0 | 8.461 |  |  |  | ns | routed logic |
-| flow_hold_slack | >= 0 | 0.1226 |  |  |  | ns | routed logic |
+| flow_setup_slack | >= 0 | 8.443 |  |  |  | ns | routed logic |
+| flow_hold_slack | >= 0 | 0.1409 |  |  |  | ns | routed logic |
+| bias_a1 | >= 9.5 and <= 10.5 | 9.883 | 9.878 | 9.87 | 9.889 | uA | schematic |
+| bias_a2 | >= 9.5 and <= 10.5 | 9.883 | 9.878 | 9.87 | 9.889 | uA | schematic |
+| bias_a1_high | >= 9.5 and <= 10.5 | 9.895 | 9.892 | 9.881 | 9.902 | uA | schematic |
+| bias_a2_high | >= 9.5 and <= 10.5 | 9.895 | 9.892 | 9.881 | 9.902 | uA | schematic |
+| bias_a3 | >= 9.5 and <= 10.5 | 9.883 | 9.878 | 9.87 | 9.889 | uA | schematic |
+| bias_a3_high | >= 9.5 and <= 10.5 | 9.895 | 9.892 | 9.881 | 9.902 | uA | schematic |
+| bias_pin | <= 2 | 1.138 | 1.16 | 1.265 | 1.087 | V | schematic |
+| a2_follower_settle | <= 400 | 156.8 | 201.2 | 173.6 | 125.4 | ns | schematic |
+| a2_decision_time | <= 400 | 76.62 | 85.05 | 57.33 | 71.52 | ns | schematic |
+| a2_wrong_decisions | <= 0 | 0 | 0 | 0 | 0 | count | schematic |
+| a2_hold_residue | >= -0.4 and <= 0.4 | 0.1181 | 0.1562 | 0.1028 | -0.05713 | mV | schematic |
+| model_grid_error | <= 1 | 0.5 | 0.5 | 0.5 | 0.5 | LSB | model, extracted capacitors |
+| a1_supply_current | <= 180 | 168.4 | 167.1 | 166.6 | 171.5 | uA | schematic |
+| a1_slew | >= 20 | 32.11 | 23.37 | 30.4 | 39.3 | V/us | schematic |
+| a1_clip_positive | >= 1.05 | 1.795 | 1.487 | 1.5 | 2.099 | V | schematic |
+| a1_clip_negative | <= -1.05 | -1.5 | -1.5 | -1.5 | -1.5 | V | schematic |
+| a1_linear_positive | >= -0.13 and <= 0.13 | -0.02 | -0.028 | -0.04 | -0.036 | mV | schematic |
+| a1_linear_negative | >= -0.13 and <= 0.13 | -0.0037 | -0.0037 | -0.0021 | 0.0084 | mV | schematic |
+| a1_reset_charge | >= -0.5 and <= 0.5 | -0.07807 | -0.04993 | -0.07385 | 0.08721 | fC | schematic |
+| sh_offset_pos_mean | >= -0.1 and <= 0.1 (mean of 16) | -0.03484 |  |  |  | LSB | schematic |
+| sh_offset_pos_sigma | <= 0.05 (sigma of 16) | 0.004473 |  |  |  | LSB | schematic |
+| sh_offset_neg_mean | >= -0.1 and <= 0.1 (mean of 16) | -0.07872 |  |  |  | LSB | schematic |
+| sh_offset_neg_sigma | <= 0.05 (sigma of 16) | 0.003878 |  |  |  | LSB | schematic |
+| aout_error | <= 0.5 | 0.3371 | 0.397 | 0.2968 | 0.3767 | LSB | extracted arrays |
+| aout_model_agreement | <= 0.25 | 0.05888 | 0.1533 | 0.06541 | 0.1138 | LSB | model against extracted arrays |
+| powerup_input_current | <= 10 |  | 7.19 |  | 42 | uA | extracted arrays |
+| powerup_vddd_current | <= 50 |  | 4.788 |  | 7.941 | uA | extracted arrays |
+| powerup_sign | <= 0 |  | 0 |  | 0 | count | extracted arrays |
 | ls_open_close | >= 5 | 7.109 | 9.356 | 7.277 | 6.082 | ns | schematic |
 | ls_early_late | >= 3 | 5.031 | 5.612 | 6.118 | 4.313 | ns | schematic |
 | ls_hold_top | >= 3 | 5.301 | 6.001 | 6.411 | 4.513 | ns | schematic |
@@ -260,26 +296,13 @@ the two process ends (powerup).
 | ls_down_delay | <= 20 | 5.296 | 7.465 | 5.331 | 3.547 | ns | schematic |
 | ls_down_thin_gate | <= 1.1 | 1.018 | 1.022 | 1.029 | 1.01 | VDDD | schematic |
 | ls_down_idle | <= 3 | 0.2218 | 0.2625 | 0.04175 | 0.296 | uA | schematic |
-| bias_a1 | >= 9.5 and <= 10.5 | 9.883 | 9.878 | 9.87 | 9.889 | uA | schematic |
-| bias_a2 | >= 9.5 and <= 10.5 | 9.883 | 9.878 | 9.87 | 9.889 | uA | schematic |
-| bias_a1_high | >= 9.5 and <= 10.5 | 9.895 | 9.892 | 9.881 | 9.902 | uA | schematic |
-| bias_a2_high | >= 9.5 and <= 10.5 | 9.895 | 9.892 | 9.881 | 9.902 | uA | schematic |
-| bias_pin | <= 2 | 1.138 | 1.16 | 1.265 | 1.087 | V | schematic |
-| a2_follower_settle | <= 400 | 156.8 | 201.2 | 173.6 | 125.4 | ns | schematic |
-| a2_decision_time | <= 400 | 76.62 | 85.05 | 57.33 | 71.52 | ns | schematic |
-| a2_wrong_decisions | <= 0 | 0 | 0 | 0 | 0 | count | schematic |
-| a2_hold_residue | >= -0.4 and <= 0.4 | 0.1181 | 0.1562 | 0.1028 | -0.05713 | mV | schematic |
-| model_grid_error | <= 1 | 0.5 | 0.5 | 0.5 | 0.5 | LSB | model, extracted capacitors |
-| a1_supply_current | <= 180 | 168.4 | 167.1 | 166.6 | 171.5 | uA | schematic |
-| a1_slew | >= 20 | 32.11 | 23.37 | 30.4 | 39.3 | V/us | schematic |
-| a1_clip_positive | >= 1.05 | 1.795 | 1.487 | 1.5 | 2.099 | V | schematic |
-| a1_clip_negative | <= -1.05 | -1.5 | -1.5 | -1.5 | -1.5 | V | schematic |
-| a1_linear_positive | >= -0.13 and <= 0.13 | -0.02 | -0.028 | -0.04 | -0.036 | mV | schematic |
-| a1_linear_negative | >= -0.13 and <= 0.13 | -0.0037 | -0.0037 | -0.0021 | 0.0084 | mV | schematic |
-| a1_reset_charge | >= -0.5 and <= 0.5 | -0.07807 | -0.04993 | -0.07385 | 0.08721 | fC | schematic |
-| powerup_input_current | <= 10 |  | 7.658 |  | 41.98 | uA | extracted arrays |
-| powerup_vddd_current | <= 50 |  | 3.813 |  | 6.403 | uA | extracted arrays |
-| powerup_sign | <= 0 |  | 0 |  | 0 | count | extracted arrays |
+| sh_inverter_gain | >= -0.15 and <= 0.15 | -0.1189 | -0.08128 | -0.1068 | -0.1376 | LSB | schematic |
+| sh_store_settle | <= 0.1 | 0.01408 | 0.02906 | 0.01946 | 0.008832 | LSB | schematic |
+| sh_hold_settle | <= 0.1 | 0.000256 | 0.006144 | 0.00704 | 0 | LSB | schematic |
+| sh_droop | <= 0.1 | 0.000256 | 0.02547 | 0.00704 | 0.000128 | LSB | schematic |
+| sh_phase_margin | >= 60 | 79.04 | 78.56 | 85.64 | 75.65 | deg | schematic |
+| sh_dc_gain | >= 66 | 78.52 | 75.33 | 79.83 | 79.92 | dB | schematic |
+| sh_supply_current | <= 60 | 57.98 | 57.09 | 57.26 | 59.04 | uA | schematic |
 | xy_coupling | <= 270 | 0 | 0 | 0 | 0 | aF | extracted |
 | zf_summing_coupling | <= 380 | 269.2 | 269.2 | 269.2 | 269.2 | aF | extracted |
 

@@ -44,14 +44,15 @@ both clock edges, so every launch is checked against the opposite edge.
 
 ## Switch drivers
 
-Every switch output (res, zf, hold, cc, clamp, xtop, ytop, xin, yo1, zmove, fo1) must be
+Every switch output (res, zf, hold, cc, clamp, xtop, ytop, xin, yo1, zmove, fo1 and the
+S/H's store, sample_p2, sample_p1, hold_pos, hold_neg) must be
 driven by an sg13g2_buf_2, the cell that drives the shifters in the ls_up
 bench. The flow's buffer_ports step buffers every port with sg13g2_buf_2
 (BUFFER_PORTS_ARGS), and flow/keep_switch_drivers.tcl, run after global placement, marks
 each switch buffer and its port net dont_touch, so that no later repair resizes the buffer
 or adds a stage after it. Timing-driven global placement is off because it can resize
 cells before that hook runs. The final checks read the driver of every output port from
-6_final.odb, and the bench fails if any of the 30 switch bits is driven by another cell,
+6_final.odb, and the bench fails if any of the 35 switch bits is driven by another cell,
 by more than one driver or by none.
 
 ## Figures
@@ -64,13 +65,13 @@ without wires. The slacks are the worst over the slow and fast corners, from
 | figure | result |
 | --- | --- |
 | route_violations | 0 (0 DRC markers, 0 antenna violations, 0 unrouted nets) |
-| setup_slack_ns | 8.46 (slow, a switch output against its 10 ns budget), 9.24 at fast |
-| hold_slack_ns | 0.12 (fast), 0.38 at slow |
-| cells | 547 placed cells besides fillers, 30 switch outputs on sg13g2_buf_2 |
+| setup_slack_ns | 8.44 (slow, a switch output against its 10 ns budget), 9.22 at fast |
+| hold_slack_ns | 0.14 (fast), 0.43 at slow |
+| cells | 605 placed cells besides fillers, 35 switch outputs on sg13g2_buf_2 |
 | cost | 115 to 125 s on two threads, 2.6 to 2.8 core-minutes (two runs of the earlier logic with 47 switch outputs) |
 
-These come from `signoff sim signoff/albite.toml flow` on commit b7ae308, which signoff
-files under the typical corner because the bench has no corners.
+These come from the flow bench in .ci/run on a clean clone of commit bcc0112, which
+signoff files under the typical corner because the bench has no corners.
 
 ## Limits of the check
 
