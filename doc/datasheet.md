@@ -133,16 +133,17 @@ connection of z's sign closes:
 | after a conversion refused with ERR | VCM, since the DA converts Z = 0 |
 | while VDDD is absent | undefined; every S/H gate is open and AOUT may sit at either rail |
 
-The held value droops by at most 0.1 LSB in 20 us at 125 C. A longer idle needs a new
-conversion to refresh it.
+The held value droops by 0.025 LSB at most over 20 us of hold (sh at slow, 125 C), within
+the 0.1 LSB allowed. A longer idle needs a new conversion to refresh it.
 
 AOUT drives up to 10 pF and 100 kohm. Return the load to a mid-rail of its own, never to
 the VCM pin: 10 uA through VCM's source resistance (100 ohm in the benches) moves the VCM
 that the next conversion uses by 1 mV, 1.9 LSB at x = 15, y = 1. Every bench returns the
 load to a 1.5 V source of its own.
 
-AOUT's error against VCM + z VREF/128 is allotted 0.5 LSB in four shares. The schematic
-figures below are the worst over the four corners.
+AOUT's error against VCM + z VREF/128 is allotted 0.5 LSB in four shares. The figures
+below are the worst over the four corners in .ci/run on a clean clone of commit bcc0112,
+from the schematic S/H with the extracted arrays, except the first, which is the model's.
 
 | share | allotted | measured | run |
 | --- | --- | --- | --- |
