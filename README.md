@@ -184,12 +184,12 @@ model-records` make the records of doc/records.md and doc/model.md, and `make pl
 
 One core each, on the extracted arrays. .ci/run on a clean clone of commit bcc0112, with
 the sample-and-hold and 35 level shifters, took 164.5 core-minutes (25.4 minutes on 8
-cores). A clean clone of commit 4f1d6f1, the same circuits but for one resistor of A3, had
-taken 133.2 (22.9 minutes) half an hour earlier, and before the S/H clean clones of the
-same code read 135.9 to 152.0, and with 47 shifters 165.7 to 197.7, so the machine's own
-speed moves the figure by about a fifth (see signoff/pending, convert_cost and ci_cost).
-In one sitting, a conversion with 30 shifters cost 0.78 to 0.88 of one with 47
-(doc/failures.md). The times below are from the run of bcc0112 (from each run's deck to
+cores). Clean clones of the same circuits read 133.2 half an hour earlier (commit 4f1d6f1,
+one resistor of A3 apart) and 194.8 an hour later (commit 76df558, documents apart), the
+last over the 180 allowed, so the machine's own speed moved the figure by nearly half
+(see signoff/pending, convert_cost and ci_cost). In one sitting, a conversion with the
+S/H cost 1.11 times (typical) and 1.19 times (slow) one without it, and a conversion with
+30 shifters 0.78 to 0.88 of one with 47 (doc/failures.md). The times below are from the run of bcc0112 (from each run's deck to
 its log, eight runs sharing the machine), those of the logic, flow and array benches
 from earlier runs.
 

@@ -355,3 +355,19 @@ went in.
   resistor grows to about 33 kohm, which brings its zero near 5 MHz, so the store has at
   least 67.9 deg and the holds at least 73.5 deg at the corners and crossings, with Cc,
   the bandwidth and the other sh figures nearly unchanged.
+
+## The sample-and-hold raised the cost of every whole-circuit run
+
+- Seen: .ci/run on clean clones of the circuits with the S/H read 133.2, 164.5 and
+  194.8 core-minutes within two hours (commits 4f1d6f1, bcc0112 and 76df558, the last two
+  the same code), the last over the 180 allowed. A conversion took 2.44 to 3.05 minutes
+  on average against the 2.2 of the cost plan.
+- Cause: the machine's own speed moved the figure by nearly half. In one sitting, with
+  four runs sharing the machine, vector 1 took 2.45 and 2.39 minutes at typical and slow
+  with the S/H, against 2.20 and 2.01 at commit 8c59383 without it: its five shifters,
+  A3 and gates are evaluated at every time point of every whole-circuit run, although
+  they act only in the DONE clock and after it.
+- Open: no lever of the cost plan pays for them yet, since the five shifters cannot share
+  (the store, both sample gates and both holds each need their own instant), and reading
+  AOUT needs 1.7 us more on four vectors a corner. convert_cost and ci_cost stay in
+  signoff/pending with these figures.
