@@ -52,7 +52,7 @@ arrays-check:
 # LAYOUT
 # Each script runs in build/layout and writes CELL.gds there.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*_array.tcl))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 layout: $(LAYOUTS)
 
@@ -64,7 +64,7 @@ build/layout/%.gds: layout/%.tcl
 
 # the layout pictures of doc/, committed
 pictures: layout
-	for cell in xy_array zf_array; do \
+	for cell in $(patsubst build/layout/%.gds,%,$(LAYOUTS)); do \
 	  klayout -zz -r layout/png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell.png -rd width=700 || exit 1; \
 	done
 
