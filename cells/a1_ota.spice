@@ -69,11 +69,4 @@ xreset_p O1 RES_B SN VDDA sg13_hv_pmos w=4.5u l=0.4u ng=1                   ; ba
 xdummy_n SN RES_B SN VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xdummy_p SN RES SN VDDA sg13_hv_pmos w=2.25u l=0.4u ng=1
 
-* wire load estimate, removed when drawn
-cwire_fold_mirror FOLD_MIRROR VSS 15f
-cwire_fold_output FOLD_OUTPUT VSS 15f
-cwire_mirror MIRROR VSS 10f
-cwire_output O1 VSS 20f
-cwire_input INN VSS 5f
-
 .ends
