@@ -27,7 +27,8 @@ set rows {
               {xmirror_output_b 1 SINK_OUTPUT MIRROR VSS} {xmirror_input_b 1 SINK_MIRROR MIRROR VSS} {dummy 1}}}
   }}
   {n {
-    {n 1 0.45 {{xdummy_n 1 SN RES_B SN} {xreset_n 2 O1 RES SN}}}
+    {n 1 0.45 {{xdummy_n 1 SN RES_B SN}}}
+    {n 2 0.45 {{xreset_n 1 O1 RES SN}}}
     {n 0.6 0.5 {{xcascode_n_replica 1 CASCODE_N CASCODE_N CASCODE_N_DROP}}}
     {n 0.5 3.5 {{xcascode_n_drop 1 CASCODE_N_DROP CASCODE_N VSS}}}
     {n 1 1 {{xcascode_p_feed 1 CASCODE_P BIAS_N VSS}}}
@@ -40,7 +41,8 @@ set rows {
             {xbottom_output 1 BOOST_N SHIFT_SINK_OUTPUT BOTTOM_TAIL} {dummy 1}}}
   }}
   {p {
-    {p 2.25 0.4 {{xreset_p 2 O1 RES_B SN} {xdummy_p 1 SN RES SN}}}
+    {p 2.25 0.4 {{xdummy_p 1 SN RES SN}}}
+    {p 4.5 0.4 {{xreset_p 1 O1 RES_B SN}}}
     {p 5 0.5 {{xbias_n_feed 1 BIAS_N IB VDDA}}}
     {p 2.5 0.5 {{xcascode_n_feed 1 CASCODE_N IB VDDA} {xcascode_p_replica 1 CASCODE_P CASCODE_P CASCODE_P_DROP}}}
     {p 1.2 2 {{xcascode_p_drop 1 CASCODE_P_DROP CASCODE_P VDDA}}}
@@ -289,12 +291,23 @@ foreach row $rows {
     rect nwell 0 [expr {$y - $low}] [expr {$x - $group_gap}] [expr {$y + $low}]
   }
 
-  # channel north of the row, one Metal3 track a net in order of first use
+  # Channel north of the row, one Metal3 track a net. SN and INN take the southern tracks
+  # and a rail lies between them and the rest; O1 and the reset clocks take the northern ones.
   set nets {}
   foreach entry [lrange $risers $first_riser end] {
     set net [lindex $entry 0]
     if {$net ni $nets} { lappend nets $net }
   }
+  set ranked {}
+  foreach net $nets {
+    set rank 2
+    if {$net in {SN INN}} { set rank 0 }
+    if {$net in {VSS VDDA}} { set rank 1 }
+    if {$net eq "O1"} { set rank 3 }
+    if {$net in {RES RES_B}} { set rank 4 }
+    lappend ranked [list $rank [llength $ranked] $net]
+  }
+  set nets [lmap entry [lsort -integer -index 0 [lsort -integer -index 1 $ranked]] {lindex $entry 2}]
   set base [expr {$y + $above + 0.6}]
   set tracks {}
   foreach net $nets {
