@@ -32,12 +32,4 @@ XSBP VCM HOLD_B INP VDDA sg13_hv_pmos w=1.6u l=0.4u ng=1
 * and every decision starts from there. INN and INP are never touched.
 XSKN X CLAMP OUT VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XSKP X CLAMP_B OUT VDDA sg13_hv_pmos w=1u l=0.4u ng=1
-
-* wire load estimate, removed when drawn
-CWINN INN VSS 5f
-CWINP INP VSS 5f
-CWX X VSS 5f
-CWOUT OUT VSS 10f
-CWMILLER MILLER VSS 5f
-CWTAIL TAIL VSS 10f                                             ; includes the pair's n-well
 .ends
