@@ -61,7 +61,7 @@ proc ring {kind x0 y0 x1 y1} {
 # Strips drop on Metal2 to Metal3 buses under the row, gates rise to buses over it, and every
 # bus runs east to its net's Metal4 track in the channel.
 set gap 1.2                 ;# diffusion to diffusion within a row
-set bus_pitch 0.5
+set bus_pitch 0.8
 set bus_width 0.24
 set ring_side 0.8           ;# diffusion to ring, sideways
 set ring_below 0.9          ;# diffusion to ring, under the gate ends
@@ -98,8 +98,14 @@ set rows [list \
 ]
 set row_space {0 3.0 1.5 3.0 3.0 1.5}    ;# clearance above each row's gate buses
 
-# Channel tracks west to east. The held nodes take the two tracks farthest from the gate lines.
-set tracks {INN INP X MILLER OUT MIR TAIL IB O1 VCM VDDA VSS HOLD HOLD_B CC CC_B CLAMP CLAMP_B}
+# Bus order away from the devices. The held nodes come first, then quiet nets between them and
+# anything that moves.
+set strip_order {INN INP VCM O1 MIR VSS VDDA TAIL IB MILLER X OUT}
+set gate_order {INN INP IB MIR X HOLD HOLD_B CC CC_B CLAMP CLAMP_B}
+
+# Channel tracks from the rows westwards. A bus crosses every track between its row and its
+# own track, so the held nodes take the two outermost, which no other bus crosses.
+set tracks {CLAMP_B CLAMP CC_B CC HOLD_B HOLD X MILLER OUT MIR TAIL IB O1 VCM VDDA VSS INP INN}
 set track_pitch 0.8
 
 load a2_cmp -silent
@@ -123,6 +129,8 @@ foreach row $rows space $row_space {
         foreach net $gates { if {$net ne "-" && $net ni $gate_nets} { lappend gate_nets $net } }
         foreach net $strips { if {$net ni $strip_nets} { lappend strip_nets $net } }
     }
+    set gate_nets [lmap net $gate_order { expr {$net in $gate_nets ? $net : [continue]} }]
+    set strip_nets [lmap net $strip_order { expr {$net in $strip_nets ? $net : [continue]} }]
     if {$ring_net ni $strip_nets} { error "row without a strip on its ring's net $ring_net" }
     set well [expr {$kind eq "p" ? 0.69 : 0.0}]
     set above [expr {$top + $ring_above + 0.36 + $well}]
@@ -131,7 +139,7 @@ foreach row $rows space $row_space {
     set row_y [expr {$gate_top - ([llength $gate_nets] - 1) * $bus_pitch - 0.5 - $above}]
     set gate_bus {}
     set index 0
-    foreach net $gate_nets {
+    foreach net [lreverse $gate_nets] {
         dict set gate_bus $net [expr {$gate_top - $index * $bus_pitch}]
         incr index
     }
@@ -224,17 +232,18 @@ foreach {first last} {1 2} {
 
 # CAPACITORS
 # Ca and Cb sit side by side and mirrored, Cc to the west. Top plates leave north on
-# TopMetal1 to buses that run east, bottom plates south on Metal5.
+# TopMetal1 to buses that run west, bottom plates south on Metal5. Cc leaves at its west edge,
+# so X crosses the held nodes' buses once, and each of them alike.
 set plate_margin 0.6
 set caps {
     XCC 20 X MILLER
     XCA 25.8 INN O1
     XCB 25.8 INP VCM
 }
-set cap_top [expr {$rows_bottom - 0.5 - 3 * $bus_pitch - 3.0}]
+set cap_top [expr {$rows_bottom - 0.5 - 4 * $bus_pitch - 3.0}]
 set x 0.0
 set cap_bus {}
-set top_order {X INN INP}
+set top_order {INN INP VSS X}
 set bottom_order {MILLER O1 VCM}
 foreach {name size top bottom} $caps {
     set plate [expr {$size / 2.0 + $plate_margin}]
@@ -258,7 +267,7 @@ set east [expr {max($east, $x)}]
 set axis [expr {([lindex [dict get $cap_centre XCA] 0] + [lindex [dict get $cap_centre XCB] 0]) / 2.0}]
 set top_bus_y {}
 set bottom_bus_y {}
-foreach net $top_order index {2 1 0} {
+foreach net $top_order index {0 1 2 3} {
     dict set top_bus_y $net [expr {$cap_top + 1.3 + $index * $bus_pitch}]
 }
 set cap_bottom [expr {$cap_top - 2 * (25.8 / 2.0 + $plate_margin)}]
@@ -268,7 +277,7 @@ foreach net $bottom_order index {0 1 2} {
 set cap_reach {}
 dict for {name place} $cap_centre {
     lassign $place cx cy plate top bottom
-    set offset [expr {$name eq "XCC" ? 0.0 : ($cx < $axis ? 4.0 : -4.0)}]
+    set offset [expr {$name eq "XCC" ? 1.5 - $plate : ($cx < $axis ? 4.0 : -4.0)}]
     set tx [expr {$cx + $offset}]
     set ty [dict get $top_bus_y $top]
     rect m6 [expr {$tx - 1.0}] $cy [expr {$tx + 1.0}] [expr {$ty + 1.0}]
@@ -286,15 +295,17 @@ dict for {name place} $cap_centre {
     square via3 $tx $by 0.2
     dict lappend cap_reach $bottom $tx
 }
+# X rises across the held nodes' buses, and a VSS bus keeps it from running beside them.
+dict lappend cap_reach VSS [expr {[lindex [dict get $cap_centre XCC] 0] - [lindex [dict get $cap_centre XCC] 2] + 3.0}]
 lappend bus_rows [list [dict filter $cap_reach key {*}$top_order] $top_bus_y]
 lappend bus_rows [list [dict filter $cap_reach key {*}$bottom_order] $bottom_bus_y]
 
 # CHANNEL
-set channel [expr {$east + 1.0}]
+set channel [expr {-$ring_side - 0.36 - 0.69 - 1.5}]
 set track_x {}
 set index 0
 foreach net $tracks {
-    dict set track_x $net [expr {$channel + $index * $track_pitch}]
+    dict set track_x $net [expr {$channel - $index * $track_pitch}]
     incr index
 }
 set track_span {}
@@ -303,7 +314,7 @@ foreach bus_row $bus_rows {
     dict for {net xs} $reach {
         set y [dict get $bus_y $net]
         set tx [dict get $track_x $net]
-        rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - $bus_width / 2.0}] [expr {$tx + 0.15}] [expr {$y + $bus_width / 2.0}]
+        rect m3 [expr {$tx - 0.15}] [expr {$y - $bus_width / 2.0}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + $bus_width / 2.0}]
         square via3 $tx $y 0.2
         dict lappend track_span $net $y
     }
