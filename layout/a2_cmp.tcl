@@ -47,11 +47,15 @@ proc ring {kind x0 y0 x1 y1} {
     rect $diff $x2 $y1 $x3 $y3
     rect $diff $x2 $y0 $x0 $y1
     rect $diff $x1 $y0 $x3 $y1
+    # Metal1 over each contact row reaches 0.06 um past its ends, for the endcap rule on the last cut.
     set contact ${diff}cont
-    rect $contact [expr {$x0 + 0.3}] [expr {$y2 + 0.1}] [expr {$x1 - 0.3}] [expr {$y0 - 0.1}]
-    rect $contact [expr {$x0 + 0.3}] [expr {$y1 + 0.1}] [expr {$x1 - 0.3}] [expr {$y3 - 0.1}]
-    rect $contact [expr {$x2 + 0.1}] [expr {$y0 + 0.3}] [expr {$x0 - 0.1}] [expr {$y1 - 0.3}]
-    rect $contact [expr {$x1 + 0.1}] [expr {$y0 + 0.3}] [expr {$x3 - 0.1}] [expr {$y1 - 0.3}]
+    foreach {a0 b0 a1 b1} [list [expr {$x0 + 0.3}] [expr {$y2 + 0.1}] [expr {$x1 - 0.3}] [expr {$y0 - 0.1}] \
+                                [expr {$x0 + 0.3}] [expr {$y1 + 0.1}] [expr {$x1 - 0.3}] [expr {$y3 - 0.1}] \
+                                [expr {$x2 + 0.1}] [expr {$y0 + 0.3}] [expr {$x0 - 0.1}] [expr {$y1 - 0.3}] \
+                                [expr {$x1 + 0.1}] [expr {$y0 + 0.3}] [expr {$x3 - 0.1}] [expr {$y1 - 0.3}]] {
+        rect m1 [expr {$a0 - 0.06}] [expr {$b0 - 0.06}] [expr {$a1 + 0.06}] [expr {$b1 + 0.06}]
+        rect $contact $a0 $b0 $a1 $b1
+    }
     if {$kind eq "p"} { rect nwell [expr {$x2 - 0.69}] [expr {$y2 - 0.69}] [expr {$x3 + 0.69}] [expr {$y3 + 0.69}] }
 }
 
