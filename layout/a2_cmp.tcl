@@ -63,7 +63,7 @@ proc ring {kind x0 y0 x1 y1} {
 # An entry is: kind w l nf, the net of every source/drain strip west to east, the gate of every
 # finger (- for a dummy, whose gate joins its outer strip on Metal1), and the ring's net.
 # Strips drop on Metal2 to Metal3 buses under the row, gates rise to buses over it, and every
-# bus runs east to its net's Metal4 track in the channel.
+# bus runs west to its net's Metal4 track in the channel.
 set gap 1.2                 ;# diffusion to diffusion within a row
 set bus_pitch 0.8
 set bus_width 0.24
@@ -115,7 +115,6 @@ set track_pitch 0.8
 load a2_cmp -silent
 box values 0 0 0 0
 
-set east 0.0
 set y 0.0
 set bus_rows {}
 set wells {}
@@ -221,7 +220,6 @@ foreach row $rows space $row_space {
         [expr {$x + $ring_side}] [expr {$row_y + $top + $ring_above}]
     lappend wells [list [expr {-$ring_side - 0.36 - 0.69}] [expr {$x + $ring_side + 0.36 + 0.69}] \
         [expr {$row_y + $above}] [expr {$row_y - $below}]]
-    set east [expr {max($east, $x + $ring_side + 0.36 + $well)}]
     lappend bus_rows [list $reach_gate $gate_bus] [list $reach $strip_bus]
 }
 set rows_bottom $y
@@ -265,7 +263,6 @@ foreach {name size top bottom} $caps {
     dict set cap_centre $name [list $cx $cy $plate $top $bottom]
     set x [expr {$cx + $plate + 2.0}]
 }
-set east [expr {max($east, $x)}]
 
 # The two hold capacitors leave at mirrored places about their common axis.
 set axis [expr {([lindex [dict get $cap_centre XCA] 0] + [lindex [dict get $cap_centre XCB] 0]) / 2.0}]
