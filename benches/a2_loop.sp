@@ -31,8 +31,12 @@ VCLAMP clamp 0 0
 VCLAMPB clamp_b 0 {vdd}
 
 * NEXT STAGE
+* ls_down's two inverters in kit devices, so that the deck holds a2_cmp alone
 VLOGIC vlogic 0 {vddd}
-XDOWN out lsout vlogic vbench 0 ls_down
+XPSENSE sense out vbench vbench sg13_hv_pmos w=0.6u l=1u
+XNSENSE sense out 0 0 sg13_hv_nmos w=0.3u l=2u
+XPOUT lsout sense vlogic vlogic sg13_hv_pmos w=2u l=0.4u
+XNOUT lsout sense 0 0 sg13_hv_nmos w=0.5u l=0.45u
 
 XDUT o1 vcm out hold hold_b cc cc_b clamp clamp_b ib vdda 0 a2_cmp
 
