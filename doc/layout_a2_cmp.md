@@ -148,9 +148,11 @@ whole cell (a2_cmp.wiring_fF) is 303.8 fF.
 | a2_hold_residue | the same, slow | +0.057 mV |
 | a2_decision_time, a2_follower_settle | a2_decide, typical and slow | 177 ns and 158 ns, 206 ns and 232 ns |
 
-signoff fails the row a2_cmp_phase_margin with "ls_down has no layout yet; met on the
-schematic", because its bench loads A2 with ls_down, which is not drawn. The row's schematic
-item passes at all four corners.
+The a2_loop deck loads OUT with ls_down's two inverters drawn as kit devices in the deck,
+so the configuration holds a2_cmp alone. With ls_down itself as the load, signoff judged
+the row on the schematic only, since ls_down is not drawn. The two loads give the same
+margin to four digits at typical and slow. `signoff run signoff/a2_cmp.toml` on commit
+5222136 ended SIGNOFF PASS.
 
 ## Planted fault
 
