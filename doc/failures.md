@@ -371,3 +371,38 @@ went in.
   (the store, both sample gates and both holds each need their own instant), and reading
   AOUT needs 1.7 us more on four vectors a corner. convert_cost and ci_cost stay in
   signoff/pending with these figures.
+
+## The op-amp layouts failed DRC and LVS at first
+
+- Seen: the first a1_ota drawing had Metal1 pieces under 0.09 um2 (a gate pad and the
+  contact strips of 0.4 um devices), n-well errors (NW.b1, NBL.c, NBL.d) between PMOS
+  groups that are all on VDDA, and 258 nets in LVS. a2_cmp's first drawing, with the
+  generator's own guard ring and gate contacts on one side only, failed pSD.i, pSD.i1,
+  pSD.j and pSD.j1 (38 and 20 hits), and later M2.d, M3.c1, M3.d and M1.c1.
+- Cause: the kit's deck treats separate n-wells as separate nets; the Via3 at the foot of
+  each Metal4 riser was left out; the generator's ring sits 0.32 um from the gate ends of a
+  thick-oxide device; merged buses of one net dropped a piece and left bare Via2s; a ring's
+  last contact lost its Metal1 end cap when the row grew.
+- Fix: one n-well across each PMOS row, the missing vias, devices drawn without the
+  generator's ring and one tap ring of our own around each row, larger pads, and Metal1
+  0.06 um past each contact row. Magic also switches the edit cell on every generator call,
+  so the scripts load the top cell again after each one.
+
+## A2's first drawing lost 8 deg of margin to its buses
+
+- Seen: with the routing channel east of the devices and buses on a 0.5 um spacing, the
+  extracted a2_cmp had 28 fF from OUT to INN and 52 fF from MIR to X, and a2_loop read
+  59.8 deg at typical.
+- Cause: OUT and X ran beside the held input INN over most of the channel's length.
+- Fix: the channel moves west, the buses sit 0.8 um apart and are ordered so that the held
+  nodes lie among quiet nets, and INN and INP take the outermost tracks. OUT to INN fell to
+  0.76 fF and the margin rose to 67.2 deg at typical (65.9 deg at slow).
+
+## The hold-switch fault was no longer caught on the drawn A2
+
+- Seen: Sb's PMOS at half the width of Sf's, drawn in the layout and the schematic, moved
+  a2_decide's residue by +0.31 mV, from -0.149 to +0.164 mV at typical, inside +-0.4 mV.
+- Cause: the extracted cell's residue sits 0.27 mV below the schematic's (+0.118 mV),
+  since INN and INP carry unequal wiring, so the slip in that direction lands near zero.
+- Fix: the planted slip draws Sb's PMOS at twice Sf's width, which reads -0.910 mV. The
+  design is unchanged.
