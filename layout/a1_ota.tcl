@@ -27,8 +27,6 @@ set rows {
               {xmirror_output_b 1 SINK_OUTPUT MIRROR VSS} {xmirror_input_b 1 SINK_MIRROR MIRROR VSS} {dummy 1}}}
   }}
   {n {
-    {n 1 0.45 {{xdummy_n 1 SN RES_B SN}}}
-    {n 2 0.45 {{xreset_n 1 O1 RES SN}}}
     {n 0.6 0.5 {{xcascode_n_replica 1 CASCODE_N CASCODE_N CASCODE_N_DROP}}}
     {n 0.5 3.5 {{xcascode_n_drop 1 CASCODE_N_DROP CASCODE_N VSS}}}
     {n 1 1 {{xcascode_p_feed 1 CASCODE_P BIAS_N VSS}}}
@@ -41,8 +39,6 @@ set rows {
             {xbottom_output 1 BOOST_N SHIFT_SINK_OUTPUT BOTTOM_TAIL} {dummy 1}}}
   }}
   {p {
-    {p 2.25 0.4 {{xdummy_p 1 SN RES SN}}}
-    {p 4.5 0.4 {{xreset_p 1 O1 RES_B SN}}}
     {p 5 0.5 {{xbias_n_feed 1 BIAS_N IB VDDA}}}
     {p 2.5 0.5 {{xcascode_n_feed 1 CASCODE_N IB VDDA} {xcascode_p_replica 1 CASCODE_P CASCODE_P CASCODE_P_DROP}}}
     {p 1.2 2 {{xcascode_p_drop 1 CASCODE_P_DROP CASCODE_P VDDA}}}
@@ -66,12 +62,12 @@ set rows {
   }}
 }
 
-# Spines west of the rows, nearest first. SN and INN keep the inner tracks, away from O1 and
-# the reset clocks.
-set spine_order {SN INN VCM TAIL FOLD_MIRROR FOLD_OUTPUT MIRROR BIAS_N CASCODE_N CASCODE_P IB
+# Spines west of the rows, nearest first. INN keeps the inner track and O1 the outer one,
+# next to the Sres group.
+set spine_order {INN VCM TAIL FOLD_MIRROR FOLD_OUTPUT MIRROR BIAS_N CASCODE_N CASCODE_P IB
   BOOST_P BOOST_N SHIFT_FOLD_MIRROR SHIFT_FOLD_OUTPUT SINK_MIRROR SINK_OUTPUT SHIFT_SINK_MIRROR
   SHIFT_SINK_OUTPUT TOP_DIODE BOTTOM_DIODE CASCODE_N_DROP CASCODE_P_DROP TOP_TAIL BOTTOM_TAIL
-  VSS VDDA O1 RES RES_B}
+  VSS VDDA O1}
 set ports {INN SN O1 VCM RES RES_B IB VDDA VSS}
 set labelled {FOLD_MIRROR FOLD_OUTPUT MIRROR BOOST_P BOOST_N}
 
@@ -114,14 +110,14 @@ proc riser {net x y {foot via3}} {
 # The generator's gate via is off: our own Via1 sits on the gate bar, and the Metal2 of
 # every source and drain strip runs south over the bottom gate bar and the ring to two
 # Metal3 straps, so that no Metal2 passes the gate pads.
-proc mos_cell {kind w l nf} {
-  set name ${kind}_[string map {. p} "${w}_${l}_$nf"]
+proc mos_cell {kind w l nf {suffix ""} {options {}}} {
+  set name ${kind}_[string map {. p} "${w}_${l}_$nf"]$suffix
   if {[info exists ::drawn($name)]} { return $name }
   load $name -silent
   box values 0 0 0 0
   sg13g2::sg13_hv_${kind}mos_draw [dict merge [sg13g2::sg13_hv_${kind}mos_defaults] \
     [list w $w l $l nf $nf guard 1 conn_gates 1 doports 0 viagate 0 \
-       gate_to_diffcont 0.25 gate_to_polycont 0.33]]
+       gate_to_diffcont 0.25 gate_to_polycont 0.33] $options]
   set ::drawn($name) 1
   load a1_ota -silent
   return $name
@@ -218,6 +214,7 @@ load a1_ota -silent
 box values 0 0 0 0
 
 set risers {}
+set row_y {}
 set channels {}
 set y_floor 0.0
 set east_edge 0.0
@@ -240,6 +237,7 @@ foreach row $rows {
     }
   }
   set y [expr {$y_floor + $below}]
+  lappend row_y $y
   set first_riser [llength $risers]
 
   set x 0.0
@@ -291,8 +289,8 @@ foreach row $rows {
     rect nwell 0 [expr {$y - $low}] [expr {$x - $group_gap}] [expr {$y + $low}]
   }
 
-  # Channel north of the row, one Metal3 track a net. SN and INN take the southern tracks
-  # and a rail lies between them and the rest; O1 and the reset clocks take the northern ones.
+  # Channel north of the row, one Metal3 track a net. INN takes the southern tracks and a
+  # rail lies between it and the rest; O1 takes the northern ones.
   set nets {}
   foreach entry [lrange $risers $first_riser end] {
     set net [lindex $entry 0]
@@ -301,10 +299,9 @@ foreach row $rows {
   set ranked {}
   foreach net $nets {
     set rank 2
-    if {$net in {SN INN}} { set rank 0 }
+    if {$net eq "INN"} { set rank 0 }
     if {$net in {VSS VDDA}} { set rank 1 }
     if {$net eq "O1"} { set rank 3 }
-    if {$net in {RES RES_B}} { set rank 4 }
     lappend ranked [list $rank [llength $ranked] $net]
   }
   set nets [lmap entry [lsort -integer -index 0 [lsort -integer -index 1 $ranked]] {lindex $entry 2}]
@@ -370,6 +367,126 @@ foreach channel $channels {
     }
   }
 }
+# SRES GROUP
+# Sres sits west of the spines: xdummy_n and xreset_n in the south, xdummy_p and xreset_p
+# in the north, one finger each and contacted on Metal1 only. SN leaves every unit west and
+# O1 east, each on a short Metal2 from the middle of its strip, so that nothing of SN runs
+# beside O1. The reset clocks cross between the rows on Metal3 and leave east.
+proc sres_unit {kind w l x y} {
+  set contact $::sres_contact
+  set p [expr {$l + 2 * $contact}]
+  set options [list viasrc 0 viadrn 0 diffcov 20 gate_to_diffcont $contact]
+  place [mos_cell $kind $w $l 1 _sres[string map {. p} $contact] $options] $x $y
+  foreach sx [list [expr {$x - $p / 2.0}] [expr {$x + $p / 2.0}]] {
+    square via1 $sx $y 0.2
+  }
+}
+
+# Gate stack on the pad nearest the other row, and a Metal2 stub to the clock's track.
+# NMOS stubs sit west of the gate and PMOS stubs east, so that the two never meet.
+proc sres_gate {kind w x y track} {
+  if {$kind eq "n"} {
+    set gy [expr {$y + $w / 2.0 + 0.335}]
+    set gx [expr {$x - 0.25}]
+  } else {
+    set gy [expr {$y - $w / 2.0 - 0.335}]
+    set gx [expr {$x + 0.25}]
+  }
+  rect m1 [expr {$gx - 0.23}] [expr {$gy - 0.105}] [expr {$gx + 0.23}] [expr {$gy + 0.105}]
+  square via1 $gx $gy 0.2
+  rect m2 [expr {$gx - 0.1}] [expr {min($gy, $track) - 0.15}] [expr {$gx + 0.1}] [expr {max($gy, $track) + 0.15}]
+  square via2 $gx $track 0.2
+  return $gx
+}
+
+# A Metal1 strip on the reset gate, tied to the ring on the side away from the gate stub,
+# stands between the SN and O1 contacts and takes most of their coupling.
+proc sres_shield {kind w x y} {
+  set half [expr {$w / 2.0}]
+  rect m1 [expr {$x - 0.1}] [expr {$y - $half + 0.1}] [expr {$x + 0.1}] [expr {$y + $half - 0.1}]
+  set side [expr {$kind eq "n" ? -1 : 1}]
+  set via_y [expr {$y + $side * ($half - 0.25)}]
+  set ring_y [expr {$y + $side * ($half + 0.7)}]
+  rect m1 [expr {$x - 0.15}] [expr {$via_y - 0.15}] [expr {$x + 0.15}] [expr {$via_y + 0.15}]
+  square via1 $x $via_y 0.2
+  set tap_y [expr {$ring_y + $side * 0.1}]
+  rect m1 [expr {$x - 0.15}] [expr {min($ring_y - 0.08 * $side, $tap_y + 0.17 * $side)}] \
+    [expr {$x + 0.15}] [expr {max($ring_y - 0.08 * $side, $tap_y + 0.17 * $side)}]
+  square via1 $x $tap_y 0.2
+  rect m2 [expr {$x - 0.1}] [expr {min($via_y, $tap_y) - 0.15}] [expr {$x + 0.1}] [expr {max($via_y, $tap_y) + 0.15}]
+}
+
+proc sres_rail {x y spine_x} {
+  square m1 $x $y 0.3
+  square via1 $x $y 0.2
+  rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+  square via2 $x $y 0.2
+  rect m3 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$spine_x + 0.15}] [expr {$y + 0.1}]
+  square via3 $spine_x $y 0.2
+}
+
+set sres_contact 0.6
+set o1_spine [dict get $spine O1]
+set pin_x [expr {$o1_spine - 0.8}]
+set o1_column [expr {$o1_spine - 1.8}]
+set reset_x [expr {$o1_column - 2.3}]
+set p_ring [expr {0.2 + $sres_contact + 0.51}]
+set dummy_x [expr {$reset_x - 2 * ($p_ring + 0.77) - 1.0}]
+set sn_column [expr {$dummy_x - 2.3}]
+set west_edge [expr {$sn_column - 0.5}]
+set south_y [lindex $row_y 4]
+set north_y [lindex $row_y 5]
+set res_b_track [expr {$south_y + 3.0}]
+set res_track [expr {$south_y + 3.5}]
+set gate_x {}
+
+# kind, l, y, then dummy width and gate, reset width and gate
+foreach {kind l y dummy_w dummy_gate reset_w reset_gate} [list \
+    n 0.45 $south_y 1 RES_B 2 RES \
+    p 0.4 $north_y 2.25 RES 4.5 RES_B] {
+  set p [expr {$l + 2 * $sres_contact}]
+  set ring [expr {$p / 2.0 + 0.51}]
+  sres_unit $kind $dummy_w $l $dummy_x $y
+  sres_unit $kind $reset_w $l $reset_x $y
+  sres_shield $kind $reset_w $reset_x $y
+
+  # dummy strips joined over its gate, SN west to the column and east to the reset source
+  rect m1 [expr {$dummy_x - $p / 2.0 - 0.15}] [expr {$y - 0.15}] [expr {$dummy_x + $p / 2.0 + 0.15}] [expr {$y + 0.15}]
+  rect m2 [expr {$sn_column - 0.1}] [expr {$y - 0.1}] [expr {$dummy_x - $p / 2.0 + 0.15}] [expr {$y + 0.1}]
+  rect m2 [expr {$dummy_x + $p / 2.0 - 0.15}] [expr {$y - 0.1}] [expr {$reset_x - $p / 2.0 + 0.15}] [expr {$y + 0.1}]
+  rect m2 [expr {$reset_x + $p / 2.0 - 0.15}] [expr {$y - 0.1}] [expr {$o1_column + 0.1}] [expr {$y + 0.1}]
+
+  # the two rings joined under the SN wire, and tied to their rail's spine
+  rect m1 [expr {$dummy_x + $ring - 0.08}] [expr {$y - 0.75}] [expr {$reset_x - $ring + 0.08}] [expr {$y - 0.45}]
+  set rail [expr {$kind eq "n" ? "VSS" : "VDDA"}]
+  set rail_y [expr {$kind eq "n" ? $y - 1.0 : $y + 1.0}]
+  sres_rail [expr {$reset_x + $ring}] $rail_y [dict get $spine $rail]
+  dict lappend spine_span $rail $rail_y
+
+  foreach x [list $dummy_x $reset_x] w [list $dummy_w $reset_w] gate [list $dummy_gate $reset_gate] {
+    set track [expr {$gate eq "RES" ? $res_track : $res_b_track}]
+    dict lappend gate_x $gate [sres_gate $kind $w $x $y $track]
+  }
+}
+set low [expr {2.25 / 2.0 + 1.47}]
+rect nwell [expr {$dummy_x - $p_ring - 0.77}] [expr {$north_y - $low}] [expr {$reset_x + $p_ring + 0.77}] [expr {$north_y + $low}]
+
+# SN and O1 columns; O1 joins its spine in the south row
+rect m2 [expr {$sn_column - 0.1}] [expr {$south_y - 0.1}] [expr {$sn_column + 0.1}] [expr {$north_y + 0.1}]
+pin SN m2 [expr {$sn_column - 0.1}] [expr {$south_y - 0.1}] [expr {$sn_column + 0.1}] [expr {$south_y + 0.1}]
+rect m2 [expr {$o1_column - 0.1}] [expr {$south_y - 0.25}] [expr {$o1_column + 0.1}] [expr {$north_y + 0.1}]
+square via2 $o1_column $south_y 0.2
+rect m3 [expr {$o1_column - 0.15}] [expr {$south_y - 0.1}] [expr {$o1_spine + 0.15}] [expr {$south_y + 0.1}]
+square via3 $o1_spine $south_y 0.2
+dict lappend spine_span O1 $south_y
+
+# clock tracks, labelled at their east ends
+foreach gate {RES RES_B} track [list $res_track $res_b_track] {
+  set x0 [expr {[tcl::mathfunc::min {*}[dict get $gate_x $gate]] - 0.15}]
+  rect m3 $x0 [expr {$track - 0.1}] [expr {$pin_x + 0.15}] [expr {$track + 0.1}]
+  pin $gate m3 [expr {$pin_x - 0.15}] [expr {$track - 0.1}] [expr {$pin_x + 0.15}] [expr {$track + 0.1}]
+}
+
 dict for {net ys} $spine_span {
   set sx [dict get $spine $net]
   set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
