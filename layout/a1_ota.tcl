@@ -289,7 +289,7 @@ foreach row $rows {
     rect nwell 0 [expr {$y - $low}] [expr {$x - $group_gap}] [expr {$y + $low}]
   }
 
-  # Channel north of the row, one Metal3 track a net. INN takes the southern tracks and a
+  # Channel north of the row, one Metal3 track a net. INN takes the southern track and a
   # rail lies between it and the rest; O1 takes the northern ones.
   set nets {}
   foreach entry [lrange $risers $first_riser end] {
@@ -369,9 +369,11 @@ foreach channel $channels {
 }
 # SRES GROUP
 # Sres sits west of the spines: xdummy_n and xreset_n in the south, xdummy_p and xreset_p
-# in the north, one finger each and contacted on Metal1 only. SN leaves every unit west and
-# O1 east, each on a short Metal2 from the middle of its strip, so that nothing of SN runs
-# beside O1. The reset clocks cross between the rows on Metal3 and leave east.
+# in the north, one finger each. Their contacts are on Metal1 only, over a fifth of the
+# width and 0.6 um from the gate, which keeps the SN and O1 contacts short and apart. SN
+# leaves every unit west and O1 east, each on a short Metal2 from the middle of its contact,
+# so that nothing of SN runs beside O1. The reset clocks cross between the rows on Metal3
+# and leave east.
 proc sres_unit {kind w l x y} {
   set contact $::sres_contact
   set p [expr {$l + 2 * $contact}]
@@ -425,7 +427,7 @@ proc sres_rail {x y spine_x} {
   square via3 $spine_x $y 0.2
 }
 
-set sres_contact 0.6
+set sres_contact 0.6                              ;# gate to contact, 0.25 elsewhere
 set o1_spine [dict get $spine O1]
 set pin_x [expr {$o1_spine - 0.8}]
 set o1_column [expr {$o1_spine - 1.8}]
@@ -456,7 +458,7 @@ foreach {kind l y dummy_w dummy_gate reset_w reset_gate} [list \
   rect m2 [expr {$dummy_x + $p / 2.0 - 0.15}] [expr {$y - 0.1}] [expr {$reset_x - $p / 2.0 + 0.15}] [expr {$y + 0.1}]
   rect m2 [expr {$reset_x + $p / 2.0 - 0.15}] [expr {$y - 0.1}] [expr {$o1_column + 0.1}] [expr {$y + 0.1}]
 
-  # the two rings joined under the SN wire, and tied to their rail's spine
+  # the two rings joined south of the SN wire, and tied to their rail's spine
   rect m1 [expr {$dummy_x + $ring - 0.08}] [expr {$y - 0.75}] [expr {$reset_x - $ring + 0.08}] [expr {$y - 0.45}]
   set rail [expr {$kind eq "n" ? "VSS" : "VDDA"}]
   set rail_y [expr {$kind eq "n" ? $y - 1.0 : $y + 1.0}]
@@ -471,7 +473,7 @@ foreach {kind l y dummy_w dummy_gate reset_w reset_gate} [list \
 set low [expr {2.25 / 2.0 + 1.47}]
 rect nwell [expr {$dummy_x - $p_ring - 0.77}] [expr {$north_y - $low}] [expr {$reset_x + $p_ring + 0.77}] [expr {$north_y + $low}]
 
-# SN and O1 columns; O1 joins its spine in the south row
+# SN and O1 columns, O1 joined to its spine in the south row
 rect m2 [expr {$sn_column - 0.1}] [expr {$south_y - 0.1}] [expr {$sn_column + 0.1}] [expr {$north_y + 0.1}]
 pin SN m2 [expr {$sn_column - 0.1}] [expr {$south_y - 0.1}] [expr {$sn_column + 0.1}] [expr {$south_y + 0.1}]
 rect m2 [expr {$o1_column - 0.1}] [expr {$south_y - 0.25}] [expr {$o1_column + 0.1}] [expr {$north_y + 0.1}]

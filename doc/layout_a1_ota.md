@@ -1,6 +1,6 @@
 # a1_ota layout
 
-a1_ota is drawn by layout/a1_ota.tcl, which calls the kit's Magic generators for sg13_hv_nmos, sg13_hv_pmos and cap_cmim and writes build/layout/a1_ota.gds (`make layout`). The cell is 82.6 um wide and 149.5 um tall (12 005 um² by LVS). The devices sit in seven rows, NMOS in the south half and PMOS in the north, with the three MIMs in a row of their own at the south edge. Every row has a channel of Metal3 tracks north of it, and the nets that reach more than one channel, or leave the cell, climb on Metal4 spines along the west side.
+a1_ota is drawn by layout/a1_ota.tcl, which calls the kit's Magic generators for sg13_hv_nmos, sg13_hv_pmos and cap_cmim and writes build/layout/a1_ota.gds (`make layout`). The cell is 84.1 um wide and 145.5 um tall (11 962 um² by LVS). The devices sit in seven rows, NMOS in the south half and PMOS in the north, with the three MIMs in a row of their own at the south edge. Every row has a channel of Metal3 tracks north of it, and the nets that reach more than one channel, or leave the cell, climb on Metal4 spines along the west side. The reset switch Sres is a group of its own west of the spines, so that SN never enters a channel.
 
 ![a1_ota](a1_ota.png)
 
@@ -14,8 +14,8 @@ North is up. Rows from south to north:
 | 2 | input pair, south half of the quad |
 | 3 | input pair, north half of the quad |
 | 4 | tail, xbias_n, NMOS cascodes, NMOS mirror |
-| 5 | Sres NMOS half and its dummy, cascode-bias NMOS, top level shifters and their sinks, boost tails, top and bottom boost pairs |
-| 6 | Sres PMOS half and its dummy, bias feeds, cascode-bias PMOS, bottom level shifters and their sources, boost loads |
+| 5 | cascode-bias NMOS, top level shifters and their sinks, boost tails, top and bottom boost pairs |
+| 6 | bias feeds, cascode-bias PMOS, bottom level shifters and their sources, boost loads |
 | 7 | PMOS cascodes, xbias_p |
 | 8 | fold sources |
 
@@ -44,7 +44,26 @@ The other pairs are interdigitated by unit in one shared ring, with a dummy unit
 
 The level-shifter sinks and sources, the boost tails and the cascode-bias branches are placed as pairs or single units without dummies. A dummy has its gate, source and drain on its ring's rail (VSS or VDDA), and LVS drops it as a shorted device.
 
-Sres is drawn as two single-finger devices, xreset_n (2 um) and xreset_p (4.5 um), each with its half-size dummy (xdummy_n, xdummy_p, which are circuit devices on SN) as its west neighbour. They sit at the west end of rows 5 and 6, next to the SN spine, and SN takes the southernmost track of both channels, with the rail track between it and the other nets. O1, RES and RES_B take the northern tracks, and their spines are the outermost in the west.
+## Sres group
+
+Any capacitance between SN and O1 lies across the feedback capacitor in every phase, so Sres is drawn to keep it as small as possible. The four devices (xreset_n, xreset_p and their half-size dummies xdummy_n and xdummy_p, which are circuit devices on SN) form a group west of the O1 spine, the outermost one, at the heights of rows 5 and 6:
+
+```
+          west                                     east
+north:    SN column | xdummy_p   xreset_p [shield] | O1 column   (n-tap ring, VDDA)
+                    |   RES        RES_B           |
+                    |   RES and RES_B tracks, Metal3 -------> RES, RES_B pins
+                    |   RES_B      RES             |
+south:    SN column | xdummy_n   xreset_n [shield] | O1 column --> O1 spine   (p-tap ring, VSS)
+```
+
+- Every device is one finger in its own ring, with the dummy as the west neighbour of its switch (5.16 um apart). The generator draws the source and drain contacts on Metal1 only (no Via1 strip) and over 20% of the width, and places them 0.6 um from the gate instead of 0.25 um.
+- SN leaves each unit west and O1 east, each on a 0.2 um Metal2 from a single Via1 at the middle of the contact. The dummy's two contacts are joined by Metal1 across its gate. SN climbs a Metal2 column 2.3 um west of the dummies and O1 a Metal2 column 2.3 um east of the switches, so the two never run side by side. O1 joins its spine on Metal3 in the south row.
+- A 0.2 um Metal1 strip lies on the gate of each switch between its SN and O1 contacts. It is tied to the ring (VSS in the south, VDDA in the north) through Via1 and Metal2 on the side away from the gate stub, and takes most of the contact-to-contact coupling.
+- The NMOS gates are contacted on their north pads and the PMOS gates on their south pads. Their Metal2 stubs meet two Metal3 clock tracks between the rows, which leave east over the O1 column and end in the RES and RES_B pins. No clock wire runs west of the dummies.
+- Each ring is tied to its rail spine on Metal3, and one NWell spans both PMOS units.
+
+The contacts 0.6 um from the gate give larger drain and source areas than the generator's default (about 8.9 um² on SN against 5.0 um²), which adds a few fF of junction capacitance to SN and O1 and does not change the schematic.
 
 ## Guard rings and wells
 
@@ -58,44 +77,60 @@ The MIMs are in the south row, away from the gate lines. The top plate (the firs
 
 | port | layer | place |
 | --- | --- | --- |
-| INN, SN, O1, VCM, RES, RES_B, IB, VDDA, VSS | Metal4 | foot of the net's spine, west of the rows |
+| INN, O1, VCM, IB, VDDA, VSS | Metal4 | foot of the net's spine, west of the rows |
+| SN | Metal2 | foot of the SN column, west edge of the Sres group |
+| RES, RES_B | Metal3 | east end of the clock tracks, 0.8 um west of the O1 spine |
 
-FOLD_MIRROR, FOLD_OUTPUT, MIRROR, BOOST_P and BOOST_N are labelled on Metal3 at the west end of their first track. The port pins sit inside the cell, at the spines, and not on its edge.
+FOLD_MIRROR, FOLD_OUTPUT, MIRROR, BOOST_P and BOOST_N are labelled on Metal3 at the west end of their first track. The port pins sit inside the cell and not on its edge.
 
 ## Extracted results
 
-These come from `signoff run signoff/a1_ota.toml` on the branch layout_a1, with Magic's capacitance-only extraction. The bench is benches/a1_open.sp, an .ac run of A1 alone at its reset operating point in the SAMPLE load of x = 15, y = 1, and takes about 4 s a corner.
+These come from `signoff run -j 2 signoff/a1_ota.toml` on the branch layout_a1, with Magic's capacitance-only extraction. The bench is benches/a1_open.sp, an .ac run of A1 alone at its reset operating point in the SAMPLE load of x = 15, y = 1, and takes about 4 s a corner.
 
 | check | result |
 | --- | --- |
 | DRC, the kit's KLayout deck | no violation |
-| LVS | match, 45 schematic devices (23 NMOS, 19 PMOS, 3 MIMs) after parallel units are merged and dummies dropped, 9 ports |
-| wiring capacitance | 978 fF |
-| a1_ota_gain (at least 84 dB) | 112.9 dB typical, 109.9 slow, 110.2 slow_cold, 112.3 fast |
-| a1_ota_gbw (at least 60 MHz, slow corners) | 46.5 MHz slow (missed), 61.7 MHz slow_cold |
+| LVS | match, 45 schematic devices (23 NMOS, 19 PMOS, 3 MIMs) after parallel units are merged and dummies dropped, 30 nets, 9 ports |
+| wiring capacitance | 900 fF |
+| a1_ota_gain (at least 84 dB) | 112.8 dB typical, 109.9 slow, 110.1 slow_cold, 112.3 fast |
+| a1_ota_gbw (at least 60 MHz, slow corners) | 46.7 MHz slow (missed), 62.2 MHz slow_cold, with 63.0 typical and 81.2 fast for reference |
 
-The schematic gives 48.4 MHz at slow in the same bench, so the layout costs about 4% and the miss is the design's: the load of about 2.4 pF on O1 with the cap corner at wcs needs more than the 0.8 mS that the pair gives at ss 125 C.
+The schematic gives 48.4 MHz at slow in the same bench, so the miss is the design's: the load of about 2.4 pF on O1 with the cap corner at wcs needs more than the 0.8 mS that the pair gives at ss 125 C.
 
 Extracted wiring capacitance on the nets that matter, to all other nets:
 
 | net | fF | largest shares |
 | --- | --- | --- |
-| SN | 14.7 | VDDA 4.0, VSS 3.9, RES 2.3, RES_B 2.2, O1 1.6 |
-| INN | 30.5 | VSS 17.7, TAIL 5.4, FOLD_OUTPUT 5.2, VCM 2.3 |
-| O1 | 84.0 | VDDA 16.6, BOOST_N 15.2, VSS 14.4, FOLD_OUTPUT 8.4 |
-| FOLD_OUTPUT | 128.0 | VDDA 32.0, FOLD_MIRROR 22.2, TAIL 21.8, IB 13.2 |
-| FOLD_MIRROR | 135.9 | VDDA 43.7, TAIL 25.8, FOLD_OUTPUT 22.2, IB 13.0 |
-| BOOST_P | 90.7 | TOP_DIODE 18.3, BOTTOM_DIODE 17.8, BOOST_N 17.7, VDDA 11.5 |
-| BOOST_N | 93.3 | BOOST_P 17.7, O1 15.2, VSS 12.4, SHIFT_SINK_OUTPUT 11.4 |
+| SN | 3.5 | VSS 1.8, VDDA 0.8, RES 0.44, RES_B 0.35, O1 0.041 |
+| INN | 30.4 | VSS 17.5, TAIL 5.4, FOLD_OUTPUT 5.2, VCM 2.3, O1 0.016 |
+| O1 | 64.1 | VDDA 15.5, VSS 14.5, BOOST_N 12.8, FOLD_OUTPUT 8.4 |
+| FOLD_OUTPUT | 124.6 | VDDA 31.9, TAIL 21.7, FOLD_MIRROR 20.4, IB 13.1 |
+| FOLD_MIRROR | 132.7 | VDDA 43.6, TAIL 25.7, FOLD_OUTPUT 20.4, IB 13.0 |
+| BOOST_P | 84.0 | BOOST_N 17.3, TOP_DIODE 15.7, BOTTOM_DIODE 15.2, VDDA 11.3 |
+| BOOST_N | 86.2 | BOOST_P 17.3, O1 12.8, VSS 12.2, SHIFT_SINK_OUTPUT 10.1 |
 
-The 1.6 fF from SN to O1 is a feedback capacitor in parallel with Cy. In the a1_ota bench (x = y = 1) it turns into a gain error of 0.22%, so a1_linear_positive and a1_linear_negative read -2.40 and +2.37 mV on the extracted cell against -0.02 and -0.006 mV on the schematic (limit 0.13 mV, which allows about 0.09 fF). Most of it lies between the source and drain strips and risers of the two Sres halves, which no drawing of Sres can remove.
+## SN to O1 coupling
+
+The capacitance between SN and O1 is a feedback capacitor in parallel with Cy. In albite's a1_ota bench (x = y = 1) each 0.1 fF gives about 0.15 mV on a1_linear_positive and a1_linear_negative (limit 0.13 mV). The first drawing, with Sres in the generic rows and its strips run to Metal3 straps, carried 1.58 fF and read -2.40 and +2.37 mV. The steps below were each measured with `signoff extract signoff/a1_ota.toml a1_ota` and `signoff sim signoff/albite.toml a1_ota --corner typical`.
+
+| drawing | SN-O1 fF | INN-O1 fF | linear positive mV | linear negative mV |
+| --- | --- | --- | --- | --- |
+| Sres in rows 5 and 6 | 1.578 | 0.016 | -2.40 | +2.37 |
+| own group west of the spines, Metal1 contacts over the full width | 0.373 | 0.016 | -0.603 | +0.579 |
+| contacts over 20% of the width | 0.111 | 0.016 | not run | not run |
+| contacts 0.6 um from the gate | 0.083 | 0.016 | -0.170 | +0.145 |
+| Metal1 shield on the switch gates (as drawn) | 0.041 | 0.016 | -0.107 | +0.082 |
+
+As drawn, both rows are met at typical, at slow (-0.105 and +0.074 mV) and at slow_cold (-0.119 and +0.074 mV). At fast, a1_linear_positive reads -0.137 mV and misses by 7 uV, against -0.036 mV on the schematic. The a1_reset_charge row reads -0.30 fC at typical, -0.27 at slow, -0.29 at slow_cold and -0.16 at fast (limit 0.5 fC). One run of the a1_ota bench takes about 70 s a corner.
+
+Of the 41 aF that remain, about 16 aF lie inside the two switches (each extracted alone with its shield), about 14 aF between SN and the group's own O1 wiring, and 11 aF between SN and the rest of O1, mostly the O1 spine about 5 um east of the SN contacts. Moving the group 2.2 um further west of the spine took 4 aF off in a trial extraction that was not kept.
 
 ## Planted fault
 
-tests/faults/a1_boost_wrong_node.patch moves the gate of xtop_output from SHIFT_FOLD_OUTPUT to SHIFT_FOLD_MIRROR in layout/a1_ota.tcl and in cells/a1_ota.spice, so LVS of the patched copy still matches. On a patched copy, `signoff sim signoff/albite.toml model_dnl --corner typical` read model_grid_error 48.25 LSB (A1 gain 62.3 dB in the model's block run), against 0.75 LSB on the unpatched worktree. The patched copy was taken one commit before Sres became single fingers, a change that the patch does not touch.
+tests/faults/a1_boost_wrong_node.patch moves the gate of xtop_output from SHIFT_FOLD_OUTPUT to SHIFT_FOLD_MIRROR in layout/a1_ota.tcl and in cells/a1_ota.spice, so LVS of the patched copy still matches. Its layout hunk was moved to the current line numbers. On a patched copy of this drawing, `signoff run signoff/a1_ota.toml --only lvs` passed, and the extracted netlist holds xtop_output on SHIFT_FOLD_MIRROR. An earlier patched copy read model_grid_error 48.25 LSB in `signoff sim signoff/albite.toml model_dnl --corner typical`, against 0.75 LSB unpatched. The model run was not repeated on this drawing.
 
 ## Not covered
 
 - Density and antenna rules were not run, nor resistance extraction or a LEF.
-- The rows were run at the four corners of signoff/a1_ota.limits.toml, with no mismatch samples.
+- The a1_open rows were run at the four corners of signoff/a1_ota.limits.toml and albite's a1_ota rows at the same four corners, all with no mismatch samples. The model's grid error was not run on this drawing.
 - No outer guard ring encloses the whole cell, only one ring per group.
