@@ -416,6 +416,9 @@ proc sres_shield {kind w x y} {
     [expr {$x + 0.15}] [expr {max($ring_y - 0.08 * $side, $tap_y + 0.17 * $side)}]
   square via1 $x $tap_y 0.2
   rect m2 [expr {$x - 0.1}] [expr {min($via_y, $tap_y) - 0.15}] [expr {$x + 0.1}] [expr {max($via_y, $tap_y) + 0.15}]
+  rect m2 [expr {$x - 0.1}] [expr {$y - $half + 0.1}] [expr {$x + 0.1}] [expr {$y + $half - 0.1}]
+  square via2 $x $via_y 0.2
+  rect m3 [expr {$x - 0.2}] [expr {$y - $half + 0.1}] [expr {$x + 0.2}] [expr {$y + $half - 0.1}]
 }
 
 proc sres_rail {x y spine_x} {
@@ -430,8 +433,9 @@ proc sres_rail {x y spine_x} {
 set sres_contact 0.6                              ;# gate to contact, 0.25 elsewhere
 set o1_spine [dict get $spine O1]
 set pin_x [expr {$o1_spine - 0.8}]
-set o1_column [expr {$o1_spine - 1.8}]
-set reset_x [expr {$o1_column - 2.3}]
+set shield_west [expr {$o1_spine - 1.3}]
+set shield_east [expr {$o1_spine - 0.4}]
+set reset_x [expr {$o1_spine - 4.1}]
 set p_ring [expr {0.2 + $sres_contact + 0.51}]
 set dummy_x [expr {$reset_x - 2 * ($p_ring + 0.77) - 1.0}]
 set sn_column [expr {$dummy_x - 2.3}]
@@ -456,7 +460,14 @@ foreach {kind l y dummy_w dummy_gate reset_w reset_gate} [list \
   rect m1 [expr {$dummy_x - $p / 2.0 - 0.15}] [expr {$y - 0.15}] [expr {$dummy_x + $p / 2.0 + 0.15}] [expr {$y + 0.15}]
   rect m2 [expr {$sn_column - 0.1}] [expr {$y - 0.1}] [expr {$dummy_x - $p / 2.0 + 0.15}] [expr {$y + 0.1}]
   rect m2 [expr {$dummy_x + $p / 2.0 - 0.15}] [expr {$y - 0.1}] [expr {$reset_x - $p / 2.0 + 0.15}] [expr {$y + 0.1}]
-  rect m2 [expr {$reset_x + $p / 2.0 - 0.15}] [expr {$y - 0.1}] [expr {$o1_column + 0.1}] [expr {$y + 0.1}]
+
+  # O1 climbs at the drain and runs east on Metal3 to its spine
+  set drain_x [expr {$reset_x + $p / 2.0}]
+  rect m2 [expr {$drain_x - 0.15}] [expr {$y - 0.25}] [expr {$drain_x + 0.15}] [expr {$y + 0.25}]
+  square via2 $drain_x $y 0.2
+  rect m3 [expr {$drain_x - 0.15}] [expr {$y - 0.1}] [expr {$o1_spine + 0.15}] [expr {$y + 0.1}]
+  square via3 $o1_spine $y 0.2
+  dict lappend spine_span O1 $y
 
   # the two rings joined south of the SN wire, and tied to their rail's spine
   rect m1 [expr {$dummy_x + $ring - 0.08}] [expr {$y - 0.75}] [expr {$reset_x - $ring + 0.08}] [expr {$y - 0.45}]
@@ -473,14 +484,21 @@ foreach {kind l y dummy_w dummy_gate reset_w reset_gate} [list \
 set low [expr {2.25 / 2.0 + 1.47}]
 rect nwell [expr {$dummy_x - $p_ring - 0.77}] [expr {$north_y - $low}] [expr {$reset_x + $p_ring + 0.77}] [expr {$north_y + $low}]
 
-# SN and O1 columns, O1 joined to its spine in the south row
+# SN column
 rect m2 [expr {$sn_column - 0.1}] [expr {$south_y - 0.1}] [expr {$sn_column + 0.1}] [expr {$north_y + 0.1}]
 pin SN m2 [expr {$sn_column - 0.1}] [expr {$south_y - 0.1}] [expr {$sn_column + 0.1}] [expr {$south_y + 0.1}]
-rect m2 [expr {$o1_column - 0.1}] [expr {$south_y - 0.25}] [expr {$o1_column + 0.1}] [expr {$north_y + 0.1}]
-square via2 $o1_column $south_y 0.2
-rect m3 [expr {$o1_column - 0.15}] [expr {$south_y - 0.1}] [expr {$o1_spine + 0.15}] [expr {$south_y + 0.1}]
-square via3 $o1_spine $south_y 0.2
-dict lappend spine_span O1 $south_y
+
+# A VSS shield on Metal4 and Metal5 between the group and the O1 spine, tied to the south
+# rail, cuts the spine's fringe to SN.
+set shield_x [expr {($shield_west + $shield_east) / 2.0}]
+set shield_south [expr {$south_y - 3.0}]
+set shield_north [expr {$north_y + 3.0}]
+rect m4 $shield_west $shield_south $shield_east $shield_north
+rect m5 $shield_west $shield_south $shield_east $shield_north
+square via3 $shield_x [expr {$south_y - 1.0}] 0.2
+foreach y [list [expr {$shield_south + 0.3}] [expr {$shield_north - 0.3}]] {
+  square via4 $shield_x $y 0.2
+}
 
 # clock tracks, labelled at their east ends
 foreach gate {RES RES_B} track [list $res_track $res_b_track] {
