@@ -7,9 +7,9 @@ snap internal
 # Dummies take their rail on every terminal, so LVS drops them.
 set rows {
   {mim {
-    {cap 16.3 16.3 {{xload O1 VSS}}}
     {cap 8 8 {{xtop_cap BOOST_P VDDA}}}
     {cap 8 8 {{xbottom_cap BOOST_N VSS}}}
+    {cap 16.3 16.3 {{xload O1 VSS}}}
   }}
   {n {
     {n 12.5 0.5 {{dummy 2} {xinput_a 6 FOLD_OUTPUT INN TAIL} {xinput_ref_a 6 FOLD_MIRROR VCM TAIL} {dummy 2}}}
@@ -290,7 +290,9 @@ foreach row $rows {
   }
 
   # Channel north of the row, one Metal3 track a net. INN takes the southern track and a
-  # rail lies between it and the rest; O1 takes the northern ones.
+  # rail lies between it and the rest; O1 takes the northern ones. North of the MIMs the
+  # order is turned round, so that O1 is furthest from the input pair's gate bars and the
+  # rails are nearest.
   set nets {}
   foreach entry [lrange $risers $first_riser end] {
     set net [lindex $entry 0]
@@ -302,6 +304,7 @@ foreach row $rows {
     if {$net eq "INN"} { set rank 0 }
     if {$net in {VSS VDDA}} { set rank 1 }
     if {$net eq "O1"} { set rank 3 }
+    if {$row_kind eq "mim"} { set rank [expr {3 - $rank}] }
     lappend ranked [list $rank [llength $ranked] $net]
   }
   set nets [lmap entry [lsort -integer -index 0 [lsort -integer -index 1 $ranked]] {lindex $entry 2}]
