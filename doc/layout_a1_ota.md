@@ -10,7 +10,7 @@ North is up. Rows from south to north:
 
 | row | contents |
 | --- | --- |
-| 1 | xload (O1), xtop_cap (BOOST_P), xbottom_cap (BOOST_N) |
+| 1 | xtop_cap (BOOST_P), xbottom_cap (BOOST_N), xload (O1) |
 | 2 | input pair, south half of the quad |
 | 3 | input pair, north half of the quad |
 | 4 | tail, xbias_n, NMOS cascodes, NMOS mirror |
@@ -50,16 +50,18 @@ Any capacitance between SN and O1 lies across the feedback capacitor in every ph
 
 ```
           west                                     east
-north:    SN column | xdummy_p   xreset_p [shield] | O1 column   (n-tap ring, VDDA)
-                    |   RES        RES_B           |
-                    |   RES and RES_B tracks, Metal3 -------> RES, RES_B pins
-                    |   RES_B      RES             |
-south:    SN column | xdummy_n   xreset_n [shield] | O1 column --> O1 spine   (p-tap ring, VSS)
+north:    SN column | xdummy_p   xreset_p [shield] O1 ----|VSS shield|--> O1 spine   (n-tap ring, VDDA)
+                    |   RES        RES_B                  |          |
+                    |   RES and RES_B tracks, Metal3 ----------------> RES, RES_B pins
+                    |   RES_B      RES                    |          |
+south:    SN column | xdummy_n   xreset_n [shield] O1 ----|VSS shield|--> O1 spine   (p-tap ring, VSS)
 ```
 
 - Every device is one finger in its own ring, with the dummy as the west neighbour of its switch (5.16 um apart). The generator draws the source and drain contacts on Metal1 only (no Via1 strip) and over 20% of the width, and places them 0.6 um from the gate instead of 0.25 um.
-- SN leaves each unit west and O1 east, each on a 0.2 um Metal2 from a single Via1 at the middle of the contact. The dummy's two contacts are joined by Metal1 across its gate. SN climbs a Metal2 column 2.3 um west of the dummies and O1 a Metal2 column 2.3 um east of the switches, so the two never run side by side. O1 joins its spine on Metal3 in the south row.
-- A 0.2 um Metal1 strip lies on the gate of each switch between its SN and O1 contacts. It is tied to the ring (VSS in the south, VDDA in the north) through Via1 and Metal2 on the side away from the gate stub, and takes most of the contact-to-contact coupling.
+- SN leaves each unit west on a 0.2 um Metal2 from a single Via1 at the middle of the contact, and climbs a Metal2 column 2.3 um west of the dummies. The dummy's two contacts are joined by Metal1 across its gate.
+- O1 climbs at the middle of each switch's drain contact (Via1, a small Metal2 pad, Via2) and runs straight east on Metal3 to its spine, once in each row. There is no O1 column, so no O1 wire runs north or south inside the group.
+- A shield lies on the gate of each switch between its SN and O1 contacts: a 0.2 um strip on Metal1 and Metal2 and a 0.4 um strip on Metal3, joined by Via1 and Via2. It is tied to the ring (VSS in the south, VDDA in the north) on the side away from the gate stub.
+- A VSS shield 0.9 um wide on Metal4 and Metal5 stands between the group and the O1 spine, 0.4 um west of the spine, from 3 um south of the south row to 3 um north of the north row. It is tied to the south row's VSS rail by a Via3, and its two metals are joined by Via4 at both ends. The O1 and clock wires cross under it on Metal3.
 - The NMOS gates are contacted on their north pads and the PMOS gates on their south pads. Their Metal2 stubs meet two Metal3 clock tracks between the rows, which leave east over the O1 column and end in the RES and RES_B pins. No clock wire runs west of the dummies.
 - Each ring is tied to its rail spine on Metal3, and one NWell spans both PMOS units.
 
@@ -71,7 +73,7 @@ Every NMOS group has its p-tap ring on VSS, and every PMOS group its n-tap ring 
 
 ## MIMs
 
-The MIMs are in the south row, away from the gate lines. The top plate (the first terminal: O1, BOOST_P, BOOST_N) leaves east on TopMetal1 and drops to Metal4 clear of the bottom plate. The bottom plate (VSS, VDDA, VSS) drops to Metal4 in its margin at the west. No wire runs over the plates.
+The MIMs are in the south row, away from the gate lines. xload is the easternmost, so that its top plate (O1) is not under the input pair. Under the quad it coupled about 16 aF to each of INN and VCM through the gate bars of row 2, and the boost MIMs now take that place. The channel north of the MIMs takes its tracks in the reverse order of the other channels, with O1 on the southern track and the rails next to row 2. The top plate (the first terminal: O1, BOOST_P, BOOST_N) leaves east on TopMetal1 and drops to Metal4 clear of the bottom plate. The bottom plate (VSS, VDDA, VSS) drops to Metal4 in its margin at the west. No wire runs over the plates.
 
 ## Ports
 
@@ -91,9 +93,9 @@ These come from `signoff run -j 2 signoff/a1_ota.toml` on the branch layout_a1, 
 | --- | --- |
 | DRC, the kit's KLayout deck | no violation |
 | LVS | match, 45 schematic devices (23 NMOS, 19 PMOS, 3 MIMs) after parallel units are merged and dummies dropped, 30 nets, 9 ports |
-| wiring capacitance | 900 fF |
+| wiring capacitance | 895 fF |
 | a1_ota_gain (at least 84 dB) | 112.8 dB typical, 109.9 slow, 110.1 slow_cold, 112.3 fast |
-| a1_ota_gbw (at least 60 MHz, slow corners) | 46.7 MHz slow (missed), 62.2 MHz slow_cold, with 63.0 typical and 81.2 fast for reference |
+| a1_ota_gbw (at least 60 MHz, slow corners) | 46.7 MHz slow (missed), 62.0 MHz slow_cold, with 62.9 typical and 81.0 fast for reference |
 
 The schematic gives 48.4 MHz at slow in the same bench, so the miss is the design's: the load of about 2.4 pF on O1 with the cap corner at wcs needs more than the 0.8 mS that the pair gives at ss 125 C.
 
@@ -101,9 +103,9 @@ Extracted wiring capacitance on the nets that matter, to all other nets:
 
 | net | fF | largest shares |
 | --- | --- | --- |
-| SN | 3.5 | VSS 1.8, VDDA 0.8, RES 0.44, RES_B 0.35, O1 0.041 |
-| INN | 30.4 | VSS 17.5, TAIL 5.4, FOLD_OUTPUT 5.2, VCM 2.3, O1 0.016 |
-| O1 | 64.1 | VDDA 15.5, VSS 14.5, BOOST_N 12.8, FOLD_OUTPUT 8.4 |
+| SN | 3.6 | VSS 1.9, VDDA 0.9, RES 0.44, RES_B 0.35, O1 none |
+| INN | 30.4 | VSS 17.5, TAIL 5.4, FOLD_OUTPUT 5.2, VCM 2.3, BOOST_P 0.009, O1 none |
+| O1 | 67.8 | VSS 19.9, VDDA 15.5, BOOST_N 9.8, FOLD_OUTPUT 8.2, BOOST_P 5.8 |
 | FOLD_OUTPUT | 124.6 | VDDA 31.9, TAIL 21.7, FOLD_MIRROR 20.4, IB 13.1 |
 | FOLD_MIRROR | 132.7 | VDDA 43.6, TAIL 25.7, FOLD_OUTPUT 20.4, IB 13.0 |
 | BOOST_P | 84.0 | BOOST_N 17.3, TOP_DIODE 15.7, BOTTOM_DIODE 15.2, VDDA 11.3 |
@@ -119,11 +121,21 @@ The capacitance between SN and O1 is a feedback capacitor in parallel with Cy. I
 | own group west of the spines, Metal1 contacts over the full width | 0.373 | 0.016 | -0.603 | +0.579 |
 | contacts over 20% of the width | 0.111 | 0.016 | not run | not run |
 | contacts 0.6 um from the gate | 0.083 | 0.016 | -0.170 | +0.145 |
-| Metal1 shield on the switch gates (as drawn) | 0.041 | 0.016 | -0.107 | +0.082 |
+| Metal1 shield on the switch gates | 0.041 | 0.016 | -0.107 | +0.082 |
+| O1 on Metal3 from each drain, gate shields up to Metal3, VSS shield on Metal4 and Metal5 before the O1 spine | none | 0.016 | -0.046 | +0.022 |
+| load MIM east of the input pair, O1 on the southern track north of the MIMs (as drawn) | none | none | -0.022 | -0.003 |
 
-As drawn, both rows are met at typical, at slow (-0.105 and +0.074 mV) and at slow_cold (-0.119 and +0.074 mV). At fast, a1_linear_positive reads -0.137 mV and misses by 7 uV, against -0.036 mV on the schematic. The a1_reset_charge row reads -0.30 fC at typical, -0.27 at slow, -0.29 at slow_cold and -0.16 at fast (limit 0.5 fC). One run of the a1_ota bench takes about 70 s a corner.
+The last two drawings were also run at fast, where the schematic reads -0.036 mV on a1_linear_positive:
 
-Of the 41 aF that remain, about 16 aF lie inside the two switches (each extracted alone with its shield), about 14 aF between SN and the group's own O1 wiring, and 11 aF between SN and the rest of O1, mostly the O1 spine about 5 um east of the SN contacts. Moving the group 2.2 um further west of the spine took 4 aF off in a trial extraction that was not kept.
+| drawing | linear positive mV | linear negative mV |
+| --- | --- | --- |
+| Metal1 shield on the switch gates | -0.137 | not recorded |
+| shields on Metal3 to Metal5 | -0.070 | +0.037 |
+| load MIM moved (as drawn) | -0.043 | +0.009 |
+
+As drawn, Magic's extraction finds no capacitance between SN and O1 or between INN and O1 (it writes every coupling down to 1 aF). Both rows are met at typical and at fast, and the fast row is now within 7 uV of the schematic. The a1_reset_charge row reads -0.31 fC at typical and -0.18 fC at fast (limit 0.5 fC). One run of the a1_ota bench at two corners takes about 80 s with `-j 2`. The slow corners were not rerun on this drawing.
+
+The 16 aF that used to lie inside the two switches was coupling between the SN and O1 Metal2 pads and the O1 column, and the Metal2 and Metal3 shield on each gate takes it all. The coupling through the gate overlaps and the junctions is in the device model and is the same as in the schematic. In the bench, INN and SN are the same node, so INN to O1 is a feedback capacitance too. It came from the O1 plate of xload, which lay under the gate bars of the input pair, with VCM to O1 as its mirror image.
 
 ## Planted fault
 
@@ -132,5 +144,5 @@ tests/faults/a1_boost_wrong_node.patch moves the gate of xtop_output from SHIFT_
 ## Not covered
 
 - Density and antenna rules were not run, nor resistance extraction or a LEF.
-- The a1_open rows were run at the four corners of signoff/a1_ota.limits.toml and albite's a1_ota rows at the same four corners, all with no mismatch samples. The model's grid error was not run on this drawing.
+- The a1_open rows were run at the four corners of signoff/a1_ota.limits.toml, and albite's a1_ota rows only at typical and fast on this drawing (slow and slow_cold were last run on the drawing with the Metal1 shield). No mismatch samples were run. The model's grid error was not run on this drawing.
 - No outer guard ring encloses the whole cell, only one ring per group.
