@@ -62,7 +62,7 @@ south:    SN column | xdummy_n   xreset_n [shield] O1 ----|VSS shield|--> O1 spi
 - O1 climbs at the middle of each switch's drain contact (Via1, a small Metal2 pad, Via2) and runs straight east on Metal3 to its spine, once in each row. There is no O1 column, so no O1 wire runs north or south inside the group.
 - A shield lies on the gate of each switch between its SN and O1 contacts: a 0.2 um strip on Metal1 and Metal2 and a 0.4 um strip on Metal3, joined by Via1 and Via2. It is tied to the ring (VSS in the south, VDDA in the north) on the side away from the gate stub.
 - A VSS shield 0.9 um wide on Metal4 and Metal5 stands between the group and the O1 spine, 0.4 um west of the spine, from 3 um south of the south row to 3 um north of the north row. It is tied to the south row's VSS rail by a Via3, and its two metals are joined by Via4 at both ends. The O1 and clock wires cross under it on Metal3.
-- The NMOS gates are contacted on their north pads and the PMOS gates on their south pads. Their Metal2 stubs meet two Metal3 clock tracks between the rows, which leave east over the O1 column and end in the RES and RES_B pins. No clock wire runs west of the dummies.
+- The NMOS gates are contacted on their north pads and the PMOS gates on their south pads. Their Metal2 stubs meet two Metal3 clock tracks between the rows, which leave east under the VSS shield and end in the RES and RES_B pins. No clock wire runs west of the dummies.
 - Each ring is tied to its rail spine on Metal3, and one NWell spans both PMOS units.
 
 The contacts 0.6 um from the gate give larger drain and source areas than the generator's default (about 8.9 um² on SN against 5.0 um²), which adds a few fF of junction capacitance to SN and O1 and does not change the schematic.
