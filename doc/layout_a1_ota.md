@@ -135,7 +135,7 @@ The last two drawings were also run at fast, where the schematic reads -0.036 mV
 
 As drawn, Magic's extraction finds no capacitance between SN and O1 or between INN and O1 (it writes every coupling down to 1 aF). Both rows are met at typical and at fast, and the fast row is now within 7 uV of the schematic. The a1_reset_charge row reads -0.31 fC at typical and -0.18 fC at fast (limit 0.5 fC). One run of the a1_ota bench at two corners takes about 80 s with `-j 2`. The slow corners were not rerun on this drawing.
 
-The 16 aF that used to lie inside the two switches was coupling between the SN and O1 Metal2 pads and the O1 column, and the Metal2 and Metal3 shield on each gate takes it all. The coupling through the gate overlaps and the junctions is in the device model and is the same as in the schematic. In the bench, INN and SN are the same node, so INN to O1 is a feedback capacitance too. It came from the O1 plate of xload, which lay under the gate bars of the input pair, with VCM to O1 as its mirror image.
+The 41 aF went in one step, with the shields on the gates, the Metal3 exit of O1 and the VSS shield drawn together, so the share of each was not measured. The group was not moved further west. The coupling through the gate overlaps and the junctions is in the device model and is the same as in the schematic. In the bench, INN and SN are the same node, so INN to O1 is a feedback capacitance too. It came from the O1 plate of xload, which lay under the gate bars of the input pair, with VCM to O1 as its mirror image.
 
 ## Planted fault
 
