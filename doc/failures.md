@@ -406,3 +406,24 @@ went in.
   since INN and INP carry unequal wiring, so the slip in that direction lands near zero.
 - Fix: the planted slip draws Sb's PMOS at twice Sf's width, which reads -0.910 mV. The
   design is unchanged.
+
+## A1's drawn reset gate coupled SN to O1
+
+- Seen: with Sres in the generic device rows, the extracted a1_ota carried 1.58 fF from SN
+  to O1 (2.0 fF in the very first drawing). That lies in parallel with the feedback
+  capacitor in every phase, a 0.23% gain error at y = 1. albite's a1_ota bench read
+  -2.40 and +2.37 mV on a1_linear_positive and a1_linear_negative (+-0.13 mV, schematic
+  -0.02 and -0.006 mV), and the model's grid error rose from 0.50 to 0.75 LSB.
+- Cause: every source and drain strip of the generic rows is stacked to Metal2 and runs to
+  Metal3 straps, so SN's and O1's strips ran side by side over the whole width of both
+  switches. The project's budget allows 270 aF from SN to every switching net together.
+- Attempts, each extracted and run at typical (SN-O1 fF, linear_pos and linear_neg mV):
+  Sres as a group of its own west of the spines, Metal1 contacts, SN leaving west and O1
+  east (0.373, -0.603, +0.579); contacts over a fifth of the width (0.111, not simulated);
+  contacts 0.6 um from the gate (0.083, -0.170, +0.145); a Metal1 shield on each switch
+  gate (0.041, -0.107, +0.082, but -0.137 mV at fast); O1 leaving each drain on Metal3, the
+  gate shields stacked to Metal3, and a VSS shield on Metal4 and Metal5 beside the O1
+  spine (none extracted, -0.070 mV at fast); xload moved away from the input pair's gate
+  bars, which had carried 16 aF from INN to O1 (none extracted).
+- Fix: the last drawing. The rows read -0.022 and -0.003 mV at typical and -0.043 and
+  +0.009 mV at fast, against the schematic's -0.036 mV at fast.
