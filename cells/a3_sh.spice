@@ -56,13 +56,4 @@ xnegative_p1_p island HNEG_B p1 VDDA sg13_hv_pmos w=0.5u l=0.4u ng=1
 xnegative_p2_n AOUT HNEG p2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xnegative_p2_p AOUT HNEG_B p2 VDDA sg13_hv_pmos w=1.6u l=0.4u ng=1
 
-* wire load estimate, removed when drawn
-cwire_p1 p1 VSS 2f
-cwire_p2 p2 VSS 30f                                                   ; bottom plate to substrate included
-cwire_island island VSS 5f
-cwire_inn inn VSS 5f
-cwire_inp inp VSS 5f
-cwire_first first VSS 5f
-cwire_aout AOUT VSS 20f
-cwire_tail tail VSS 10f
 .ends
