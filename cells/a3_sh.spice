@@ -37,6 +37,7 @@ xgate_island_p VCM STORE_B island VDDA sg13_hv_pmos w=1.6u l=0.4u ng=1
 * charge acts as another 0.5 fF or so, so Ch is 5.5 pF for about 0.08%. A larger Ch would
 * no longer settle through SP1 within the half clock at ss 125 C.
 xhold p1 p2 cap_cmim w=60.5u l=60.5u                                  ; 5.5 pF, top plate on P1
+xbalance island p2 cap_cmim w=2.8u l=2.8u                             ; 12 fF, returns Cp1's charge in the inverter connection
 
 * SAMPLE GATES
 xsample_p1_n O1 SP1 p1 VSS sg13_hv_nmos w=1u l=0.45u ng=1             ; 8 kohm at 2.5 V, ss 125 C

@@ -137,14 +137,22 @@ set switches {
     {{1 D D D} {1.6 D D D}}
 }
 
-# Track order of each channel, north first; nets not named follow. P1 takes the last track
-# of the bottom channel, next to Ch, so its drop from Ch crosses no other track.
+# Track order of each channel, north first. In the hold only AOUT, P2 and O1 carry the
+# signal, so INN and INP lie between quiet tracks (VCM, the island, supplies) and away from
+# the gate lines, whose edges would put charge on one input only,
+# and P1 lies next to P2 and AOUT. P1 takes the first track under the PMOS switches and
+# the last of the bottom channel, next to Ch, so its stubs are short and its drop from Ch
+# crosses no other track.
 set channel_order {
-    {VDDA IB AOUT tail source_n source_p mirror first inn inp}
-    {VSS tail mirror first AOUT source_n source_p inn inp}
-    {VDDA SP1_B HPOS_B HNEG_B SP2_B STORE_B O1 AOUT island VCM inn inp p2 p1}
-    {VSS SP1 HPOS HNEG SP2 STORE O1 AOUT first miller null_mid inn inp island VCM p2 p1}
+    {AOUT tail source_n source_p mirror first VDDA inn IB inp}
+    {AOUT first mirror tail source_n source_p inn VSS inp}
+    {p1 p2 AOUT O1 SP1_B HPOS_B HNEG_B SP2_B STORE_B VDDA inn island inp VCM}
+    {SP1 HPOS HNEG SP2 STORE VCM inn island inp VSS first miller null_mid O1 AOUT p2 p1}
 }
+
+# Nets that join channels at the west, nearest first. INN and INP each have a quiet
+# neighbour, because a long riser beside P2 put 4.6 fF between P2 and INP.
+set west_risers {tail source_n source_p mirror AOUT first VDDA inn VSS inp}
 
 set west 0.0
 set pitch 0.8                ;# channel track pitch
@@ -159,6 +167,14 @@ foreach column $switches {
     mos_cell n [lindex $column 0 0] 0.45 1
     mos_cell p [lindex $column 1 0] 0.4 1
 }
+
+# Ch's P1 carries its stray's sampled charge onto the island in the inverter connection
+# only. The balance MIM from P2 to the island returns an equal charge there, and in the
+# follower connection it is shorted.
+set balance [dict create side 2.8]
+load cap_balance -silent
+box values 0 0 0 0
+sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w [dict get $balance side] l [dict get $balance side] doports 0]]
 
 foreach side {60.5 25.8} {
     load cap_[string map {. p} $side] -silent
@@ -312,22 +328,40 @@ set row_bottom [expr {$last_top - [llength [lindex $channel_order 3]] * $pitch -
 # every terminal rising into the last channel. Ch's bottom plate P2 rises on Metal5 under
 # P2's gates. P1 leaves its top plate by TopVia2 and a short TopMetal2 strip, comes down to
 # Metal5 beside the plate and rises under P1's gates onto the channel's last track.
+#
+# Ch's bottom plate reaches 7.4 um further on Metal5, past the 8 um fringe halo of the
+# extraction from P1's TopMetal1 edges, so that P1's fringe ends on P2 and not on the
+# substrate (8.6 fF of Cp1 with the generator's 0.6 um margin).
 set mims {
-    {hold 60.5 p1 1 p2 5}
-    {store_inn 25.8 inn -1 island -1}
-    {store_inp 25.8 inp -1 VCM -1}
-    {miller 25.8 first -1 miller -1}
+    {hold 60.5 7.4 p1 1 p2 5}
+    {store_inn 25.8 0 inn -1 island -1}
+    {store_inp 25.8 0 inp -1 VCM -1}
+    {miller 25.8 0 first -1 miller -1}
 }
 set plates {}
 set mim_top [expr {$row_bottom - 4.0}]
 set x [expr {$west + 1.5}]
 foreach mim $mims {
-    lassign $mim name side top_net top_column bottom_net bottom_column
+    lassign $mim name side margin top_net top_column bottom_net bottom_column
     set cell cap_[string map {. p} $side]
-    set half [expr {$side / 2.0 + 0.6}]
+    set half [expr {$side / 2.0 + 0.6 + $margin}]
     set cx [expr {$x + $half}]
     set cy [expr {$mim_top - $half}]
     place $cell $cx $cy
+    if {$margin > 0} {
+        rect m5 [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
+
+        # Balance MIM in the margin, bottom plate on P2 through the margin itself, top plate
+        # on the island.
+        set bx [expr {$cx + 20.0}]
+        set by [expr {$mim_top - $margin / 2.0}]
+        place cap_balance $bx $by
+        set bside [dict get $balance side]
+        square via6 $bx $by 1.9
+        rect m7 [expr {$bx - 1.0}] [expr {$by - 1.0}] [expr {$bx + 1.0}] [expr {$mim_top + 3.2}]
+        foreach {layer size} {m6 2.0 via6 1.9 via5 0.62 m5 0.82} { square $layer $bx [expr {$mim_top + 2.2}] $size }
+        add_tap 3 island $bx [expr {$mim_top + 2.2}] plate
+    }
     set top_x [expr {$top_column < 0 ? $cx - 6.0 : ([lindex $column_x $top_column] + [lindex $column_x [expr {$top_column + 1}]]) / 2.0}]
     set bottom_x [expr {$bottom_column < 0 ? $cx + 6.0 : [lindex $column_x $bottom_column]}]
     set plate_y [expr {$cy + $side / 2.0 - 1.4}]
@@ -339,6 +373,8 @@ foreach mim $mims {
     square via5 $top_x $stack_y 0.62
     square m5 $top_x $stack_y 0.82
     add_tap 3 $top_net $top_x $stack_y plate
+    if {$top_net eq "p1"} { set p1_x $top_x }
+    if {$bottom_net eq "p2"} { set p2_x $bottom_x }
     add_tap 3 $bottom_net $bottom_x [expr {$mim_top - 0.5}] plate
     set x [expr {$cx + $half + 3.0}]
 }
@@ -373,15 +409,17 @@ set channels_of {}
 foreach channel {0 1 2 3} {
     dict for {net y} [lindex $track_y $channel] { dict lappend channels_of $net $channel }
 }
-set risers {}
+# The switch nets join their two channels across the NMOS switch row, at their own taps.
+set risers [dict create p1 $p1_x p2 $p2_x O1 [expr {[lindex $column_x 1] + 1.275}] \
+    island [expr {[lindex $column_x 3] + 1.275}] VCM [expr {[lindex $column_x 10] + 1.275}]]
 set riser_x [expr {$west - 1.0}]
-dict for {net channels} $channels_of {
-    if {[llength $channels] > 1} {
-        dict set risers $net $riser_x
-        set riser_x [expr {$riser_x - $pitch}]
-    }
+foreach net $west_risers {
+    dict set risers $net $riser_x
+    set riser_x [expr {$riser_x - 1.0}]
 }
-set west_edge [expr {$riser_x + $pitch - 0.5}]
+dict for {net channels} $channels_of {
+    if {[llength $channels] > 1 && ![dict exists $risers $net]} { error "no riser for $net" }
+}
 
 set label_at {}
 foreach channel {0 1 2 3} {
