@@ -447,12 +447,19 @@ foreach channel {0 1 2 3} {
         dict lappend reach $net $x
     }
     dict for {net xs} $reach {
-        set y [dict get $tracks $net]
         if {[dict exists $risers $net]} {
-            set rx [dict get $risers $net]
-            lappend xs $rx
-            square via3 $rx $y 0.2
+            dict lappend reach $net [dict get $risers $net]
+            square via3 [dict get $risers $net] [dict get $tracks $net] 0.2
         }
+    }
+    set every [concat {*}[dict values $reach]]
+    set channel_west [tcl::mathfunc::min {*}$every]
+    set channel_east [tcl::mathfunc::max {*}$every]
+    dict for {net xs} $reach {
+        set y [dict get $tracks $net]
+        # Supplies and VCM run the whole channel, so that the inputs' tracks see a quiet
+        # neighbour everywhere and not a gate line two tracks away.
+        if {$net in {VCM VSS VDDA}} { lappend xs $channel_west $channel_east }
         set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
         set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
         rect m3 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
