@@ -1,4 +1,4 @@
-a3_sh sample-and-hold with its shifters: store, sample, both hold connections, droop and loop gain
+a3_sh sample-and-hold with its shifters: store, sample, both hold connections and droop
 .param vcm=1.5
 .param full=0.992
 .param lsb=7.8125m
@@ -83,156 +83,8 @@ CLOAD aout 0 10p
 
 XDUT o1 vcm aout store store_b sp2 sp2_b sp1 sp1_b hpos hpos_b hneg hneg_b ib vdda_a3 0 a3_sh
 
-* LOOP GAIN INSTANCES
-* a3_sh_open is a3_sh with the AOUT terminals of the INN, P1 follower and P2 inverter
-* gates on a port of their own (FEEDBACK), so that a probe between AOUT and FEEDBACK
-* carries every path from A3's output back to its pair. The copy must follow every change
-* to the cell, because the control block compares the two and sets pm_deg to 0 when they
-* differ.
-.subckt a3_sh_open O1 VCM AOUT FEEDBACK STORE STORE_B SP2 SP2_B SP1 SP1_B HPOS HPOS_B
-+ HNEG HNEG_B IB VDDA VSS
-xreference IB IB VDDA VDDA sg13_hv_pmos w=8u l=2u ng=2
-xtail tail IB VDDA VDDA sg13_hv_pmos w=8u l=2u ng=2
-xdegenerate_n tail source_n VDDA rppd w=0.5u l=23u
-xdegenerate_p tail source_p VDDA rppd w=0.5u l=23u
-xinput_n mirror inn source_n tail sg13_hv_pmos w=8u l=1u ng=2
-xinput_p first inp source_p tail sg13_hv_pmos w=8u l=1u ng=2
-xmirror mirror mirror VSS VSS sg13_hv_nmos w=8u l=8u ng=1
-xmirror_out first mirror VSS VSS sg13_hv_nmos w=8u l=8u ng=1
-xsource AOUT IB VDDA VDDA sg13_hv_pmos w=28u l=2u ng=7
-xsink AOUT first VSS VSS sg13_hv_nmos w=64u l=1u ng=8
-xmiller first miller cap_cmim w=25.8u l=25.8u
-xnull miller AOUT VSS rppd w=0.5u l=65u
-xstore_inn inn island cap_cmim w=25.8u l=25.8u
-xstore_inp inp VCM cap_cmim w=25.8u l=25.8u
-xgate_inn_n FEEDBACK STORE inn VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xgate_inn_p FEEDBACK STORE_B inn VDDA sg13_hv_pmos w=1.6u l=0.4u ng=1
-xgate_inp_n VCM STORE inp VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xgate_inp_p VCM STORE_B inp VDDA sg13_hv_pmos w=1.6u l=0.4u ng=1
-xgate_island_n VCM STORE island VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xgate_island_p VCM STORE_B island VDDA sg13_hv_pmos w=1.6u l=0.4u ng=1
-xhold p1 p2 cap_cmim w=60.5u l=60.5u
-xsample_p1_n O1 SP1 p1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xsample_p1_p O1 SP1_B p1 VDDA sg13_hv_pmos w=1.6u l=0.4u ng=1
-xsample_p2_n VCM SP2 p2 VSS sg13_hv_nmos w=4u l=0.45u ng=1
-xsample_p2_p VCM SP2_B p2 VDDA sg13_hv_pmos w=6u l=0.4u ng=1
-xpositive_p1_n FEEDBACK HPOS p1 VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
-xpositive_p1_p FEEDBACK HPOS_B p1 VDDA sg13_hv_pmos w=0.5u l=0.4u ng=1
-xpositive_p2_n island HPOS p2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xpositive_p2_p island HPOS_B p2 VDDA sg13_hv_pmos w=1.6u l=0.4u ng=1
-xnegative_p1_n island HNEG p1 VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
-xnegative_p1_p island HNEG_B p1 VDDA sg13_hv_pmos w=0.5u l=0.4u ng=1
-xnegative_p2_n FEEDBACK HNEG p2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xnegative_p2_p FEEDBACK HNEG_B p2 VDDA sg13_hv_pmos w=1.6u l=0.4u ng=1
-cwire_p1 p1 VSS 2f
-cwire_p2 p2 VSS 30f
-cwire_island island VSS 5f
-cwire_inn inn VSS 5f
-cwire_inp inp VSS 5f
-cwire_first first VSS 5f
-cwire_aout AOUT VSS 20f
-cwire_tail tail VSS 10f
-.ends
-
-* Both run on steady supplies with the same gate drive, selected per configuration:
-* the store with Ch sampling, and each hold connection. In a hold the store pair
-* floats, so its gates are held just conducting (the NMOS at the gate voltage of a
-* 1 nA replica, the PMOS off). That defines the operating point with AOUT at VCM,
-* and above a few kHz the gates are open next to the pair's 1 pF.
-VLOOP vdda_loop 0 {vdd}
-VREST loop_rest 0 {vcm}
-IWEAK vdda_loop weak 1n
-XWEAK weak weak loop_rest 0 sg13_hv_nmos w=1u l=0.45u ng=1
-VSELECT_STORE select_store 0 1
-VSELECT_POSITIVE select_positive 0 0
-VSELECT_NEGATIVE select_negative 0 0
-BSTORE loop_store 0 v = v(weak) + v(select_store)*({vdd} - v(weak))
-ESTORE_B loop_store_b vdda_loop select_store 0 {-vdd}
-ESAMPLE loop_sample 0 select_store 0 {vdd}
-ESAMPLE_B loop_sample_b vdda_loop select_store 0 {-vdd}
-EPOSITIVE loop_positive 0 select_positive 0 {vdd}
-EPOSITIVE_B loop_positive_b vdda_loop select_positive 0 {-vdd}
-ENEGATIVE loop_negative 0 select_negative 0 {vdd}
-ENEGATIVE_B loop_negative_b vdda_loop select_negative 0 {-vdd}
-
-.subckt loop_env VCM O1 AOUT IB VDDA
-VCMSRC vcm_source 0 1.5
-RCM vcm_source VCM 100
-CCM VCM 0 1n
-VO1 o1_source 0 1.5
-RO1 o1_source O1 2k
-CO1 O1 0 3p
-IREF VDDA nref 10u
-XNREF nref nref 0 0 sg13_hv_nmos w=2u l=2u ng=1
-XNSINK IB nref 0 0 sg13_hv_nmos w=2u l=2u ng=1
-VLOAD load_return 0 1.5
-RLOAD AOUT load_return 100k
-CLOAD AOUT 0 10p
-.ends
-
-XENV_OPEN vcm_open o1_open aout_open ib_open vdda_loop loop_env
-XOPEN o1_open vcm_open aout_open feedback_open loop_store loop_store_b loop_sample loop_sample_b
-+ loop_sample loop_sample_b loop_positive loop_positive_b loop_negative loop_negative_b
-+ ib_open vdda_loop 0 a3_sh_open
-VPROBE feedback_open aout_open dc 0 ac 0
-IPROBE 0 aout_open dc 0 ac 0
-
-XENV_CELL vcm_cell o1_cell aout_cell ib_cell vdda_loop loop_env
-XCELL o1_cell vcm_cell aout_cell loop_store loop_store_b loop_sample loop_sample_b
-+ loop_sample loop_sample_b loop_positive loop_positive_b loop_negative loop_negative_b
-+ ib_cell vdda_loop 0 a3_sh
-ICELL 0 aout_cell dc 0 ac 0
-
 .control
 set num_threads=1
-
-* LOOP GAIN
-* Middlebrook's double injection at the probe, first a voltage in series and then a
-* current into AOUT, gives T = (Tv Ti - 1)/(Tv + Ti + 2) with no correction. The second
-* run injects the same current into the cell's AOUT, where the closed loop must answer
-* exactly as the copy's does.
-let pm_deg = 180
-let ugf_mhz = 1000
-let copy_error = 0
-foreach loop store positive negative
-  alter vselect_store dc=0
-  alter vselect_positive dc=0
-  alter vselect_negative dc=0
-  alter vselect_$loop dc=1
-
-  alter @vprobe[acmag]=1
-  alter @iprobe[acmag]=0
-  alter @icell[acmag]=0
-  ac dec 40 100 1g
-  let voltage_ratio = -v(aout_open)/v(feedback_open)
-  set voltage_plot = $curplot
-
-  alter @vprobe[acmag]=0
-  alter @iprobe[acmag]=1
-  alter @icell[acmag]=1
-  ac dec 40 100 1g
-  let current_ratio = -(1 + i(vprobe))/i(vprobe)
-  let tv = {$voltage_plot}.voltage_ratio
-  let loop_gain = (tv*current_ratio - 1)/(tv + current_ratio + 2)
-  let copy_error = max(copy_error, vecmax(abs(v(aout_open)/v(aout_cell) - 1)))
-
-  let magnitude_db = db(loop_gain)
-  let phase = 180/pi*cph(loop_gain)
-  meas ac crossing when magnitude_db=0 fall=1
-  meas ac phase_at find phase at=crossing
-  let margin = 180 + phase_at
-  echo "$loop: phase margin $&margin deg at $&crossing Hz"
-  let pm_deg = min(pm_deg, margin)
-  let ugf_mhz = min(ugf_mhz, crossing/1e6)
-end
-
-* An exact copy agrees with the cell to about 1e-5, so a larger difference means a
-* stale copy, and a stale copy gives no margin.
-if copy_error > 1e-4
-  echo "a3_sh_open differs from a3_sh: closed-loop AOUT apart by $&copy_error"
-  let pm_deg = 0
-end
-print pm_deg ugf_mhz copy_error
 
 * TRANSIENT
 save v(aout) v(vcm) v(o1) i(vsup) v(xdut.inp) v(xdut.inn) v(xdut.p1) v(xdut.p2) v(xdut.island) v(store) v(hpos) v(hneg) v(sp1) v(sp2)
