@@ -33,11 +33,13 @@ xgate_island_n VCM STORE island VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xgate_island_p VCM STORE_B island VDDA sg13_hv_pmos w=1.6u l=0.4u ng=1
 
 * HOLD CAPACITOR
-* Cp1 is about 4 fF (2.1 fF on the three P1 gates, 2 fF of wiring), and SP1's signal
-* charge acts as another 0.5 fF or so, so Ch is 5.5 pF for about 0.08%. A larger Ch would
-* no longer settle through SP1 within the half clock at ss 125 C.
+* The extracted Cp1 is about 15 fF: 2.1 fF on the three P1 gates, 4.9 fF that Magic puts
+* from Ch's top plate to the substrate whatever shields it, and 8 fF of wiring. That is
+* 0.27% of Ch, and a larger Ch would no longer settle through SP1 within the half clock
+* at ss 125 C. The balance MIM returns the same charge to the island in the inverter
+* connection instead, and the follower shorts it.
 xhold p1 p2 cap_cmim w=60.5u l=60.5u                                  ; 5.5 pF, top plate on P1
-xbalance island p2 cap_cmim w=2.8u l=2.8u                             ; 12 fF, returns Cp1's charge in the inverter connection
+xbalance island p2 cap_cmim w=2.8u l=2.8u                             ; 12 fF
 
 * SAMPLE GATES
 xsample_p1_n O1 SP1 p1 VSS sg13_hv_nmos w=1u l=0.45u ng=1             ; 8 kohm at 2.5 V, ss 125 C
