@@ -21,6 +21,11 @@ DECK = """albite-ratio A3 loop gain in the store and both hold connections
 
 {open_cell}
 
+* The pair's inputs and Ch float behind open or just-conducting gates, and at -40 C the
+* operating point failed every stepping method without a path to ground. 1e12 ohm on
+* every node settles it, far above every impedance at the crossover.
+.option rshunt = 1e12
+
 * Both copies run on steady supplies with the same gate drive, selected per configuration:
 * the store with Ch sampling, and each hold connection. In a hold the store pair floats,
 * so its gates are held just conducting (the NMOS at the gate voltage of a 1 nA replica,
