@@ -47,13 +47,13 @@ Every MOS unit and resistor is drawn with the generator's own ring: a p-tap ring
 
 ## MIMs and their plates
 
-Ch's top plate is P1. It leaves by TopVia2 onto a 6 um TopMetal2 strip, comes down through TopMetal1 and TopVia1 beside the plate, and rises on Metal5 onto the last track of channel 3, directly under P1's gates. That track has only P2 as a neighbour, and the drop crosses no other track. Nothing is routed over Ch. In channel 2, P1 is the first track, next to P2 and AOUT, so the PMOS stubs are short. Neither P2 nor AOUT carries charge onto P1 between sample and hold.
+Ch's top plate is P1. It leaves by TopVia2 onto an 11.6 um TopMetal2 strip, comes down through TopMetal1 and TopVia1 beside the plate, and rises on Metal5 onto the last track of channel 3, directly under P1's gates. That track has only P2 as a neighbour, and the drop crosses no other track. Nothing is routed over Ch. In channel 2, P1 is the first track, next to P2 and AOUT, so the PMOS stubs are short. Neither P2 nor AOUT carries charge onto P1 between sample and hold.
 
 Ch's bottom plate (P2) reaches 7.4 um beyond the generator's margin on Metal5, past the extraction's 8 um fringe halo from the top plate's edges. The balance MIM (2.8 um, 12 fF) sits in that margin, its bottom plate on P2 through the margin and its top plate on the island. Its reason is in "Inverter gain" below. The store pair is side by side east of Ch, top plates on INN and INP, then the Miller MIM (top plate on FIRST). The nulling resistor is two 32.5 um rppd heads in series, which LVS merges into the schematic's 65 um.
 
 ## Quiet neighbours for the inputs
 
-Long parallel risers and tracks couple by their sidewalls, and a first cut showed what that does to the inputs: 4.6 fF from P2 to INP through adjacent risers made the inverter gain error -0.80 LSB, and INN's track beside the STORE line made a 0.43 LSB offset. The track order therefore follows one rule. INN and INP lie between quiet tracks (VCM, the island, the supplies) and away from every gate line, and VCM, VSS and VDDA run the whole length of their channels so that no gate line two tracks away faces an input. The west risers are ordered so that INN and INP have VSS or VDDA beside them, never AOUT or P2.
+Long parallel risers and tracks couple by their sidewalls, and a first cut showed what that does to the inputs. Their strays to P2 and AOUT (4.6 fF from P2 to INP alone, on adjacent risers) made 0.57 LSB of a -0.80 LSB inverter gain error, and a later order with INN's track beside the STORE line gave offsets of 0.55 and 0.43 LSB. The track order therefore follows one rule. INN and INP lie between quiet tracks (VCM, the island, the supplies) and away from every gate line, and VCM, VSS and VDDA run the whole length of their channels so that no gate line two tracks away faces an input. The west risers are ordered so that INN and INP have VSS or VDDA beside them, never AOUT or P2.
 
 ## Inverter gain
 
@@ -76,7 +76,7 @@ Every port and the probed inner nets are labelled on Metal3 at the west end of t
 
 ## Extracted figures
 
-Every figure here comes from Magic's capacitance-only extraction of commit 3a0d2b1 or later with the same drawing (`signoff run signoff/a3_sh.toml -j 2`, which ended with DRC, LVS and pex passed), and from `signoff sim signoff/albite.toml` runs of sh, sh_loop and sh_offset, which simulate the extracted cell with the schematic shifters.
+Every figure here comes from Magic's capacitance-only extraction of commit 640dc7f (`signoff run signoff/a3_sh.toml -j 2`, 56 s, which passed DRC, LVS and pex), and from `signoff sim signoff/albite.toml` runs of sh, sh_loop and sh_offset, which simulate the extracted cell with the schematic shifters.
 
 | check | result |
 | --- | --- |
