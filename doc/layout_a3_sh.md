@@ -61,6 +61,8 @@ The extraction gives P1 33.4 fF of wiring capacitance. Of that, 13.4 fF goes to 
 
 The balance MIM from P2 to the island makes up for it. In the inverter connection P2 moves to AOUT while the island stays at VCM, so the balance MIM puts a charge on the island of the same size as Cp1's and of the opposite sign, AOUT = VCM - (Va - VCM)(Ch + Cp1)/(Ch + Cbal). In the follower connection P2 is the island, so the balance MIM is shorted and does nothing. Cbal and Ch are MIMs, so their ratio holds over corners, while Cp1 is mostly wiring and junctions. The spread over the four corners (-0.05 to +0.04 LSB) is that difference.
 
+The real-number model does not know the balance MIM yet. It takes Cp1 from its own A3 deck (20.1 fF at typical) and puts the full Cp1/Ch on the inverter, so in a convert run at typical, vector 3 (code -126), the model's AOUT was 0.334 LSB beyond the transistors' (aout_model_agreement, bound 0.25 LSB). Vector 6 read 0.046 LSB, and aout_error read 0.200 and 0.058 LSB. With the balance term the model's inverter reads u = v (Ch + Cp1) / ((Ch + Cbal)(1 + A) + Cp1), with Cbal the capacitance from the island to P2 (12.2 fF of MIM and 2.4 fF of wiring).
+
 ## Ports
 
 Every port and the probed inner nets are labelled on Metal3 at the west end of their track in the first channel where they appear.
