@@ -53,6 +53,7 @@ module albite_model (
   real a3_gain;               // open-loop DC gain, V/V
   real ch;                    // hold capacitor, fF
   real cp1;                   // stray of Ch's top plate P1 to VSS, fF
+  real cbal;                  // balance capacitor from P2 to the island, fF
 
   // node voltages, taken from VCM
   real u_sn, u_zft, u_o1;
@@ -86,8 +87,9 @@ module albite_model (
     a3_gain     = 10.0 ** (required("a3_gain_db") / 20.0);
     ch          = required("ch_ff");
     cp1         = required("cp1_ff");
-    if (!(ch > 0.0) || cp1 < 0.0)
-      $fatal(1, "albite_model: Ch is %f fF and its stray %f fF", ch, cp1);
+    cbal        = required("cbal_ff");
+    if (!(ch > 0.0) || cp1 < 0.0 || cbal < 0.0)
+      $fatal(1, "albite_model: Ch is %f fF, its stray %f fF and the balance %f fF", ch, cp1, cbal);
     for (int i = 0; i < CAPS; i++) begin
       if (capacitance[i] < 0.0 || (i < PSN && !(capacitance[i] > 0.0)))
         $fatal(1, "albite_model: capacitor %0d is %f fF", i, capacitance[i]);
@@ -288,8 +290,9 @@ module albite_model (
       // follower: P2 on the island, P1 on A3's output
       aout = vcm + v_ch * a3_gain / (1.0 + a3_gain);
     end else if (closed(hold_neg_d)) begin
-      // inverter: P1 and its stray keep (ch + cp1) v on the island, A3 drives P2 to -A u
-      u_island = v_ch * (ch + cp1) / (ch * (1.0 + a3_gain) + cp1);
+      // inverter: P1 and its stray keep (ch + cp1) v on the island, A3 drives P2 to -A u,
+      // and the balance capacitor from P2 takes back what the stray adds
+      u_island = v_ch * (ch + cp1) / ((ch + cbal) * (1.0 + a3_gain) + cp1);
       aout = vcm - a3_gain * u_island;
     end else begin
       aout = vcm;

@@ -19,14 +19,15 @@ CAPACITOR_NAMES = ([f"cx{i}" for i in range(4)] + [f"cy{i}" for i in range(4)]
 # SN and ZFT parasitics, the SN-O1 and ZFT-O1 capacitance, in fF
 PARASITIC_NAMES = ["cp_sn", "cp_zft", "c_sn_o1", "c_zft_o1"]
 BLOCK_NAMES = ["a1_gain_db", "a1_offset_mv", "a1_input_ff", "a1_feedback_ff", "sres_fc",
-               "a2_offset_mv", "a3_gain_db", "ch_ff", "cp1_ff"]
+               "a2_offset_mv", "a3_gain_db", "ch_ff", "cp1_ff", "cbal_ff"]
 BLOCK_FIGURES = ["a1_gain_db", "a1_offset_mv", "sres_fc", "a2_offset_mv", "a3_gain_db", "ch_ff",
-                 "cp1_ff"]
+                 "cp1_ff", "cbal_ff"]
 PLUSARG_NAMES = CAPACITOR_NAMES + PARASITIC_NAMES + ["a1_gain_db", "a1_offset_mv", "sres_fc",
                                                      "a2_offset_mv", "o1_swing_v", "a3_gain_db",
-                                                     "ch_ff", "cp1_ff"]
+                                                     "ch_ff", "cp1_ff", "cbal_ff"]
 HOLD_BLOCK = "a3_sh"
-HOLD_PLATES = {"p1", "p2"}
+HOLD_PLATES = ("p1", "p2")
+BALANCE_PLATES = ("island", "p2")
 
 # A1 clips past the linear range that a1_ota holds it to (VCM +- 1.05 V at 3.0 V). Only
 # inputs beyond full scale reach it, and there every trial keeps its sign.
@@ -175,19 +176,19 @@ def map_capacitors(netlist_text, mim_farads):
     return values
 
 
-def hold_capacitor(netlist_text):
-    """(farads of plain C elements, cap_cmim sizes) between Ch's plates P1 and P2 in a3_sh."""
+def plate_capacitor(netlist_text, plates):
+    """(farads of plain C elements, cap_cmim sizes) between two nets of a3_sh."""
     lines = read_subcircuits(netlist_text, [HOLD_BLOCK])[HOLD_BLOCK]
     farads, sizes = 0.0, []
     for plus, minus, value, size in capacitors(lines):
-        if {plus.lower(), minus.lower()} != HOLD_PLATES:
+        if {plus.lower(), minus.lower()} != set(plates):
             continue
         if size:
             sizes.append(size)
         else:
             farads += value
     if not sizes and farads <= 0.0:
-        raise MeasureError(f"{HOLD_BLOCK}: no capacitor between p1 and p2")
+        raise MeasureError(f"{HOLD_BLOCK}: no capacitor between {plates[0]} and {plates[1]}")
     return farads, sizes
 
 
@@ -484,8 +485,9 @@ def block_runs(header, netlist, folder, halvings=8):
     """Run the three block decks in folder and return their figures with the MIM values."""
     folder = Path(folder)
     netlist_text = Path(netlist).read_text()
-    hold_farads, hold_sizes = hold_capacitor(netlist_text)
-    sizes = sorted(set(mim_sizes(netlist_text)) | set(hold_sizes))
+    hold_farads, hold_sizes = plate_capacitor(netlist_text, HOLD_PLATES)
+    balance_farads, balance_sizes = plate_capacitor(netlist_text, BALANCE_PLATES)
+    sizes = sorted(set(mim_sizes(netlist_text)) | set(hold_sizes) | set(balance_sizes))
     places, prints = mim_lines(sizes)
     mim_names = [f"mim{index}_ff" for index in range(len(sizes))]
     a1 = checked_run(folder / "a1", A1_DECK.format(header=header, netlist=netlist, mims=places,
@@ -500,10 +502,12 @@ def block_runs(header, netlist, folder, halvings=8):
                      ["a3_gain_db", "cp1_ff"])
     mim_farads = {size: a1[name] * 1e-15 for size, name in zip(sizes, mim_names)}
     ch_ff = (hold_farads + sum(mim_farads[size] for size in hold_sizes)) * 1e15
+    cbal_ff = (balance_farads + sum(mim_farads[size] for size in balance_sizes)) * 1e15
     return {"a1_gain_db": a1["a1_gain_db"], "a1_offset_mv": a1["a1_offset_mv"],
             "a1_input_ff": a1["input_ff"], "a1_feedback_ff": a1["feedback_ff"],
             "sres_fc": sres["sres_fc"], "a2_offset_mv": a2["a2_offset_mv"],
-            "a3_gain_db": a3["a3_gain_db"], "ch_ff": ch_ff, "cp1_ff": a3["cp1_ff"]}, mim_farads
+            "a3_gain_db": a3["a3_gain_db"], "ch_ff": ch_ff, "cp1_ff": a3["cp1_ff"],
+            "cbal_ff": cbal_ff}, mim_farads
 
 
 def model_parameters(header, netlist, core, folder, halvings=8):
@@ -522,7 +526,7 @@ def combine(capacitances, blocks, sn_wire_ff):
     values["cp_sn"] += blocks["a1_input_ff"] + sn_wire_ff
     values["c_sn_o1"] += blocks["a1_feedback_ff"]
     for name in ("a1_gain_db", "a1_offset_mv", "sres_fc", "a2_offset_mv", "a3_gain_db", "ch_ff",
-                 "cp1_ff"):
+                 "cp1_ff", "cbal_ff"):
         values[name] = blocks[name]
     values["o1_swing_v"] = O1_SWING_V
     return {name: values[name] for name in PLUSARG_NAMES}

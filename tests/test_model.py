@@ -77,7 +77,7 @@ def test_wire_loads_of_the_core():
 def blocks():
     return {"a1_gain_db": 100.0, "a1_offset_mv": -0.3, "a1_input_ff": 135.0,
             "a1_feedback_ff": 0.02, "sres_fc": -0.29, "a2_offset_mv": 0.14,
-            "a3_gain_db": 80.0, "ch_ff": 4012.0, "cp1_ff": 6.5}
+            "a3_gain_db": 80.0, "ch_ff": 4012.0, "cp1_ff": 6.5, "cbal_ff": 12.5}
 
 
 def test_plusargs_carry_every_parameter_once():
@@ -88,7 +88,7 @@ def test_plusargs_carry_every_parameter_once():
     args = parameters.plusargs(values)
     assert len(args) == len(parameters.PLUSARG_NAMES)
     assert "+sres_fc=-0.29" in args and "+a2_offset_mv=0.14" in args
-    assert "+ch_ff=4012" in args and "+cp1_ff=6.5" in args
+    assert "+ch_ff=4012" in args and "+cp1_ff=6.5" in args and "+cbal_ff=12.5" in args
 
 
 def test_a_missing_block_figure_or_parameter_fails():
@@ -161,20 +161,30 @@ xhold p1 p2 cap_cmim w=51.6u l=51.6u
 xhold2 p2 p1 cap_cmim w=10u l=10u
 cwire p1 p2 1.5f
 cwire_p1 p1 VSS 2f
+xbalance island p2 cap_cmim w=2.8u l=2.8u
+cwire_island p2 island 0.7f
 xmiller first miller cap_cmim w=25.8u l=25.8u
 .ends
 """
 
 
 def test_hold_capacitor_is_read_between_its_plates():
-    farads, sizes = parameters.hold_capacitor(HOLD_NETLIST)
+    farads, sizes = parameters.plate_capacitor(HOLD_NETLIST, parameters.HOLD_PLATES)
     assert farads == pytest.approx(1.5e-15)
     assert [value for size in sorted(sizes) for value in size] == pytest.approx(
         [10e-6, 10e-6, 51.6e-6, 51.6e-6])
     with pytest.raises(MeasureError, match="p1 and p2"):
-        parameters.hold_capacitor(HOLD_NETLIST.replace("p2", "p3"))
+        parameters.plate_capacitor(HOLD_NETLIST.replace("p2", "p3"), parameters.HOLD_PLATES)
     with pytest.raises(MeasureError, match="a3_sh"):
-        parameters.hold_capacitor(HOLD_NETLIST.replace("a3_sh", "a2_cmp"))
+        parameters.plate_capacitor(HOLD_NETLIST.replace("a3_sh", "a2_cmp"), parameters.HOLD_PLATES)
+
+
+def test_balance_capacitor_is_read_between_p2_and_the_island():
+    farads, sizes = parameters.plate_capacitor(HOLD_NETLIST, parameters.BALANCE_PLATES)
+    assert farads == pytest.approx(0.7e-15)
+    assert sizes == [pytest.approx((2.8e-6, 2.8e-6))]
+    with pytest.raises(MeasureError, match="island and p2"):
+        parameters.plate_capacitor(HOLD_NETLIST.replace("island", "isle"), parameters.BALANCE_PLATES)
 
 
 def test_vector_table_gives_the_deck_ideals():
@@ -376,11 +386,20 @@ def test_follower_hold_gives_a3_gain(icarus_model):
 
 
 def test_inverter_hold_carries_the_stray_of_p1(icarus_model):
-    # vector 3: z = -126, aout = VCM - A v (Ch + Cp1) / (Ch (1 + A) + Cp1)
-    code, aout = result_of(icarus_model, nominal(a3_gain_db=40, cp1_ff=400), 3)
+    # vector 3: z = -126, aout = VCM - A v (Ch + Cp1) / ((Ch + Cbal) (1 + A) + Cp1)
+    code, aout = result_of(icarus_model, nominal(a3_gain_db=40, cp1_ff=400, cbal_ff=0), 3)
     v = da_level(code, 10.0 ** (84 / 20))
     assert code == -126
     assert aout == pytest.approx(1.5 - 100.0 * v * 4400.0 / (4000.0 * 101.0 + 400.0), abs=2e-6)
+
+
+def test_balance_capacitor_takes_back_the_stray(icarus_model):
+    # vector 3 with Cbal = Cp1 = 400 fF and A = 40 dB: the stray and the balance cancel to
+    # (Ch + Cp1) / ((Ch + Cp1) (1 + A) + Cp1), well apart from the unbalanced case above
+    code, aout = result_of(icarus_model, nominal(a3_gain_db=40, cp1_ff=400, cbal_ff=400), 3)
+    v = da_level(code, 10.0 ** (84 / 20))
+    assert code == -126
+    assert aout == pytest.approx(1.5 - 100.0 * v * 4400.0 / (4400.0 * 101.0 + 400.0), abs=2e-6)
 
 
 def test_nominal_aout_is_within_the_logic_bound(icarus_model):
