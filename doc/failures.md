@@ -427,3 +427,45 @@ went in.
   bars, which had carried 16 aF from INN to O1 (none extracted).
 - Fix: the last drawing. The rows read -0.022 and -0.003 mV at typical and -0.043 and
   +0.009 mV at fast, against the schematic's -0.036 mV at fast.
+
+## The hand-kept copy of A3 could not follow the extracted cell
+
+- Seen: sh measured A3's loop in a3_sh_open, a copy of the schematic kept in the deck, and
+  checked the copy's closed loop against the cell's. On the extracted a3_sh the two no
+  longer agree, so the margin would have read 0.
+- Cause: the copy holds the schematic's devices only, without the extracted wiring.
+- Fix: benches/sh_loop.py builds the open copy from the netlist that is simulated. Every
+  device terminal on AOUT whose gate is a store or hold line (six of them, in the schematic
+  and the extracted cell alike) moves to a port FEEDBACK, and the closed-loop check stays
+  (about 1e-5 at every corner). The deck carries 1e12 ohm on every node, since the
+  operating point failed at slow_cold without it.
+
+## The drawn S/H missed its inverter gain
+
+- Seen: the first extracted a3_sh read -0.80 LSB on sh_inverter_gain at typical (+-0.15
+  LSB), and its offsets read 0.55 and 0.43 LSB.
+- Cause: the inputs' long risers ran beside P2 and AOUT (4.6 fF from P2 to INP alone, 0.57
+  LSB of the error), and an INN track ran beside the STORE line. With quiet neighbours for
+  INN and INP, local joins for the switch nets, and supplies and VCM along every channel,
+  the error was still -0.30 LSB: P1 carries about 15 fF (2.1 fF of gates, 8 fF of wiring
+  and 4.9 fF from the 60.5 um MIM's top plate to the substrate, which no Metal5 margin or
+  TopMetal2 plane over the plate moved). Ch cannot grow, because it already settles
+  through SP1 with little margin at ss, 125 C.
+- Fix: a 12 fF balance MIM from P2 to the island. In the inverter connection P2 moves to
+  AOUT while the island stays at VCM, so it returns a charge equal to Cp1's; in the
+  follower connection it is shorted. The rows read -0.013, 0.041, 0.016 and -0.051 LSB
+  (typical, slow, slow_cold, fast). The model carries it as cbal_ff, read from the
+  netlist between P2 and the island.
+
+## The first a3_sh drawing failed DRC and LVS
+
+- Seen: LVS refused the schematic while it held the wire-load capacitors; DRC found M1.e
+  (20 hits), V1.c and V1.c1; LVS did not recognise the rppd resistors; the first GDS came
+  out as the resistor cell with everything drawn in it.
+- Cause: the generator puts the gate bar 0.185 um from its guard ring, too close once the
+  gate is 1 um or longer; a Via1 on the nulling resistor's ring had no Metal1 pad; with
+  'bar 0' Magic writes the rppd without EXTBlock; `load` of a new cell moves the edit cell.
+- Fix: the ring moves out 0.05 um for those devices, the pad is drawn, and the script adds
+  EXTBlock (111/0) over each resistor body and its heads, grown by 0.18 um (Rppd.d), in a
+  short KLayout step after Magic writes the GDS. Flipping instances had no effect in batch
+  Magic, so every row of a3_sh leaves downward.
