@@ -7,10 +7,10 @@ from pathlib import Path
 from spicerun import MeasureError, run_deck, signoff_environment
 
 LSB = 1.0 / 128           # volts at VIN for x = y = 1, VREF = 1 V
-SPAN = 0.0625             # LSB either side of zero; the widest offset landed so far is 3/128
-HALVINGS = 3
+SPAN = 0.125              # LSB either side of zero; the widest offset landed so far is 7/128
+HALVINGS = 4
 STEP = 2 * SPAN / 2 ** HALVINGS
-WIDENINGS = 4             # out to about 3.8 LSB from zero
+WIDENINGS = 3             # out to about 3.6 LSB from zero
 
 DECK = """albite-ratio sign decision at VIN - VCM = {vdiff:.9e}
 .include {header}

@@ -56,13 +56,13 @@ def run_bench(monkeypatch, tmp_path, ngspice):
 
 # SEARCH
 
-@pytest.mark.parametrize("threshold_lsb", [0.02, -0.03, 0.04, -0.045, 0.003])
-def test_search_finds_the_threshold_in_three_runs(threshold_lsb):
+@pytest.mark.parametrize("threshold_lsb", [0.02, -0.03, 0.055, -0.045, 0.003, 0.1, -0.1])
+def test_search_finds_the_threshold_in_four_runs(threshold_lsb):
     decide, calls = comparator(threshold_lsb)
     found, widened = zero.search(decide)
     assert abs(found / LSB - threshold_lsb) <= 1 / 128
     assert widened == 0
-    assert len(calls) == 3
+    assert len(calls) == 4
 
 
 def test_code_has_the_opposite_sign_of_the_threshold():
@@ -73,8 +73,8 @@ def test_code_has_the_opposite_sign_of_the_threshold():
 
 
 @pytest.mark.parametrize("threshold_lsb, widened, runs",
-                         [(0.05, 1, 7), (-0.05, 1, 7), (0.3, 2, 12), (-0.3, 2, 12),
-                          (1.5, 3, 18), (-1.5, 3, 18), (3.0, 4, 25), (-3.4, 4, 25)])
+                         [(0.2, 1, 9), (-0.2, 1, 9), (-0.3, 1, 9), (1.5, 2, 15),
+                          (-1.5, 2, 15), (3.0, 3, 22), (-3.4, 3, 22)])
 def test_threshold_beyond_the_bracket_widens_it(threshold_lsb, widened, runs):
     decide, calls = comparator(threshold_lsb)
     found, times = zero.search(decide)
@@ -88,7 +88,7 @@ def test_threshold_beyond_every_widening_is_an_error(threshold_lsb):
     decide, calls = comparator(threshold_lsb)
     with pytest.raises(spicerun.MeasureError, match="never turned"):
         zero.search(decide)
-    assert len(calls) == 25
+    assert len(calls) == 22
 
 
 # BENCH
@@ -103,15 +103,15 @@ def test_bench_prints_code_and_step(monkeypatch, tmp_path, capsys):
     assert values["offset_mv"] == pytest.approx(0.03 * 7.8125, abs=7.8125 / 128)
     assert values["probe_ff"] == pytest.approx(PROBE_FF)
     assert values["widened"] == 0
-    assert values["runs"] == 3 == len(ngspice.vdiffs)
+    assert values["runs"] == 4 == len(ngspice.vdiffs)
 
 
 def test_bench_says_when_it_widened(monkeypatch, tmp_path, capsys):
     assert run_bench(monkeypatch, tmp_path, Ngspice(-0.8)) == 0
     values = spicerun.parse_figures(capsys.readouterr().out, ["code_lsb", "widened", "runs"])
     assert values["code_lsb"] == pytest.approx(0.8, abs=1 / 128)
-    assert values["widened"] == 3
-    assert values["runs"] == 18
+    assert values["widened"] == 2
+    assert values["runs"] == 15
 
 
 def test_deck_reads_the_draw_on_its_own_probe():

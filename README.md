@@ -168,7 +168,7 @@ model-records` make the records of doc/records.md and doc/model.md, and `make pl
 | folder | contents |
 | --- | --- |
 | cells/ | one leaf subcircuit a file, albite_core.spice on top; make_arrays.py writes the two arrays |
-| layout/ | Magic Tcl for xy_array and zf_array, and the PNG script |
+| layout/ | Magic Tcl for the five drawn blocks (xy_array, zf_array, a1_ota, a2_cmp, a3_sh), and the PNG script |
 | rtl/ | albite_ctrl.sv (sequencer, SAR register, switch decode), its testbench, the d_cosim wrapper |
 | flow/ | the sequencer's ORFS script, configuration and constraints, and the script that prints its figures |
 | benches/ | ngspice decks, the logic glue and stimulus they share, and the measurement scripts |
@@ -176,7 +176,7 @@ model-records` make the records of doc/records.md and doc/model.md, and `make pl
 | model/ | the real-number charge-balance model, its Verilator run top, nominal parameters and parameter runs |
 | tests/ | pytest for the measurement code, with cases/ and faults/ |
 | doc/ | datasheet, design review, design failures, error budget, model, records, flow, crossings, layout notes, pictures and their scripts |
-| signoff/ | albite.toml, the copied limits, the arrays' own configurations, pending |
+| signoff/ | albite.toml, the copied limits, the drawn blocks' own configurations, pending |
 | crossings/ | the configuration of the crossings pass, outside CI |
 | records/ | the configuration of the records too long for CI |
 
