@@ -12,20 +12,29 @@ END = "<!-- figures: end -->"
 CORNERS = ["typical", "slow", "slow_cold", "fast"]
 
 # where each bench's figures come from
+WHOLE = "extracted op-amps and arrays"
 SOURCES = {
-    "convert": "extracted arrays",
-    "zero": "extracted arrays",
-    "settle": "extracted arrays",
-    "a1_loop": "extracted arrays",
-    "powerup": "extracted arrays",
-    "model_dnl": "model, extracted capacitors",
+    "convert": WHOLE,
+    "zero": WHOLE,
+    "settle": WHOLE,
+    "a1_loop": WHOLE,
+    "powerup": WHOLE,
+    "a1_ota": "extracted A1",
+    "a1_open": "extracted A1",
+    "a2_loop": "extracted A2",
+    "a2_decide": "extracted A2",
+    "sh": "extracted S/H",
+    "sh_loop": "extracted S/H",
+    "sh_offset": "extracted S/H",
+    "sh_inverter": "extracted S/H",
+    "model_dnl": "model, extracted blocks",
     "logic": "model, RTL",
     "flow": "routed logic",
     "xy_coupling": "extracted",
     "zf_coupling": "extracted",
 }
-FIGURE_SOURCES = {"convert.model_diff_lsb": "model against extracted arrays",
-                  "convert.model_aout_diff_lsb": "model against extracted arrays"}
+FIGURE_SOURCES = {"convert.model_diff_lsb": "model against the extracted circuit",
+                  "convert.model_aout_diff_lsb": "model against the extracted circuit"}
 
 
 def rows_of(paths):

@@ -21,10 +21,10 @@ def test_table_takes_the_worst_at_each_corner(tmp_path):
                   "--values", str(CASES / "values.csv")])
     text = path.read_text()
     lines = {line.split(" | ")[0].strip("| "): line for line in text.splitlines() if line.startswith("| ")}
-    assert "| >= 66 | 101.5 | 100.2 |  |  | dB | extracted arrays |" in lines["gain"]
-    assert "| <= 1 | 0.5 |  |  | 0.25 | LSB | extracted arrays |" in lines["error"]
+    assert "| >= 66 | 101.5 | 100.2 |  |  | dB | extracted op-amps and arrays |" in lines["gain"]
+    assert "| <= 1 | 0.5 |  |  | 0.25 | LSB | extracted op-amps and arrays |" in lines["error"]
     assert "| >= -0.5 and <= 0.5 (mean of 16) | -0.3 |" in lines["mean"]
-    assert "| not measured |" in lines["dnl"] and "model, extracted capacitors" in lines["dnl"]
+    assert "| not measured |" in lines["dnl"] and "model, extracted blocks" in lines["dnl"]
     assert "stale table" not in text and text.endswith("after\n") and "run X" in text
 
 
