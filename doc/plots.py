@@ -68,7 +68,7 @@ def loop(folder):
     phase.set_xlabel("frequency (Hz)")
     for axes in (magnitude, phase):
         axes.grid(True, which="both", linewidth=0.3)
-    magnitude.set_title("A1 loop gain in each configuration, extracted arrays, slow")
+    magnitude.set_title("A1 loop gain in each configuration, extracted op-amps and arrays, slow")
     save(figure, "a1_loop")
 
 
@@ -90,7 +90,7 @@ def settle(slow, slow_cold):
         panel.grid(True, linewidth=0.3)
     axes[0].set_ylabel("O1 - final (LSB)")
     axes[0].legend(fontsize=7)
-    figure.suptitle("A1 settling at x = -15, y = 1, extracted arrays", fontsize=10)
+    figure.suptitle("A1 settling at x = -15, y = 1, extracted op-amps and arrays", fontsize=10)
     save(figure, "settle")
 
 
@@ -106,7 +106,7 @@ def transfer(path):
     error.set_xlabel("VIN - VCM (mV)")
     for axes in (curve, error):
         axes.grid(True, linewidth=0.3)
-    curve.set_title("model transfer at x = y = 1, extracted arrays, typical", fontsize=9)
+    curve.set_title("model transfer at x = y = 1, extracted blocks, typical", fontsize=9)
     save(figure, "transfer")
 
 
@@ -140,7 +140,7 @@ def aout(path):
     axes.set_ylabel("AOUT - (VCM + z VREF/128) (LSB)")
     axes.set_ylim(-0.6, 0.6)
     axes.grid(True, linewidth=0.3)
-    axes.set_title("model AOUT error at x = y = 1, extracted arrays, typical", fontsize=9)
+    axes.set_title("model AOUT error at x = y = 1, extracted blocks, typical", fontsize=9)
     save(figure, "aout_error")
 
 
