@@ -102,14 +102,18 @@ set rows [list \
 ]
 set row_space {0 3.0 1.5 3.0 3.0 1.5}    ;# clearance above each row's gate buses
 
-# Bus order away from the devices. The held nodes come first, then quiet nets between them and
-# anything that moves.
-set strip_order {INN INP VCM O1 MIR VSS VDDA TAIL IB MILLER X OUT}
-set gate_order {INN INP IB MIR X HOLD HOLD_B CC CC_B CLAMP CLAMP_B}
+# Bus order away from the devices. Wherever the held nodes run, they run as a pair between two
+# VSS shields (SHIELD_A, SHIELD_B), cut to one length, so each sees the same rail on one side
+# and the other held node on the other.
+set strip_order {SHIELD_A INN INP SHIELD_B VCM O1 MIR TAIL IB MILLER X VSS VDDA OUT}
+set gate_order {SHIELD_A INN INP SHIELD_B IB MIR X HOLD HOLD_B CC CC_B CLAMP CLAMP_B}
+set held {INN INP}
+set shields {SHIELD_A SHIELD_B}
 
 # Channel tracks from the rows westwards. A bus crosses every track between its row and its
-# own track, so the held nodes take the two outermost, which no other bus crosses.
-set tracks {CLAMP_B CLAMP CC_B CC HOLD_B HOLD X MILLER OUT MIR TAIL IB O1 VCM VDDA VSS INP INN}
+# own track, so the held nodes take the outermost two, which only the shields cross. INP has
+# the VSS track beside it and INN the shield track, which is VSS too.
+set tracks {OUT CLAMP_B CLAMP CC_B CC HOLD_B HOLD X MILLER VDDA MIR TAIL IB O1 VCM VSS INP INN SHIELD}
 set track_pitch 0.8
 
 load a2_cmp -silent
@@ -132,6 +136,8 @@ foreach row $rows space $row_space {
         foreach net $gates { if {$net ne "-" && $net ni $gate_nets} { lappend gate_nets $net } }
         foreach net $strips { if {$net ni $strip_nets} { lappend strip_nets $net } }
     }
+    if {"INN" in $gate_nets} { lappend gate_nets {*}$shields }
+    if {"INN" in $strip_nets} { lappend strip_nets {*}$shields }
     set gate_nets [lmap net $gate_order { expr {$net in $gate_nets ? $net : [continue]} }]
     set strip_nets [lmap net $strip_order { expr {$net in $strip_nets ? $net : [continue]} }]
     if {$ring_net ni $strip_nets} { error "row without a strip on its ring's net $ring_net" }
@@ -160,6 +166,8 @@ foreach row $rows space $row_space {
     set reach {}
     set reach_gate {}
     set first 1
+    set hold_east {}
+    set after_sb 0
     foreach entry $row {
         lassign $entry kind w l nf strips gates ring
         set pitch [expr {$l + 0.38}]
@@ -174,11 +182,19 @@ foreach row $rows space $row_space {
         set pad_y [expr {$strip_top + 0.22}]
 
         # Strips
+        # Sf and Sb drop their held strip 0.35 um towards the pair's axis and their outer strip
+        # (OUT, VCM) 0.77 um away from it, which keeps OUT's riser off INN's.
+        set side [expr {"INN" in $strips ? 1 : ("INP" in $strips ? -1 : 0)}]
         for {set k 0} {$k <= $nf} {incr k} {
             set net [lindex $strips $k]
             set sx [expr {$x + ($k - $nf / 2.0) * $pitch}]
             set bus [dict get $strip_bus $net]
+            set dx [expr {$side * ($net in $held ? 0.35 : -0.77)}]
             square via1 $sx $via_y 0.2
+            if {$dx != 0} {
+                rect m2 [expr {min($sx, $sx + $dx) - 0.13}] [expr {$via_y - 0.145}] [expr {max($sx, $sx + $dx) + 0.13}] [expr {$via_y + 0.145}]
+                set sx [expr {$sx + $dx}]
+            }
             rect m2 [expr {$sx - 0.13}] [expr {$via_y + 0.145}] [expr {$sx + 0.13}] [expr {$bus - 0.145}]
             square via2 $sx $bus 0.2
             dict lappend reach $net $sx
@@ -186,6 +202,13 @@ foreach row $rows space $row_space {
                 rect m1 [expr {$sx - 0.13}] [expr {$ring_y - 0.145}] [expr {$sx + 0.13}] [expr {$ring_y + 0.145}]
                 square via1 $sx $ring_y 0.2
             }
+        }
+
+        # A VSS riser under Sf's and Sb's gate, between the held strip's riser and the outer one
+        if {$side != 0} {
+            set shield_y [dict get $strip_bus SHIELD_A]
+            rect m2 [expr {$x - 0.13}] [expr {$via_y - 0.395}] [expr {$x + 0.13}] [expr {$shield_y - 0.145}]
+            square via2 $x $shield_y 0.2
         }
 
         # Gates: one Metal2 bar a run of equal gates, rising from its middle finger
@@ -215,6 +238,16 @@ foreach row $rows space $row_space {
             if {$k < $nf && ![llength $run]} { set run [list $net $k] }
         }
         set x [expr {$x + $half}]
+        if {$after_sb} { set hold_east [expr {$x + 0.13}]; set after_sb 0 }
+        if {"INP" in $strips} { set after_sb 1 }
+    }
+
+    # Every bus of a switch row runs east over the dummy beyond Sb, so the buses cover Sf and
+    # Sb alike.
+    if {$hold_east ne ""} {
+        foreach name {reach reach_gate} {
+            dict for {net xs} [set $name] { dict lappend $name $net $hold_east }
+        }
     }
     ring $kind [expr {-$ring_side}] [expr {$row_y + $bottom - $ring_below}] \
         [expr {$x + $ring_side}] [expr {$row_y + $top + $ring_above}]
@@ -237,16 +270,20 @@ foreach {first last} {1 2} {
 # TopMetal1 to buses that run west, bottom plates south on Metal5. Cc leaves at its west edge,
 # so X crosses the held nodes' buses once, and each of them alike.
 set plate_margin 0.6
+# Cc's plates would couple across to Ca's, so a VSS guard on TopMetal1 and Metal5 stands
+# between them and a copy of it stands east of Cb.
 set caps {
     XCC 20 X MILLER
     XCA 25.8 INN O1
     XCB 25.8 INP VCM
 }
-set cap_top [expr {$rows_bottom - 0.5 - 4 * $bus_pitch - 3.0}]
+set guard_gap 5.0           ;# plate to plate across a guard
+set top_order {SHIELD_A INN INP SHIELD_B X}
+set bottom_order {SHIELD_C MILLER O1 VCM}
+set cap_top [expr {$rows_bottom - 0.5 - [llength $top_order] * $bus_pitch - 3.0}]
 set x 0.0
 set cap_bus {}
-set top_order {INN INP VSS X}
-set bottom_order {MILLER O1 VCM}
+set guards {}
 foreach {name size top bottom} $caps {
     set plate [expr {$size / 2.0 + $plate_margin}]
     set cx [expr {$x + $plate}]
@@ -261,19 +298,24 @@ foreach {name size top bottom} $caps {
     place a2_mim_[string map {. p} $size] $cx $cy
     square m6 $cx $cy [expr {2 * $plate}]
     dict set cap_centre $name [list $cx $cy $plate $top $bottom]
-    set x [expr {$cx + $plate + 2.0}]
+    set x [expr {$cx + $plate + ($name eq "XCA" ? 2.0 : $guard_gap)}]
+    if {$name ne "XCA"} { lappend guards [expr {$cx + $plate + $guard_gap / 2.0}] }
 }
 
 # The two hold capacitors leave at mirrored places about their common axis.
 set axis [expr {([lindex [dict get $cap_centre XCA] 0] + [lindex [dict get $cap_centre XCB] 0]) / 2.0}]
 set top_bus_y {}
 set bottom_bus_y {}
-foreach net $top_order index {0 1 2 3} {
+set index 0
+foreach net $top_order {
     dict set top_bus_y $net [expr {$cap_top + 1.3 + $index * $bus_pitch}]
+    incr index
 }
 set cap_bottom [expr {$cap_top - 2 * (25.8 / 2.0 + $plate_margin)}]
-foreach net $bottom_order index {0 1 2} {
+set index 0
+foreach net $bottom_order {
     dict set bottom_bus_y $net [expr {$cap_bottom - 1.3 - $index * $bus_pitch}]
+    incr index
 }
 set cap_reach {}
 dict for {name place} $cap_centre {
@@ -296,8 +338,20 @@ dict for {name place} $cap_centre {
     square via3 $tx $by 0.2
     dict lappend cap_reach $bottom $tx
 }
-# X rises across the held nodes' buses, and a VSS bus keeps it from running beside them.
-dict lappend cap_reach VSS [expr {[lindex [dict get $cap_centre XCC] 0] - [lindex [dict get $cap_centre XCC] 2] + 3.0}]
+
+# Guards from the bottom of the plates up to the first shield, on TopMetal1 over Metal5
+set guard_y [dict get $top_bus_y SHIELD_A]
+foreach gx $guards {
+    rect m6 [expr {$gx - 0.82}] $cap_bottom [expr {$gx + 0.82}] [expr {$guard_y + 1.0}]
+    rect m5 [expr {$gx - 0.5}] $cap_bottom [expr {$gx + 0.5}] $guard_y
+    square via5 $gx $guard_y 0.62
+    square m5 $gx $guard_y 0.82
+    square via4 $gx $guard_y 0.2
+    square m4 $gx $guard_y 0.4
+    square via3 $gx $guard_y 0.2
+    dict lappend cap_reach SHIELD_A $gx
+}
+dict lappend cap_reach SHIELD_C [lindex $guards end]
 lappend bus_rows [list [dict filter $cap_reach key {*}$top_order] $top_bus_y]
 lappend bus_rows [list [dict filter $cap_reach key {*}$bottom_order] $bottom_bus_y]
 
@@ -309,17 +363,30 @@ foreach net $tracks {
     dict set track_x $net [expr {$channel - $index * $track_pitch}]
     incr index
 }
+# The held buses of a band are cut to one length, both reaching the INN track at the west, and
+# the band's shields run 0.6 um past them. The first shield of the MIM band also ties the
+# shield track to the VSS track.
 set track_span {}
 foreach bus_row $bus_rows {
     lassign $bus_row reach bus_y
+    if {[dict exists $reach INN]} {
+        set east [tcl::mathfunc::max {*}[dict get $reach INN] {*}[dict get $reach INP]]
+        foreach net $held { dict lappend reach $net $east }
+        foreach net $shields { if {[dict exists $bus_y $net]} { dict lappend reach $net [expr {$east + 0.6}] } }
+    }
     dict for {net xs} $reach {
         set y [dict get $bus_y $net]
-        set tx [dict get $track_x $net]
-        rect m3 [expr {$tx - 0.15}] [expr {$y - $bus_width / 2.0}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + $bus_width / 2.0}]
+        set track [expr {[string match SHIELD_* $net] ? "SHIELD" : $net}]
+        set tx [dict get $track_x $track]
+        set west [expr {$net eq "INP" ? [dict get $track_x INN] : $tx}]
+        rect m3 [expr {$west - 0.15}] [expr {$y - $bus_width / 2.0}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + $bus_width / 2.0}]
         square via3 $tx $y 0.2
-        dict lappend track_span $net $y
+        dict lappend track_span $track $y
     }
 }
+set tie_y [dict get $top_bus_y SHIELD_A]
+square via3 [dict get $track_x VSS] $tie_y 0.2
+dict lappend track_span VSS $tie_y
 set north 0.0
 dict for {net ys} $track_span {
     set tx [dict get $track_x $net]
@@ -332,6 +399,7 @@ dict for {net ys} $track_span {
 foreach net $tracks {
     set tx [dict get $track_x $net]
     box values [um [expr {$tx - 0.13}]] [um $north] [um [expr {$tx + 0.13}]] [um [expr {$north + 0.5}]]
+    if {$net eq "SHIELD"} { continue }
     label $net c m4
     if {$net ni {INN INP X MILLER TAIL MIR}} { port make }
 }
