@@ -469,3 +469,24 @@ went in.
   EXTBlock (111/0) over each resistor body and its heads, grown by 0.18 um (Rppd.d), in a
   short KLayout step after Magic writes the GDS. Flipping instances had no effect in batch
   Magic, so every row of a3_sh leaves downward.
+
+## The drawn A2 missed its hold residue at fast
+
+- Seen: in the clean-clone run of commit 3119afe, with all three op-amps extracted,
+  a2_hold_residue read -0.727 mV at fast (+-0.4 mV), and -0.149, +0.057 and -0.118 mV at
+  typical, slow and slow_cold, against +0.118, +0.156, +0.103 and -0.057 mV with the
+  schematic A2. The hold-switch fault could catch nothing while the row failed without it.
+- Cause: the held nodes were not alike. INN carried 10.4 fF to VSS and INP 17.4 fF, VCM
+  0.19 and 6.55 fF, X 1.70 and 0.82 fF, and X and OUT swing by volts between the hold and
+  the decision.
+- Attempts: VSS shield buses on both sides of the held pair over its whole run, INN and
+  INP buses of one length, the switch risers apart with a VSS riser between, and VSS
+  guards on TopMetal1 and Metal5 beside the hold MIMs (held nodes equal within 0.3 fF;
+  -0.293 mV at fast, +0.248 at typical, but +0.400 mV at slow); then the OUT track moved
+  beside the rows, a VDDA track between MILLER and MIR and a rail bus between X and OUT in
+  every row (OUT to MIR from 7.65 to 0.16 fF, OUT to X from 8.2 to 3.7 fF).
+- Fix: the second drawing. The row reads +0.171, +0.278, +0.133 and -0.324 mV (typical,
+  slow, slow_cold, fast). Of the -0.324 mV at fast, the schematic gives -0.080 mV, the
+  drawn devices without their wiring -0.217 mV, and the wiring on OUT, X and MILLER the
+  rest, so a further balance of INN and INP would not widen the margin. The planted fault
+  reads -0.430 mV at typical.
