@@ -61,7 +61,11 @@ The extraction gives P1 33.4 fF of wiring capacitance. Of that, 13.4 fF goes to 
 
 The balance MIM from P2 to the island makes up for it. In the inverter connection P2 moves to AOUT while the island stays at VCM, so the balance MIM puts a charge on the island of the same size as Cp1's and of the opposite sign, AOUT = VCM - (Va - VCM)(Ch + Cp1)/(Ch + Cbal). In the follower connection P2 is the island, so the balance MIM is shorted and does nothing. Cbal and Ch are MIMs, so their ratio holds over corners, while Cp1 is mostly wiring and junctions. The spread over the four corners (-0.05 to +0.04 LSB) is that difference.
 
-The real-number model does not know the balance MIM yet. It takes Cp1 from its own A3 deck (20.1 fF at typical) and puts the full Cp1/Ch on the inverter, so in a convert run at typical, vector 3 (code -126), the model's AOUT was 0.334 LSB beyond the transistors' (aout_model_agreement, bound 0.25 LSB). Vector 6 read 0.046 LSB, and aout_error read 0.200 and 0.058 LSB. With the balance term the model's inverter reads u = v (Ch + Cp1) / ((Ch + Cbal)(1 + A) + Cp1), with Cbal the capacitance from the island to P2 (12.2 fF of MIM and 2.4 fF of wiring).
+The real-number model carries the balance MIM as cbal_ff, the capacitance from the island
+to P2 read from the netlist (12.2 fF of MIM and 2.4 fF of wiring, 14.6 fF at typical), and
+its inverter reads u = v (Ch + Cp1) / ((Ch + Cbal)(1 + A) + Cp1). Without that term the
+model's AOUT was 0.334 LSB beyond the transistors' at vector 3, typical (bound 0.25 LSB);
+with it, 0.004 LSB.
 
 ## Ports
 
@@ -78,7 +82,7 @@ Every port and the probed inner nets are labelled on Metal3 at the west end of t
 
 ## Extracted figures
 
-Every figure here comes from Magic's capacitance-only extraction of commit 640dc7f (`signoff run signoff/a3_sh.toml -j 2`, 56 s, which passed DRC, LVS and pex), and from `signoff sim signoff/albite.toml` runs of sh, sh_loop and sh_offset, which simulate the extracted cell with the schematic shifters.
+Every figure here comes from Magic's capacitance-only extraction of commit 640dc7f (`signoff run signoff/a3_sh.toml -j 2`, 56 s, which passed DRC, LVS and pex), and from `signoff sim signoff/albite.toml` runs of sh, sh_loop and sh_offset, which simulate the extracted cell with the schematic shifters. The configuration's own row, a3_sh_inverter_gain, is read by benches/sh_inverter.sp, which holds the cell alone: one inverter hold at Va = VCM + 0.992 V and one at VCM, its gates driven by edges of VDDA height through 300 ohm with the shifters' timing (`signoff sim signoff/a3_sh.toml sh_inverter` on commit 2b43db9, about 6 s for the four corners). The shifters' own edges and charge give sh's figures instead.
 
 | check | result |
 | --- | --- |
@@ -98,7 +102,8 @@ Every figure here comes from Magic's capacitance-only extraction of commit 640dc
 
 | row | bound | typical | slow | slow_cold | fast |
 | --- | --- | --- | --- | --- | --- |
-| a3_sh_inverter_gain, sh_inverter_gain | ±0.15 LSB | -0.013 | 0.041 | 0.016 | -0.051 |
+| sh_inverter_gain | ±0.15 LSB | -0.013 | 0.041 | 0.016 | -0.051 |
+| a3_sh_inverter_gain (sh_inverter, the cell alone) | ±0.15 LSB | -0.0004 | 0.095 | 0.031 | -0.036 |
 | sh_store_settle | ≤ 0.1 LSB | 0.014 | 0.029 | 0.019 | 0.009 |
 | sh_hold_settle | ≤ 0.1 LSB | 0.0004 | 0.008 | 0.012 | 0.0 |
 | sh_droop | ≤ 0.1 LSB | 0.0004 | 0.027 | 0.012 | 0.0 |
@@ -121,5 +126,4 @@ tests/faults/sh_sample_gate_oversized.patch draws P1's sample gate at P2's size 
 - Density and antenna rules, resistance extraction and a LEF.
 - The whole of signoff/albite.toml (convert, zero, the faults through signoff's own fault run) with the extracted a3_sh.
 - The crossings.
-- In signoff/a3_sh.toml the row stays failed, with its values met. signoff reports "ls_up, ls_up_late has no layout yet; met on the schematic", because the shifters that the sh bench needs are not drawn yet.
 - The 4.9 fF from Ch's top plate to the substrate is a figure of Magic's rules, and no field solver was run.
