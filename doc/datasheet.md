@@ -75,7 +75,7 @@ bottom on its idle level.
 ## Power-up
 
 Both supply orders, with 2 us ramps, at slow and fast (`signoff sim signoff/albite.toml
-powerup --corner slow,fast` in .ci/run on commit bcc0112, schematic with the extracted arrays):
+powerup --corner slow,fast` in .ci/run on commit b1e5896, with the extracted op-amps and arrays):
 
 | condition | figure | slow | fast |
 | --- | --- | --- | --- |
@@ -121,8 +121,10 @@ rising edge the store and P2's gate open first, P1's gate after it, and then the
 connection of z's sign closes:
 
 - z >= 0, follower: P2 to A3's inverting side, P1 to AOUT, so AOUT = VCM + (Va - VCM).
-- z < 0, voltage inverter: the plates change places, so AOUT = VCM - (Va - VCM)(1 + Cp1/Ch),
-  where Cp1 is the stray of P1, about 0.08% of Ch.
+- z < 0, voltage inverter: the plates change places, so AOUT = VCM - (Va - VCM)(Ch + Cp1)/(Ch + Cbal),
+  where Cp1 is the stray of P1 (about 15 fF of wiring, gates and the plate's edge, 0.3% of
+  Ch) and Cbal a 12 fF MIM from P2 to the island, which takes back the stray's share in the
+  inverter connection and is shorted in the follower connection.
 
 | interval | AOUT |
 | --- | --- |
@@ -162,52 +164,55 @@ margin for negative full-scale codes, where the inverter's gain adds to it.
 ## Curves
 
 A conversion of vector 2 (x = 15, y = 1, VIN - VCM = 65.76 mV, code 126) at typical, with
-the extracted arrays (`signoff sim signoff/albite.toml convert --corner typical --at
-vector=2` in `make plots` on commit 40bd182): O1 holds Vx at about 2.49 V at the end of
+the extracted op-amps and arrays (`signoff sim signoff/albite.toml convert --corner typical --at
+vector=2` in `make plots` on commit 3378597): O1 holds Vx at about 2.49 V at the end of
 SAMPLE, returns to VCM in ZERO and POLARITY, and climbs towards Vx with each kept trial.
 In DONE it resets, and in the DA half clock it gives VCM + 126 VREF/128 for Ch.
 
 ![O1 over one conversion](o1_conversion.png)
 
 A1's loop gain in each of its eleven configurations (the DA half clock with Ch on O1
-among them), with the extracted arrays as its load, at slow (`signoff sim
-signoff/albite.toml a1_loop --corner slow` on commit 40bd182). The worst phase margin is
-84.5 deg.
+among them), extracted, with the extracted arrays, A2 and the S/H as its load, at slow
+(`signoff sim signoff/albite.toml a1_loop --corner slow` on commit 3378597). The worst
+phase margin is 78.8 deg.
 
 ![A1 loop gain](a1_loop.png)
 
 A1's settling after the three hardest steps of a conversion at x = -15, y = 1 (the
 SAMPLE transfer at the smallest feedback factor, the POLARITY reset into the negative zero
-state and the MSB trial), at slow and slow_cold on the extracted arrays (`signoff sim
-signoff/albite.toml settle --corner slow,slow_cold` on commit 40bd182). The band is 0.5 LSB.
+state and the MSB trial), at slow and slow_cold on the extracted op-amps and arrays (`signoff sim
+signoff/albite.toml settle --corner slow,slow_cold` on commit 3378597). The band is 0.5 LSB.
 
 ![settling](settle.png)
 
-The model's transfer curve and DNL at x = y = 1, with the extracted capacitor ratios at
-typical (`make model-records` on commit 40bd182). The worst DNL is 0.049 LSB (code 63)
-and the worst INL 0.030 LSB (code -63).
+The model's transfer curve and DNL at x = y = 1, with the extracted capacitor ratios and
+the extracted blocks' figures at typical (`make model-records` on commit b1e5896). The
+worst DNL is 0.049 LSB (code -63) and the worst INL 0.030 LSB (code -63).
 
 ![transfer and DNL](transfer.png)
 
 The sample-and-hold at code -126 (vector 3, x = -15, y = 1) at typical, with the
-extracted arrays (`make plots`, `signoff sim signoff/albite.toml convert --corner typical
---at vector=3` on commit 40bd182): A3 stores from 11 us, O1 moves to VCM + 0.984 V in the
+extracted op-amps and arrays (`make plots`, `signoff sim signoff/albite.toml convert --corner typical
+--at vector=3` on commit 3378597): A3 stores from 11 us, O1 moves to VCM + 0.984 V in the
 DA half clock and Ch's plates follow it, and at 12 us the inverter connection takes P1 to
 VCM and AOUT to VCM - 0.986 V within about 300 ns.
 
 ![S/H at a negative code](aout_hold.png)
 
 The model's AOUT error against code at x = y = 1, at typical with the extracted capacitor
-ratios and A3's block figures (`make model-records` on commit 40bd182). The negative codes
-carry the inverter's Cp1/Ch, -0.29 LSB at code -126, and the positive ones the DA ratios
-alone.
+ratios and A3's block figures (`make model-records` on commit b1e5896). The negative codes
+carry the inverter's (Cp1 - Cbal)/Ch on top of the DA ratios, -0.208 LSB at code -126, and
+the positive ones the DA ratios alone, 0.083 LSB at most.
 
 ![model AOUT error](aout_error.png)
 
-The two arrays as drawn (doc/layout_xy_array.md and doc/layout_zf_array.md).
+The five drawn blocks (doc/layout.md and a note for each block).
 
 ![xy_array](xy_array.png)
 ![zf_array](zf_array.png)
+![a1_ota](a1_ota.png)
+![a2_cmp](a2_cmp.png)
+![a3_sh](a3_sh.png)
 
 `make plots` reruns the benches behind the first three pictures and the S/H waveform and
 draws them again, and `make model-records` draws the model's transfer and AOUT error.

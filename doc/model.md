@@ -19,8 +19,9 @@ not modelled: every island is at its final value at once.
 The sample-and-hold follows the same drives: the store and P2's gate take the early delays,
 P1's gate and the two hold connections the late ones. Ch keeps O1 - VCM as P1's gate opens.
 In the follower connection AOUT = VCM + v A/(1 + A). In the inverter connection P1 and its
-stray keep (Ch + Cp1) v on the island while A3 drives P2, so the island sits at
-v (Ch + Cp1)/(Ch (1 + A) + Cp1) and AOUT is VCM less A times it. A3's offset is cancelled
+stray keep (Ch + Cp1) v on the island while A3 drives P2, and the balance capacitor Cbal
+from P2 to the island takes its charge from the island as P2 moves, so the island sits at
+v (Ch + Cp1)/((Ch + Cbal)(1 + A) + Cp1) and AOUT is VCM less A times it. A3's offset is cancelled
 by its store and not modelled, so AOUT is VCM in the store and before the first hold.
 
 ## Parameters
@@ -43,6 +44,7 @@ model/nominal.args holds the design values (ideal units, 84 dB, no residues).
 | a3_gain_db | dB | A3 open-loop DC gain | a3 block run, A3 storing, AOUT/(VCM - AOUT) at 10 Hz with the AC on VCM |
 | ch_ff | fF | Ch | the netlist, the capacitors of a3_sh between p1 and p2 |
 | cp1_ff | fF | P1's stray | a3 block run, the current that O1 drives at 10 kHz with VCM moving with it, with P1's sample gate closed less with it open |
+| cbal_ff | fF | balance capacitor | the netlist, the capacitors of a3_sh between island and p2 |
 
 A cap_cmim in the netlist takes the kit's value at the run's corner, which the a1 deck
 prints for one MIM of each size. Extracted devices are renumbered, so capacitors are
@@ -127,23 +129,27 @@ code 127 has no upper edge, so its DNL reads nan.
 ![Model transfer and DNL at x = y = 1](transfer.png)
 
 The transitions either side of zero at x = y = 1 compare with the transistor record, which
-was searched in steps of 1/64 LSB.
+was searched in steps of 1/64 LSB on the schematic op-amps (doc/records.md) and has not
+been repeated on the extracted ones.
 
-| transition | model | transistors |
+| transition | model, extracted blocks | transistors, schematic op-amps |
 | --- | --- | --- |
-| +0 to +1 | +0.4650 LSB | +0.4922 LSB |
-| -1 to -0 | -0.5127 LSB | -0.4766 LSB |
+| +0 to +1 | +0.4392 LSB | +0.4922 LSB |
+| -1 to -0 | -0.5384 LSB | -0.4766 LSB |
 
-The model places both about 0.03 LSB lower than the transistors do, two steps of their
-search.
+With the extracted blocks the model places both about 0.06 LSB lower than the old
+transistor record. Its block figures moved with the drawing: A2's threshold reads
++0.198 mV and the charge that Sres leaves -0.525 fC, against +0.14 mV and -0.29 fC on
+the schematics.
 
 ### Analog output against code
 
 The same run converts every code from -126 to +126 at x = y = 1, each input at the centre
 of its code, and prints AOUT - (VCM + z VREF/128) for each in aout_x1y1.txt, which
-doc/aout_error.png draws (`make model-records` on commit 40bd182, typical: A3 89.9 dB,
-Ch 5500 fF, Cp1 9.25 fF). The worst is -0.287 LSB at code -126, the inverter's Cp1/Ch.
-Positive codes stay within 0.08 LSB, the DA ratios of the extracted arrays alone.
+doc/aout_error.png draws (`make model-records` on commit b1e5896, typical: A3 89.3 dB,
+Ch 5513 fF, Cp1 20.1 fF, Cbal 14.6 fF). The worst is -0.208 LSB at code -126, where the
+inverter adds (Cp1 - Cbal)/Ch to the DA ratios. Positive codes stay within 0.083 LSB, the
+DA ratios of the extracted arrays alone.
 
 ### Capacitor mismatch
 
@@ -164,23 +170,23 @@ budget. The worst of each draw gives:
 
 | figure | mean | sigma | mean + 3 sigma | worst (draw) |
 | --- | --- | --- | --- | --- |
-| \|z - ideal\|, eight vectors | 0.258 | 0.061 | 0.440 | 0.75 (69) |
-| \|z - ideal\|, grid and vectors | 0.278 | 0.114 | 0.620 | 0.75 (69) |
-| \|edge shift\|, eight vectors | 0.120 | 0.051 | 0.272 | 0.320 (906) |
+| \|z - ideal\|, eight vectors | 0.270 | 0.098 | 0.564 | 0.75 (40) |
+| \|z - ideal\|, grid and vectors | 0.305 | 0.157 | 0.775 | 0.75 (21) |
+| \|edge shift\|, eight vectors | 0.144 | 0.051 | 0.296 | 0.336 (230) |
 
 All figures are in LSB. The spread of each vector's edge, against the budget's capacitor
 terms (Cx/Cy and Cz/CF at three sigma, added in RSS):
 
 | vector | edge | mean shift | 3 sigma | budget, 3 sigma |
 | --- | --- | --- | --- | --- |
-| 1 | 63.5 | -0.024 | 0.144 | 0.143 |
-| 2 | 126.5 | +0.050 | 0.214 | 0.215 |
-| 3 | 125.5 | +0.097 | 0.212 | 0.214 |
-| 4 | 11.5 | -0.018 | 0.033 | 0.031 |
-| 5 | 124.5 | +0.049 | 0.168 | 0.166 |
-| 6 | 0.5 | +0.011 | 0.019 | 0.006 |
-| 7 | 1.5 | -0.027 | 0.020 | 0.008 |
-| 8 | 126.5 | +0.041 | 0.245 | 0.246 |
+| 1 | 63.5 | -0.049 | 0.145 | 0.143 |
+| 2 | 126.5 | +0.025 | 0.213 | 0.215 |
+| 3 | 125.5 | +0.124 | 0.212 | 0.214 |
+| 4 | 11.5 | -0.032 | 0.033 | 0.031 |
+| 5 | 124.5 | +0.046 | 0.168 | 0.166 |
+| 6 | 0.5 | +0.024 | 0.011 | 0.006 |
+| 7 | 1.5 | -0.038 | 0.014 | 0.008 |
+| 8 | 126.5 | +0.015 | 0.245 | 0.246 |
 
 The capacitor spread of the model matches the budget's within 0.01 LSB wherever the code
 is large, so the budget's share for capacitor mismatch holds at three sigma. Near zero the
