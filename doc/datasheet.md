@@ -23,25 +23,30 @@ bottom-plate gates.
 
 ## Main figures
 
-From .ci/run on a clean clone of commit bcc0112, at the
+From .ci/run on a clean clone of commit b1e5896, at the
 four corners: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 125 C), slow_cold (ss, 3.0 V,
--40 C) and fast (ff, 3.6 V, -40 C), with VDDD at 1.2, 1.08, 1.08 and 1.32 V. Every limit is the specification's.
+-40 C) and fast (ff, 3.6 V, -40 C), with VDDD at 1.2, 1.08, 1.08 and 1.32 V. Every limit
+is the specification's. The op-amps (A1, A2, A3 with the S/H) and the arrays are drawn and
+simulated as extracted (capacitance only); the level shifters and the bias block are
+schematics.
 
 | figure | limit | result | source |
 | --- | --- | --- | --- |
-| conversion error, eight vectors, every corner | <= 1 LSB | 0.25 LSB worst, every code exact to the rounding (63, 126, -126, -12, -125, 1, -1, 127) | extracted arrays |
-| VDDA current over a conversion, typical, A3 included | <= 400 uA | 263 to 281 uA | extracted arrays |
-| code at VIN = VCM, 16 mismatch samples, typical | mean within +-0.5 LSB, sigma <= 0.3 LSB | mean -0.0098 LSB, sigma 0.0112 LSB at a 1/64 LSB step | extracted arrays |
-| the same at slow and slow_cold, outside CI (doc/records.md, commit 0083864, before the S/H) | mean within +-0.5 LSB, sigma <= 0.3 LSB | mean -0.0391 and -0.0029 LSB, sigma 0.0099 and 0.0094 LSB | extracted arrays |
-| A1 phase margin and DC gain with the arrays as load, the DA half clock with Ch included | >= 60 deg, >= 66 dB | 84.5 deg (slow), 100.3 dB (slow_cold) | extracted arrays |
-| A1 settling to 0.5 LSB, slow at 3.0 V | <= 500 ns | 373 ns (125 C), 319 ns (-40 C) | extracted arrays |
-| model DNL at x = y | <= 0.5 LSB | 0.045 to 0.054 LSB | model, extracted capacitors |
-| model against transistors, eight vectors, every corner | <= 1 LSB | 0 LSB, the same code on every run | model against extracted arrays |
+| conversion error, eight vectors, every corner | <= 1 LSB | 0.25 LSB worst, every code exact to the rounding (63, 126, -126, -12, -125, 1, -1, 127) | extracted op-amps and arrays |
+| VDDA current over a conversion, typical, A3 included | <= 400 uA | 264 to 282 uA | extracted op-amps and arrays |
+| code at VIN = VCM, 16 mismatch samples, typical | mean within +-0.5 LSB, sigma <= 0.3 LSB | mean +0.0215 LSB, sigma 0.0097 LSB at a 1/64 LSB step | extracted op-amps and arrays |
+| the same at slow and slow_cold, outside CI (doc/records.md, commit 0083864, schematic op-amps, before the S/H) | mean within +-0.5 LSB, sigma <= 0.3 LSB | mean -0.0391 and -0.0029 LSB, sigma 0.0099 and 0.0094 LSB | extracted arrays |
+| A1 phase margin and DC gain with the arrays as load, the DA half clock with Ch included | >= 60 deg, >= 66 dB | 78.3 deg (slow), 100.4 dB (slow_cold) | extracted op-amps and arrays |
+| A1 alone, open-loop gain and GBW into the SAMPLE load (project rows) | >= 84 dB, >= 60 MHz at the slow corners | 109.9 dB (slow); GBW 46.7 MHz at slow, missed (signoff/pending), 62.0 MHz at slow_cold | extracted A1 |
+| A1 settling to 0.5 LSB, slow at 3.0 V | <= 500 ns | 376 ns (125 C), 324 ns (-40 C) | extracted op-amps and arrays |
+| A2 follower phase margin with the hold pair | >= 60 deg | 65.6 deg (slow) | extracted A2 |
+| model DNL at x = y | <= 0.5 LSB | 0.045 to 0.054 LSB | model, extracted blocks |
+| model against transistors, eight vectors, every corner | <= 1 LSB | 0 LSB, the same code on every run | model against the extracted circuit |
 | sequencer | no failure, no unknown after reset, no violation or negative slack | 0 failures in 1491 conversions, 0 unknowns, 0 violations, setup 8.44 ns, hold 0.14 ns | model and RTL, routed logic |
-| AOUT against VCM + z VREF/128, vectors 2, 3, 6 and 7, every corner (project row) | <= 0.5 LSB | 0.40 LSB worst (vector 3, slow) | schematic S/H, extracted arrays |
-| model's AOUT against the transistors' (project row) | <= 0.25 LSB | 0.15 LSB worst (vector 3, slow) | model against extracted arrays |
-| S/H alone: inverter gain error, A3 margin, gain and current, every corner (project rows) | <= 0.15 LSB, >= 60 deg, >= 66 dB, <= 60 uA | -0.138 LSB (fast), 75.6 deg (fast), 75.3 dB (slow), 59.0 uA (fast) | schematic |
-| S/H offset, 16 mismatch samples, typical (project rows) | mean within +-0.1 LSB, sigma <= 0.05 LSB | follower -0.035 and 0.0045 LSB, inverter -0.079 and 0.0039 LSB | schematic |
+| AOUT against VCM + z VREF/128, vectors 2, 3, 6 and 7, every corner (project row) | <= 0.5 LSB | 0.37 LSB worst (vector 3, slow) | extracted op-amps and arrays |
+| model's AOUT against the transistors' (project row) | <= 0.25 LSB | 0.22 LSB worst (vector 3, slow) | model against the extracted circuit |
+| S/H with its shifters: inverter gain error, A3 margin, gain and current, every corner (project rows) | <= 0.15 LSB, >= 60 deg, >= 66 dB, <= 60 uA | -0.051 LSB (fast), 70.7 deg (fast), 75.0 dB (slow), 59.0 uA (fast) | extracted S/H |
+| S/H offset, 16 mismatch samples, typical (project rows) | mean within +-0.1 LSB, sigma <= 0.05 LSB | follower +0.061 and 0.0022 LSB, inverter -0.042 and 0.0044 LSB | extracted S/H |
 
 The records outside CI (doc/records.md and doc/model.md) add conversions under mismatch,
 the first transitions around zero, the full transfer curve and the error over 1,000
@@ -79,7 +84,7 @@ powerup --corner slow,fast` in .ci/run on commit b1e5896, with the extracted op-
 
 | condition | figure | slow | fast |
 | --- | --- | --- | --- |
-| VDDA, VIN, VCM and VREF ramping together, VDDD absent | largest current into VIN, VCM or VREF | 7.2 uA | 42.0 uA |
+| VDDA, VIN, VCM and VREF ramping together, VDDD absent | largest current into VIN, VCM or VREF | 7.2 uA | 41.9 uA |
 | VDDD up, VDDA held at 0 V, inputs at 0 V | largest current that VDDD drives into the VDDA pin | 2.4 uA | 7.0 uA |
 | VDDD up, VDDA held at 0 V, inputs at 0 V | largest VDDD current | 4.8 uA | 7.9 uA |
 | either order, then a conversion at x = y = 1 | sign decision | right | right |
@@ -87,7 +92,7 @@ powerup --corner slow,fast` in .ci/run on commit b1e5896, with the extracted op-
 With VDDD first, every shifter whose input the reset state holds high passes a current
 from VDDD into the VDDA rail. The figures above hold with the VDDA pin at 0 V; a VDDA
 left floating would be charged by that current, so VDDA must be held low or driven while
-VDDD is up. The 42.0 uA into VCM at fast is a peak of about 10 ns when the changeover
+VDDD is up. The 41.9 uA into VCM at fast is a peak of about 10 ns when the changeover
 shifters' idle gates turn on as VDDA passes about 0.75 V; it is over the 10 uA that the
 project set for this row and stays open (doc/failures.md).
 
@@ -135,7 +140,7 @@ connection of z's sign closes:
 | after a conversion refused with ERR | VCM, since the DA converts Z = 0 |
 | while VDDD is absent | undefined; every S/H gate is open and AOUT may sit at either rail |
 
-The held value droops by 0.025 LSB at most over 20 us of hold (sh at slow, 125 C), within
+The held value droops by 0.027 LSB at most over 20 us of hold (sh at slow, 125 C), within
 the 0.1 LSB allowed. A longer idle needs a new conversion to refresh it.
 
 AOUT drives up to 10 pF and 100 kohm. Return the load to a mid-rail of its own, never to
@@ -144,22 +149,22 @@ that the next conversion uses by 1 mV, 1.9 LSB at x = 15, y = 1. Every bench ret
 load to a 1.5 V source of its own.
 
 AOUT's error against VCM + z VREF/128 is allotted 0.5 LSB in four shares. The figures
-below are the worst over the four corners in .ci/run on a clean clone of commit bcc0112,
-from the schematic S/H with the extracted arrays, except the first, which is the model's.
+below are the worst over the four corners in .ci/run on a clean clone of commit b1e5896,
+with the extracted op-amps and arrays, except the first, which is the model's.
 
 | share | allotted | measured | run |
 | --- | --- | --- | --- |
-| DA ratios (the arrays, as in the conversion) | 0.1 LSB | 0.075 LSB at code 126, the model's DA with the extracted ratios | convert (post), every corner |
-| settling and A3's finite gain | 0.1 LSB | about 0.18 LSB of DA settling at slow (below); A3's gain 75.3 dB or more (0.02 LSB) | convert, sh |
-| inverter gain, Cp1/Ch | 0.15 LSB | -0.138 LSB (fast) | sh, every corner |
-| offset, injection and droop | 0.15 LSB | offset mean -0.079 LSB (inverter) and -0.035 LSB (follower), sigma under 0.005 LSB; droop 0.025 LSB | sh_offset, 16 samples at typical; sh |
-| total, transistors with the logic acting | 0.5 LSB | 0.40 LSB (vector 3, slow) | convert, vectors 2, 3, 6 and 7 |
+| DA ratios (the arrays, as in the conversion) | 0.1 LSB | 0.083 LSB at code 126, the model's DA with the extracted ratios | model-records, typical |
+| settling and A3's finite gain | 0.1 LSB | about 0.12 LSB of DA settling at slow (below); A3's gain 75.0 dB or more (0.02 LSB) | convert, sh |
+| inverter gain, (Cp1 - Cbal)/Ch | 0.15 LSB | -0.051 LSB (fast) | sh, every corner |
+| offset, injection and droop | 0.15 LSB | offset mean +0.061 LSB (follower) and -0.042 LSB (inverter), sigma under 0.005 LSB; droop 0.027 LSB | sh_offset, 16 samples at typical; sh |
+| total, transistors with the logic acting | 0.5 LSB | 0.37 LSB (vector 3, slow) | convert, vectors 2, 3, 6 and 7 |
 
 At slow, A1 slews the DA step into Ch through P1's gate and O1 is still settling at the
-end of the DA half clock. Vectors 2 and 3 read +126.10 and -126.40 LSB there, so Ch held
-about 126.25 LSB against the model's DA level of 126.07, and the settling share is
-overrun by about 0.08 LSB. The total stays within its row at every corner, with the least
-margin for negative full-scale codes, where the inverter's gain adds to it.
+end of the DA half clock. Vectors 2 and 3 read +126.20 and -126.37 LSB there, against the
+model's +126.08 and -126.15 LSB, so Ch held about 0.12 LSB more than the model's DA level,
+and the settling share is overrun by about 0.02 LSB. The total stays within its row at
+every corner, with the least margin for negative full-scale codes.
 
 ## Curves
 
@@ -223,35 +228,38 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 converter's noise is an estimate. The error budget (doc/budget.md) takes the kT/C of the
 SN reset and of the Cx sampling, and A1's white noise over the SAMPLE loop's bandwidth,
 and gives 0.096 LSB rms at x = 15, y = 1 and 125 C (`make budget`). A1's input-referred density is
-16.4 nV/rtHz at 1 MHz from .noise at slow (ss, 125 C, schematic, `signoff sim
-signoff/albite.toml a1_noise --corner slow`).
+16.4 nV/rtHz at 1 MHz from .noise at slow (ss, 125 C, on the schematic A1 before it was
+drawn, `signoff sim signoff/albite.toml a1_noise --corner slow`); the noise has not been
+run again on the extracted A1.
 
 ## Figures
 
-Every row that signoff judges, with its worst value at each corner. The arrays are drawn
-and simulated extracted (capacitance only) in every whole-circuit bench and in a1_loop,
-and the other blocks are schematics (kit devices with estimated wire loads). Model rows
-use the capacitors of the extracted arrays and the block figures of their own corner.
+Every row that signoff judges, with its worst value at each corner. The arrays and the
+three op-amps are drawn and simulated extracted (capacitance only) in every bench, and
+the level shifters and the bias block are schematics (kit devices with estimated wire
+loads). The rows a1_ota_gain, a1_ota_gbw, a2_cmp_phase_margin and a3_sh_inverter_gain
+come from the blocks' own configurations, on each block alone. Model rows use the
+capacitors of the extracted arrays and the block figures of their own corner.
 Rows without a corner value run at typical alone, or at no corner (logic, flow), or at
 the two process ends (powerup).
 
 <!-- figures: begin -->
-<!-- written by doc/figure_table.py from the values.csv of .ci/run on a clean clone of commit bcc0112 (signoff run of albite, xy_array and zf_array) -->
+<!-- written by doc/figure_table.py from the values.csv of .ci/run on a clean clone of commit b1e5896 (signoff run of albite, a1_ota, a2_cmp, a3_sh, xy_array and zf_array) -->
 
 | row | limit | typical | slow | slow_cold | fast | unit | source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| convert_typical | <= 1 | 0.25 |  |  |  | LSB | extracted arrays |
-| convert | <= 1 | 0.25 | 0.25 | 0.25 | 0.25 | LSB | extracted arrays |
-| supply_current | <= 400 | 281 |  |  |  | uA | extracted arrays |
-| zero_code_mean | >= -0.5 and <= 0.5 (mean of 16) | -0.009766 |  |  |  | LSB | extracted arrays |
-| zero_code_sigma | <= 0.3 (sigma of 16) | 0.01123 |  |  |  | LSB | extracted arrays |
-| zero_code_sigma_stretch | <= 0.1 (sigma of 16), stretch | 0.01123 |  |  |  | LSB | extracted arrays |
-| a1_phase_margin | >= 60 | 87.91 | 84.5 | 88.17 | 86.3 | deg | extracted arrays |
-| a1_dc_gain | >= 66 | 101.9 | 101 | 100.3 | 101.4 | dB | extracted arrays |
-| a1_settle | <= 500 |  | 372.8 | 319 |  | ns | extracted arrays |
-| a2_phase_margin | >= 60 | 69.16 | 67.77 | 69.57 | 69.55 | deg | schematic |
-| model_dnl | <= 0.5 | 0.04892 | 0.04471 | 0.04473 | 0.05421 | LSB | model, extracted capacitors |
-| model_agreement | <= 1 | 0 | 0 | 0 | 0 | LSB | model against extracted arrays |
+| convert_typical | <= 1 | 0.25 |  |  |  | LSB | extracted op-amps and arrays |
+| convert | <= 1 | 0.25 | 0.25 | 0.25 | 0.25 | LSB | extracted op-amps and arrays |
+| supply_current | <= 400 | 281.7 |  |  |  | uA | extracted op-amps and arrays |
+| zero_code_mean | >= -0.5 and <= 0.5 (mean of 16) | 0.02148 |  |  |  | LSB | extracted op-amps and arrays |
+| zero_code_sigma | <= 0.3 (sigma of 16) | 0.009674 |  |  |  | LSB | extracted op-amps and arrays |
+| zero_code_sigma_stretch | <= 0.1 (sigma of 16), stretch | 0.009674 |  |  |  | LSB | extracted op-amps and arrays |
+| a1_phase_margin | >= 60 | 85.28 | 78.35 | 85.82 | 83.94 | deg | extracted op-amps and arrays |
+| a1_dc_gain | >= 66 | 101.9 | 100.9 | 100.4 | 101.4 | dB | extracted op-amps and arrays |
+| a1_settle | <= 500 |  | 376.3 | 323.8 |  | ns | extracted op-amps and arrays |
+| a2_phase_margin | >= 60 | 66.84 | 65.62 | 67.68 | 67.24 | deg | extracted A2 |
+| model_dnl | <= 0.5 | 0.04892 | 0.04471 | 0.04471 | 0.05409 | LSB | model, extracted blocks |
+| model_agreement | <= 1 | 0 | 0 | 0 | 0 | LSB | model against the extracted circuit |
 | logic_bench | <= 0 | 0 |  |  |  | count | model, RTL |
 | logic_reset | <= 0 | 0 |  |  |  | count | model, RTL |
 | flow_violations | <= 0 | 0 |  |  |  | count | routed logic |
@@ -264,27 +272,27 @@ the two process ends (powerup).
 | bias_a3 | >= 9.5 and <= 10.5 | 9.883 | 9.878 | 9.87 | 9.889 | uA | schematic |
 | bias_a3_high | >= 9.5 and <= 10.5 | 9.895 | 9.892 | 9.881 | 9.902 | uA | schematic |
 | bias_pin | <= 2 | 1.138 | 1.16 | 1.265 | 1.087 | V | schematic |
-| a2_follower_settle | <= 400 | 156.8 | 201.2 | 173.6 | 125.4 | ns | schematic |
-| a2_decision_time | <= 400 | 76.62 | 85.05 | 57.33 | 71.52 | ns | schematic |
-| a2_wrong_decisions | <= 0 | 0 | 0 | 0 | 0 | count | schematic |
-| a2_hold_residue | >= -0.4 and <= 0.4 | 0.1181 | 0.1562 | 0.1028 | -0.05713 | mV | schematic |
-| model_grid_error | <= 1 | 0.5 | 0.5 | 0.5 | 0.5 | LSB | model, extracted capacitors |
-| a1_supply_current | <= 180 | 168.4 | 167.1 | 166.6 | 171.5 | uA | schematic |
-| a1_slew | >= 20 | 32.11 | 23.37 | 30.4 | 39.3 | V/us | schematic |
-| a1_clip_positive | >= 1.05 | 1.795 | 1.487 | 1.5 | 2.099 | V | schematic |
-| a1_clip_negative | <= -1.05 | -1.5 | -1.5 | -1.5 | -1.5 | V | schematic |
-| a1_linear_positive | >= -0.13 and <= 0.13 | -0.02 | -0.028 | -0.04 | -0.036 | mV | schematic |
-| a1_linear_negative | >= -0.13 and <= 0.13 | -0.0037 | -0.0037 | -0.0021 | 0.0084 | mV | schematic |
-| a1_reset_charge | >= -0.5 and <= 0.5 | -0.07807 | -0.04993 | -0.07385 | 0.08721 | fC | schematic |
-| sh_offset_pos_mean | >= -0.1 and <= 0.1 (mean of 16) | -0.03484 |  |  |  | LSB | schematic |
-| sh_offset_pos_sigma | <= 0.05 (sigma of 16) | 0.004473 |  |  |  | LSB | schematic |
-| sh_offset_neg_mean | >= -0.1 and <= 0.1 (mean of 16) | -0.07872 |  |  |  | LSB | schematic |
-| sh_offset_neg_sigma | <= 0.05 (sigma of 16) | 0.003878 |  |  |  | LSB | schematic |
-| aout_error | <= 0.5 | 0.3371 | 0.397 | 0.2968 | 0.3767 | LSB | extracted arrays |
-| aout_model_agreement | <= 0.25 | 0.05888 | 0.1533 | 0.06541 | 0.1138 | LSB | model against extracted arrays |
-| powerup_input_current | <= 10 |  | 7.19 |  | 42 | uA | extracted arrays |
-| powerup_vddd_current | <= 50 |  | 4.788 |  | 7.941 | uA | extracted arrays |
-| powerup_sign | <= 0 |  | 0 |  | 0 | count | extracted arrays |
+| a2_follower_settle | <= 400 | 158.6 | 236.3 | 175.8 | 128.9 | ns | extracted A2 |
+| a2_decision_time | <= 400 | 150.5 | 170.7 | 113 | 129.6 | ns | extracted A2 |
+| a2_wrong_decisions | <= 0 | 0 | 0 | 0 | 0 | count | extracted A2 |
+| a2_hold_residue | >= -0.4 and <= 0.4 | 0.1714 | 0.278 | 0.1333 | -0.3237 | mV | extracted A2 |
+| model_grid_error | <= 1 | 0.5 | 0.5 | 0.5 | 0.5 | LSB | model, extracted blocks |
+| a1_supply_current | <= 180 | 168.7 | 167.4 | 166.8 | 172 | uA | extracted A1 |
+| a1_slew | >= 20 | 31.51 | 24.21 | 28.71 | 37.32 | V/us | extracted A1 |
+| a1_clip_positive | >= 1.05 | 1.795 | 1.487 | 1.5 | 2.099 | V | extracted A1 |
+| a1_clip_negative | <= -1.05 | -1.5 | -1.5 | -1.5 | -1.5 | V | extracted A1 |
+| a1_linear_positive | >= -0.13 and <= 0.13 | -0.022 | -0.027 | -0.042 | -0.043 | mV | extracted A1 |
+| a1_linear_negative | >= -0.13 and <= 0.13 | -0.0025 | -0.0038 | -0.0037 | 0.0094 | mV | extracted A1 |
+| a1_reset_charge | >= -0.5 and <= 0.5 | -0.3102 | -0.2701 | -0.2912 | -0.18 | fC | extracted A1 |
+| sh_offset_pos_mean | >= -0.1 and <= 0.1 (mean of 16) | 0.06111 |  |  |  | LSB | extracted S/H |
+| sh_offset_pos_sigma | <= 0.05 (sigma of 16) | 0.00216 |  |  |  | LSB | extracted S/H |
+| sh_offset_neg_mean | >= -0.1 and <= 0.1 (mean of 16) | -0.0421 |  |  |  | LSB | extracted S/H |
+| sh_offset_neg_sigma | <= 0.05 (sigma of 16) | 0.004374 |  |  |  | LSB | extracted S/H |
+| aout_error | <= 0.5 | 0.2113 | 0.3663 | 0.1687 | 0.2561 | LSB | extracted op-amps and arrays |
+| aout_model_agreement | <= 0.25 | 0.04992 | 0.2171 | 0.03776 | 0.07949 | LSB | model against the extracted circuit |
+| powerup_input_current | <= 10 |  | 7.215 |  | 41.9 | uA | extracted op-amps and arrays |
+| powerup_vddd_current | <= 50 |  | 4.788 |  | 7.941 | uA | extracted op-amps and arrays |
+| powerup_sign | <= 0 |  | 0 |  | 0 | count | extracted op-amps and arrays |
 | ls_open_close | >= 5 | 7.109 | 9.356 | 7.277 | 6.082 | ns | schematic |
 | ls_early_late | >= 3 | 5.031 | 5.612 | 6.118 | 4.313 | ns | schematic |
 | ls_hold_top | >= 3 | 5.301 | 6.001 | 6.411 | 4.513 | ns | schematic |
@@ -302,13 +310,17 @@ the two process ends (powerup).
 | ls_down_delay | <= 20 | 5.296 | 7.465 | 5.331 | 3.547 | ns | schematic |
 | ls_down_thin_gate | <= 1.1 | 1.018 | 1.022 | 1.029 | 1.01 | VDDD | schematic |
 | ls_down_idle | <= 3 | 0.2218 | 0.2625 | 0.04175 | 0.296 | uA | schematic |
-| sh_inverter_gain | >= -0.15 and <= 0.15 | -0.1189 | -0.08128 | -0.1068 | -0.1376 | LSB | schematic |
-| sh_store_settle | <= 0.1 | 0.01408 | 0.02906 | 0.01946 | 0.008832 | LSB | schematic |
-| sh_hold_settle | <= 0.1 | 0.000256 | 0.006144 | 0.00704 | 0 | LSB | schematic |
-| sh_droop | <= 0.1 | 0.000256 | 0.02547 | 0.00704 | 0.000128 | LSB | schematic |
-| sh_phase_margin | >= 60 | 79.04 | 78.56 | 85.64 | 75.65 | deg | schematic |
-| sh_dc_gain | >= 66 | 78.52 | 75.33 | 79.83 | 79.92 | dB | schematic |
-| sh_supply_current | <= 60 | 57.98 | 57.09 | 57.26 | 59.04 | uA | schematic |
+| sh_inverter_gain | >= -0.15 and <= 0.15 | -0.01301 | 0.04136 | 0.0155 | -0.05059 | LSB | extracted S/H |
+| sh_store_settle | <= 0.1 | 0.01408 | 0.02893 | 0.01946 | 0.008832 | LSB | extracted S/H |
+| sh_hold_settle | <= 0.1 | 0.000384 | 0.00768 | 0.01178 | 0 | LSB | extracted S/H |
+| sh_droop | <= 0.1 | 0.000384 | 0.02701 | 0.01178 | 0 | LSB | extracted S/H |
+| sh_phase_margin | >= 60 | 74.41 | 74.42 | 80.58 | 70.71 | deg | extracted S/H |
+| sh_dc_gain | >= 66 | 78.18 | 74.96 | 79.5 | 79.58 | dB | extracted S/H |
+| sh_supply_current | <= 60 | 57.98 | 57.09 | 57.26 | 59.04 | uA | extracted S/H |
+| a1_ota_gain | >= 84 | 112.8 | 109.9 | 110.1 | 112.3 | dB | extracted A1 |
+| a1_ota_gbw | >= 60 |  | 46.66 | 62.05 |  | MHz | extracted A1 |
+| a2_cmp_phase_margin | >= 60 | 66.84 | 65.62 | 67.68 | 67.24 | deg | extracted A2 |
+| a3_sh_inverter_gain | >= -0.15 and <= 0.15 | -0.000401 | 0.09481 | 0.03109 | -0.03629 | LSB | extracted S/H |
 | xy_coupling | <= 270 | 0 | 0 | 0 | 0 | aF | extracted |
 | zf_summing_coupling | <= 380 | 269.2 | 269.2 | 269.2 | 269.2 | aF | extracted |
 
