@@ -68,42 +68,45 @@ input vector and two output words instead of a single output vector.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/albite.toml` in .ci/run on a clean clone
-of commit bcc0112, with the sample-and-hold and 35 level shifters (7 ls_up, 11 ls_up_late,
-17 ls_co). It ended SIGNOFF PASS on xy_array and zf_array, and SIGNOFF OPEN on albite: 67
-of its 68 rows met, the four planted faults of albite and the layout fault caught, and one
-row missed that stands in signoff/pending (powerup_input_current, below). The arrays are drawn and simulated extracted (capacitance only) in every
-whole-circuit bench and in a1_loop; the other blocks are schematics (kit transistors and
-capacitors, estimated wire loads), which is why signoff prints "met on the schematic". The
-model rows use the capacitors of the extracted arrays. doc/datasheet.md holds every row at
-each corner.
+Every figure below comes from `signoff run` in .ci/run on a clean clone of commit
+b1e5896, with the sample-and-hold and 35 level shifters (7 ls_up, 11 ls_up_late, 17
+ls_co). The arrays and the three op-amps are drawn and simulated extracted (capacitance
+only) in every bench; the level shifters and the bias block are schematics (kit
+transistors with estimated wire loads), which is why signoff prints "met on the
+schematic" for the whole-circuit rows. The run ended SIGNOFF PASS on a2_cmp, a3_sh,
+xy_array and zf_array, and SIGNOFF OPEN on albite (67 of its 68 rows met, its four planted
+faults caught, powerup_input_current missed) and on a1_ota (a1_ota_gbw missed); both
+misses stand in signoff/pending. doc/datasheet.md holds every row at each corner, and
+doc/layout.md what the extraction moved.
 
 | figure | specification | result | source | bench, corner |
 | --- | --- | --- | --- | --- |
-| conversion error, vectors 1 to 8 | <= 1 LSB | 0.25 LSB worst, every code exact to the rounding (63, 126, -126, -12, -125, 1, -1, 127) | extracted arrays | convert, typical |
-| conversion error, vectors 1 to 8 | <= 1 LSB | 0.25 LSB worst, the same codes at every corner | extracted arrays | convert, slow, slow_cold, fast |
-| VDDA current over a conversion | <= 400 uA | 263 to 281 uA, A3 included | extracted arrays | convert, typical |
-| code at VIN = VCM, mean of 16 samples | within +-0.5 LSB | -0.0098 LSB (-0.0391 at slow and -0.0029 at slow_cold, outside CI before the S/H, doc/records.md) | extracted arrays | zero, typical with mismatch |
-| code at VIN = VCM, sigma of 16 samples | <= 0.3 LSB (stretch 0.1) | 0.0112 LSB at a 1/64 LSB step, so mostly the step (see signoff/pending) | extracted arrays | zero, typical with mismatch |
-| A1 phase margin, worst configuration | >= 60 deg | 84.5 deg, worst of the eleven configurations (the DA half clock with Ch 102 deg) | extracted arrays | a1_loop, slow |
-| A1 open-loop DC gain, lowest configuration | >= 66 dB | 100.3 dB, reading about 3 dB low (see doc/failures.md) | extracted arrays | a1_loop, slow_cold |
-| A1 settling to 0.5 LSB | <= 500 ns | 373 ns (slow), 319 ns (slow_cold) | extracted arrays | settle, slow and slow_cold |
-| A2 follower phase margin | >= 60 deg | 67.8 deg | schematic | a2_loop, slow |
-| DNL of the model at x = y | <= 0.5 LSB | 0.054 LSB worst (0.045 to 0.054 over the corners) | model, extracted capacitors | model_dnl, fast |
-| error of the model over every x, y and sign | <= 1 LSB (project row) | 0.50 LSB, the rounding alone | model, extracted capacitors | model_dnl, every corner |
-| model against transistors | <= 1 LSB | 0 LSB, the same code on all 32 conversions | model against extracted arrays | convert (post script), every corner |
+| conversion error, vectors 1 to 8 | <= 1 LSB | 0.25 LSB worst, every code exact to the rounding (63, 126, -126, -12, -125, 1, -1, 127) | extracted op-amps and arrays | convert, typical |
+| conversion error, vectors 1 to 8 | <= 1 LSB | 0.25 LSB worst, the same codes at every corner | extracted op-amps and arrays | convert, slow, slow_cold, fast |
+| VDDA current over a conversion | <= 400 uA | 264 to 282 uA, A3 included | extracted op-amps and arrays | convert, typical |
+| code at VIN = VCM, mean of 16 samples | within +-0.5 LSB | +0.0215 LSB (-0.0391 at slow and -0.0029 at slow_cold, outside CI on schematic op-amps before the S/H, doc/records.md) | extracted op-amps and arrays | zero, typical with mismatch |
+| code at VIN = VCM, sigma of 16 samples | <= 0.3 LSB (stretch 0.1) | 0.0097 LSB at a 1/64 LSB step, so mostly the step (see signoff/pending) | extracted op-amps and arrays | zero, typical with mismatch |
+| A1 phase margin, worst configuration | >= 60 deg | 78.3 deg, worst of the eleven configurations | extracted op-amps and arrays | a1_loop, slow |
+| A1 open-loop DC gain, lowest configuration | >= 66 dB | 100.4 dB, reading about 3 dB low (see doc/failures.md) | extracted op-amps and arrays | a1_loop, slow_cold |
+| A1 alone, open-loop gain and GBW into the SAMPLE load | >= 84 dB, >= 60 MHz at the slow corners (project rows) | 109.9 dB (slow); 46.7 MHz at slow, missed, 62.0 MHz at slow_cold | extracted A1 | a1_open, every corner |
+| A1 settling to 0.5 LSB | <= 500 ns | 376 ns (slow), 324 ns (slow_cold) | extracted op-amps and arrays | settle, slow and slow_cold |
+| A2 follower phase margin | >= 60 deg | 65.6 deg | extracted A2 | a2_loop, slow |
+| A2 threshold after the hold | within +-0.4 mV (project row) | -0.324 mV (fast), +0.278 mV (slow) | extracted A2 | a2_decide, every corner |
+| DNL of the model at x = y | <= 0.5 LSB | 0.054 LSB worst (0.045 to 0.054 over the corners) | model, extracted blocks | model_dnl, fast |
+| error of the model over every x, y and sign | <= 1 LSB (project row) | 0.50 LSB, the rounding alone | model, extracted blocks | model_dnl, every corner |
+| model against transistors | <= 1 LSB | 0 LSB, the same code on all 32 conversions | model against the extracted circuit | convert (post script), every corner |
 | sequencer around the model | no failure, no unknown after reset | 0 failures in 1491 conversions, 0 unknown outputs | model and RTL | logic, no corner |
 | sequencer through the stock flow | no violation, slack >= 0 | 0 violations, setup 8.44 ns, hold 0.14 ns (slow and fast Liberty, 5% derate), 35 switch outputs | routed logic | flow, no corner |
-| AOUT against VCM + z VREF/128, 1 us after the hold | <= 0.5 LSB (project row) | 0.40 LSB worst (vector 3, slow); 0.34, 0.30 and 0.38 LSB at typical, slow_cold and fast | schematic S/H, extracted arrays | convert, vectors 2, 3, 6, 7, every corner |
-| model's AOUT against the transistors' | <= 0.25 LSB (project row) | 0.15 LSB worst (vector 3, slow) | model against extracted arrays | convert (post script), every corner |
-| S/H inverter gain error at full scale | within +-0.15 LSB (project row) | -0.138 LSB (fast) | schematic | sh, every corner |
-| A3 phase margin and open-loop gain, 10 pF and 100 kohm | >= 60 deg, >= 66 dB (project rows) | 75.6 deg (fast), 75.3 dB (slow) | schematic | sh, every corner |
-| S/H store and hold settling, droop over 20 us | <= 0.1 LSB each (project rows) | 0.029, 0.007 and 0.025 LSB | schematic | sh, every corner |
-| S/H offset in each connection, 16 samples | mean within +-0.1 LSB, sigma <= 0.05 LSB (project rows) | follower -0.035 and 0.0045 LSB, inverter -0.079 and 0.0039 LSB | schematic | sh_offset, typical with mismatch |
-| A3 current | <= 60 uA (project row) | 59.0 uA (fast) | schematic | sh, every corner |
+| AOUT against VCM + z VREF/128, 1 us after the hold | <= 0.5 LSB (project row) | 0.37 LSB worst (vector 3, slow); 0.21, 0.17 and 0.26 LSB at typical, slow_cold and fast | extracted op-amps and arrays | convert, vectors 2, 3, 6, 7, every corner |
+| model's AOUT against the transistors' | <= 0.25 LSB (project row) | 0.22 LSB worst (vector 3, slow) | model against the extracted circuit | convert (post script), every corner |
+| S/H inverter gain error at full scale | within +-0.15 LSB (project rows) | -0.051 LSB (fast) with its shifters; 0.095 LSB (slow) on the cell alone | extracted S/H | sh and sh_inverter, every corner |
+| A3 phase margin and open-loop gain, 10 pF and 100 kohm | >= 60 deg, >= 66 dB (project rows) | 70.7 deg (fast), 75.0 dB (slow) | extracted S/H | sh_loop and sh, every corner |
+| S/H store and hold settling, droop over 20 us | <= 0.1 LSB each (project rows) | 0.029, 0.012 and 0.027 LSB | extracted S/H | sh, every corner |
+| S/H offset in each connection, 16 samples | mean within +-0.1 LSB, sigma <= 0.05 LSB (project rows) | follower +0.061 and 0.0022 LSB, inverter -0.042 and 0.0044 LSB | extracted S/H | sh_offset, typical with mismatch |
+| A3 current | <= 60 uA (project row) | 59.0 uA (fast) | extracted S/H | sh, every corner |
 | changeover shifter margins and delay | A-to-B and B-to-A >= 5 ns, delay <= 20 ns (project rows) | 6.48 and 6.67 ns (slow_cold), delay 19.36 ns (slow) | schematic | ls_co, every corner |
-| input current at power-up, VDDD absent | <= 10 uA (project row) | missed: 42.0 uA into VCM at fast, 7.2 uA at slow (doc/failures.md) | extracted arrays | powerup, slow and fast |
-| VDDD into the VDDA pin, VDDA absent | printed, no limit | 2.4 uA (slow), 7.0 uA (fast) | extracted arrays | powerup, slow and fast |
+| input current at power-up, VDDD absent | <= 10 uA (project row) | missed: 41.9 uA into VCM at fast, 7.2 uA at slow (doc/failures.md) | extracted op-amps and arrays | powerup, slow and fast |
+| VDDD into the VDDA pin, VDDA absent | printed, no limit | 2.4 uA (slow), 7.0 uA (fast) | extracted op-amps and arrays | powerup, slow and fast |
 
 At slow_cold the operating point at t = 0, with every source at 0 V, needs ngspice's
 transient fallback in convert and settle (and in the zero record at slow_cold), because the unselected top plate ytop1 is reached
@@ -111,14 +114,14 @@ only by capacitors and off gates and the matrix is singular at -40 C. With both 
 0 V no latch has a state to hold yet, so the fallback's start is the one that the runs
 intend, and every figure of those runs is met. signoff notes it for both benches.
 
-The arrays on their own (signoff/xy_array.toml and signoff/zf_array.toml): no DRC error in
-the kit's KLayout decks, LVS matched, and the extracted coupling from the summing nets to
-the switching nets is 0.00 aF in xy_array (at most 270 aF; Magic stops a fringe field at the first shape of
-its own layer, and no field solver was run) and 269 aF in zf_array (at most 380 aF), at
-every corner.
-doc/layout_xy_array.md and doc/layout_zf_array.md describe the drawings. The block rows of
-the shifters, A1, A2 and the bias hold at the four corners and at the six crossings of
-doc/crossings.md.
+The drawn blocks on their own (signoff/xy_array.toml, zf_array.toml, a1_ota.toml,
+a2_cmp.toml and a3_sh.toml): no DRC error in the kit's KLayout deck and an LVS match for
+each. The extracted coupling from the summing nets to the switching nets is 0.00 aF in
+xy_array (at most 270 aF; Magic stops a fringe field at the first shape of its own layer,
+and no field solver was run) and 269 aF in zf_array (at most 380 aF). doc/layout.md and a
+note for each block describe the drawings. The block rows of the shifters, A1, A2, the S/H
+and the bias hold at the six crossings of doc/crossings.md, a record made on the schematic
+op-amps and not repeated on the extracted ones.
 
 ## Using it
 
@@ -135,7 +138,7 @@ typical):
 
     make convert VECTOR=2
     conversion: vector 2, sign 0, x 15, y 1, VIN - VCM 0.0657552 V, code 126, ideal 126.25, error 0.249999 LSB
-    analog output: code 126, AOUT - VCM 0.984705 V, VREF 1 V, error 0.0422652 LSB
+    analog output: code 126, AOUT - VCM 0.984902 V, VREF 1 V, error 0.0674812 LSB
 
 Any other input is given as X (an integer from -15 to 15), Y (0 to 15) and VIN in volts,
 from 0 V to the corner's VDDA. VCM is 1.5 V, and the deck converts it as vector 0:
@@ -182,32 +185,32 @@ model-records` make the records of doc/records.md and doc/model.md, and `make pl
 
 ## Benches and their cost
 
-One core each, on the extracted arrays. .ci/run on a clean clone of commit bcc0112, with
-the sample-and-hold and 35 level shifters, took 164.5 core-minutes (25.4 minutes on 8
-cores). Clean clones of the same circuits read 133.2 half an hour earlier (commit 4f1d6f1,
-one resistor of A3 apart) and 194.8 an hour later (commit 76df558, documents apart), the
-last over the 180 allowed, so the machine's own speed moved the figure by nearly half
-(see signoff/pending, convert_cost and ci_cost). In one sitting, a conversion with the
-S/H cost 1.11 times (typical) and 1.19 times (slow) one without it, and a conversion with
-30 shifters 0.78 to 0.88 of one with 47 (doc/failures.md). The times below are from the run of bcc0112 (from each run's deck to
-its log, eight runs sharing the machine), those of the logic, flow and array benches
-from earlier runs.
+One core each, on the extracted op-amps and arrays. .ci/run on a clean clone of commit
+b1e5896 took 273.1 core-minutes (40.5 minutes on 8 cores), over the 180 allowed (see
+signoff/pending, convert_cost and ci_cost). The same circuits with schematic op-amps read
+133.2 to 210.2 on this machine (commits 4f1d6f1 to 00fe24a), so the machine's own speed
+moves the figure by half. Magic extracts every finger and dummy as a device of its own,
+which makes a block bench of one op-amp two to three times as costly and a whole-circuit
+run about a tenth more (doc/layout.md). The times below are from the run of b1e5896
+(from each run's deck to its log, eight runs sharing the machine).
 
 | bench | form | cost |
 | --- | --- | --- |
-| convert | whole circuit with the logic, one conversion from 0 V supplies, to 11.3 us (vectors 1, 4, 5, 8) | 2.44 minutes on average (2.39 at slow to 2.59 at slow_cold, 2.73 at most), 39 core-minutes for the 16 |
-| convert (AOUT) | the same conversion run on to 1 us after the hold closes, 13.03 us (vectors 2, 3, 6, 7) | 2.76 minutes on average (2.67 at slow to 2.90 at slow_cold, 3.07 at most), 44 core-minutes for the 16 |
-| zero | command, three runs to the ZERO decision (1/64 LSB), one ngspice process each | about 2.2 minutes a sample, 35 minutes for the 16 samples |
-| settle | whole circuit, x = -15, y = 1, to the MSB decision | 1.6 minutes at slow, 1.9 at slow_cold |
-| powerup | whole circuit with buffers on VDDD, both supply orders, to the ZERO decision | 1.2 to 4.7 minutes a run (the most at fast, VDDA first), 10 minutes for the four |
-| sh, sh_offset | a3_sh alone with its five shifters through the kit's buffer: store, sample and both holds from the opposite full scale, 20 us of droop, exact loop gain in a broken copy; the offset alone with mismatch | about 25 seconds a corner; about 5 seconds a sample, 16 samples |
-| a1_loop | command, eleven AC runs with the arrays, A2, the S/H and the bias | about 1 minute |
-| model_dnl | command, four block decks, then 400 000 conversions on the model | about 47 seconds a corner |
+| convert | whole circuit with the logic, one conversion from 0 V supplies, to 11.3 us (vectors 1, 4, 5, 8) | 3.62 minutes on average (3.92 at most), 58 core-minutes for the 16 |
+| convert (AOUT) | the same conversion run on to 1 us after the hold closes, 13.03 us (vectors 2, 3, 6, 7) | 4.18 minutes on average (4.48 at most), 67 core-minutes for the 16 |
+| zero | command, four runs to the ZERO decision (1/64 LSB), one ngspice process each | about 4.6 minutes a sample, 73 minutes for the 16 samples |
+| settle | whole circuit, x = -15, y = 1, to the MSB decision | 2.5 minutes at slow, 2.9 at slow_cold |
+| powerup | whole circuit with buffers on VDDD, both supply orders, to the ZERO decision | 2.4 to 3.5 minutes a run (the most at fast, VDDA first), 11 minutes for the four |
+| sh, sh_offset | a3_sh with its five shifters through the kit's buffer: store, sample and both holds from the opposite full scale, 20 us of droop; the offset alone with mismatch | about 21 seconds a corner; about 7 seconds a sample, 16 samples |
+| sh_loop | command, A3's loop broken in a copy of a3_sh made from the netlist under test, double injection | about 3 seconds a corner |
+| a1_loop | command, eleven AC runs with the arrays, A2, the S/H and the bias | about 1.8 minutes |
+| model_dnl | command, four block decks, then 400 000 conversions on the model | about 65 seconds a corner |
 | convert (post) | the four block decks and the run's vector on the model | about 6 seconds a run |
-| a1_ota | A1 in a SAMPLE loop | under 1 minute |
+| a1_ota | A1 in a SAMPLE loop | about 1.4 minutes |
 | a1_noise | A1's input noise for the budget's estimate; no row uses it, so it runs only by `signoff sim` | seconds |
-| a2_loop, a2_decide | A2 follower loop, A2 through four conversions | seconds, 30 seconds |
+| a2_loop, a2_decide | A2 follower loop, A2 through four conversions | seconds, about 2.2 minutes |
 | ls_up, ls_co, ls_down, bias | shifter timing through the kit's buffer (ls_co with ls_up and ls_up_late beside it), decision shifter, mirrors | seconds |
 | logic | command, the sequencer's testbench around the model (1491 conversions and the switch-order checks) and its reset test, in Icarus, at no corner | about 20 seconds |
 | flow | command, the sequencer through the stock ORFS flow on two threads, then OpenROAD's timing at the slow and fast Liberty corners | about 2 minutes, 2.6 core-minutes |
 | xy_coupling, zf_summing_coupling | extracted capacitances of each array | seconds, with DRC, LVS and extraction |
+| a1_open, a2_loop, sh_inverter | each op-amp alone in its own configuration: A1 open loop by .ac in the SAMPLE load, A2's follower loop, the inverter hold with edge-driven gates | seconds a corner, with DRC, LVS and extraction |

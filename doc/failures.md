@@ -490,3 +490,19 @@ went in.
   drawn devices without their wiring -0.217 mV, and the wiring on OUT, X and MILLER the
   rest, so a further balance of INN and INP would not widen the margin. The planted fault
   reads -0.430 mV at typical.
+
+## The extracted op-amps raised the cost of CI
+
+- Seen: .ci/run on a clean clone of commit 3119afe, the first with all three op-amps
+  extracted, took 309.4 core-minutes (45 minutes on 8 cores), against 210.2 for commit
+  00fe24a with schematic op-amps. The zero bench took 106 core-minutes against 46,
+  a2_decide 9 against 3, a1_ota 5 against 2, and the conversions 120 against 110.
+- Cause: Magic extracts every finger and every dummy as a device of its own, so the
+  extracted a1_ota, a2_cmp and a3_sh hold 145, 61 and 72 devices against 45, 19 and 34.
+  A bench of one op-amp costs two to three times as much, a whole-circuit run about a tenth
+  more. The zero samples landed at +0.039 to +0.055 LSB, beyond the last point that the
+  first bracket of +-1/16 LSB tries (3/64 LSB), so 10 of 16 samples widened it once and
+  took 7 runs instead of 3.
+- Fix, in part: the first bracket is +-1/8 LSB with four halvings, the same 1/64 LSB
+  step, 4 runs a sample for any offset within 0.11 LSB. The run of commit b1e5896 took
+  273.1 core-minutes, zero 73 of them, and stays over the 180 allowed (signoff/pending).
