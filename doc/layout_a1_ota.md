@@ -133,7 +133,7 @@ The last two drawings were also run at fast, where the schematic reads -0.036 mV
 | shields on Metal3 to Metal5 | -0.070 | +0.037 |
 | load MIM moved (as drawn) | -0.043 | +0.009 |
 
-As drawn, Magic's extraction finds no capacitance between SN and O1 or between INN and O1 (it writes every coupling down to 1 aF). Both rows are met at typical and at fast, and the fast row is now within 7 uV of the schematic. The a1_reset_charge row reads -0.31 fC at typical and -0.18 fC at fast (limit 0.5 fC). One run of the a1_ota bench at two corners takes about 80 s with `-j 2`. The slow corners were not rerun on this drawing.
+As drawn, Magic's extraction finds no capacitance between SN and O1 or between INN and O1 (it writes every coupling down to 1 aF). Both rows are met at typical and at fast, and the fast row is now within 7 uV of the schematic. The a1_reset_charge row reads -0.31 fC at typical and -0.18 fC at fast (limit 0.5 fC). One run of the a1_ota bench at two corners takes about 80 s with `-j 2`. In the clean-clone .ci/run of commit b1e5896 the rows read -0.027 and -0.0038 mV at slow and -0.042 and -0.0037 mV at slow_cold.
 
 The 41 aF went in one step, with the shields on the gates, the Metal3 exit of O1 and the VSS shield drawn together, so the share of each was not measured. The group was not moved further west. The coupling through the gate overlaps and the junctions is in the device model and is the same as in the schematic. In the bench, INN and SN are the same node, so INN to O1 is a feedback capacitance too. It came from the O1 plate of xload, which lay under the gate bars of the input pair, with VCM to O1 as its mirror image.
 
@@ -144,5 +144,5 @@ tests/faults/a1_boost_wrong_node.patch moves the gate of xtop_output from SHIFT_
 ## Not covered
 
 - Density and antenna rules were not run, nor resistance extraction or a LEF.
-- The a1_open rows were run at the four corners of signoff/a1_ota.limits.toml, and albite's a1_ota rows only at typical and fast on this drawing (slow and slow_cold were last run on the drawing with the Metal1 shield). No mismatch samples were run. The model's grid error was not run on this drawing.
+- No mismatch samples of A1 alone were run. albite's rows on this drawing (a1_ota, a1_loop, model_dnl at every corner) are in the clean-clone .ci/run of commit b1e5896 (doc/datasheet.md); the model's grid error read 0.50 LSB at every corner there.
 - No outer guard ring encloses the whole cell, only one ring per group.

@@ -57,9 +57,10 @@ Two of A3's figures are approximations, and both say which way they err. With th
 VCM both of A3's inputs move, so a3_gain_db reads high against sh's large-signal gain
 (89.9 against 78.5 dB at typical); at either figure the follower's gain term is below
 0.03 LSB at full scale. cp1_ff takes the channel of P1's closed sample gate with it,
-9.25 fF at typical against about 4.1 fF of junctions, overlap and wiring, which acts in
-the same direction as the gate's signal charge; the model's AOUT agreed with the
-transistors within 0.06 LSB at typical on vectors 2, 3, 6 and 7 with it.
+20.1 fF at typical against about 15 fF of gates, wiring and plate edge in the extracted
+cell, which acts in the same direction as the gate's signal charge; the model's AOUT
+agreed with the transistors within 0.05 LSB at typical and 0.22 LSB at slow on vectors 2,
+3, 6 and 7 with it (commit b1e5896).
 
 ## Benches
 
@@ -85,17 +86,15 @@ header from the top of the run's deck, every line before the netlist's include.
 
 ## Results
 
-Typical is from `signoff sim signoff/albite.toml model_dnl --corner typical`. The other
-corners are the clean model_dnl runs of a faults check (`signoff run --only faults,spec`)
-on a reduced configuration that held only model_dnl, its row and its fault. The arrays are
-extracted in both.
+These are the model_dnl runs of the clean-clone .ci/run of commit b1e5896, with the
+arrays and the three op-amps extracted.
 
 | corner | A1 gain | A1 offset | Sres charge | A2 threshold | dnl_lsb (code) | grid_error_lsb |
 | --- | --- | --- | --- | --- | --- | --- |
-| typical | 105.3 dB | -0.34 mV | -0.29 fC | 0.14 mV | 0.049 (-63) | 0.50 |
-| slow | 105.2 dB | -0.32 mV | -0.30 fC | 0.17 mV | 0.045 (-63) | 0.50 |
-| slow_cold | 102.9 dB | -0.36 mV | -0.31 fC | 0.11 mV | 0.045 (-63) | 0.50 |
-| fast | 104.0 dB | -0.40 mV | -0.11 fC | -0.08 mV | 0.054 (-63) | 0.50 |
+| typical | 105.2 dB | -0.34 mV | -0.52 fC | 0.20 mV | 0.049 (-63) | 0.50 |
+| slow | 105.2 dB | -0.32 mV | -0.55 fC | 0.35 mV | 0.045 | 0.50 |
+| slow_cold | 102.9 dB | -0.36 mV | -0.55 fC | 0.14 mV | 0.045 | 0.50 |
+| fast | 104.0 dB | -0.40 mV | -0.35 fC | -0.38 mV | 0.054 | 0.50 |
 
 The worst DNL is the MSB step of Cz: element 7 is 24.8 fF short of the other six together,
 against a 26.1 fF unit (typical). A grid error of 0.50 is the rounding alone at a code

@@ -39,8 +39,9 @@ step).
 | +0 to +1 | +0.5 LSB | +0.4922 LSB | -0.008 LSB |
 | -1 to -0 | -0.5 LSB | -0.4766 LSB | +0.023 LSB |
 
-The sign decision lies within 3/128 LSB of zero in every zero sample of CI (16 samples
-with mismatch). The three thresholds around zero therefore lie within 0.025 LSB of
+The sign decision lay within 3/128 LSB of zero in every zero sample of CI on the schematic
+op-amps (16 samples with mismatch); on the extracted op-amps it lies at -0.008 to +0.039
+LSB (CI run of commit b1e5896), and this record has not been repeated on them. The three thresholds around zero therefore lie within 0.025 LSB of
 their ideal places, so the LSB trials, which use the same comparator, hold and reset as
 the sign decision, show no offset of their own. The model at the typical parameters
 (`make model-records`) puts the same transitions at +0.4650 and -0.5127 LSB, about
