@@ -133,7 +133,7 @@ for the sequencer's flow, and the IHP SG13G2 kit under PDK_ROOT.
 
 One conversion at a vector of the specification's table (1 to 8) builds what the bench
 needs, then prints its input, code and ideal on one line, and on vectors 2, 3, 6 and 7 and
-any other input AOUT 1 us after its hold closes on a second (about three minutes at
+any other input AOUT 1 us after its hold closes on a second (about four minutes at
 typical):
 
     make convert VECTOR=2
@@ -145,7 +145,7 @@ from 0 V to the corner's VDDA. VCM is 1.5 V, and the deck converts it as vector 
 
     make convert X=-7 Y=3 VIN=1.2
     conversion: vector 0, sign 1, x 7, y 3, VIN - VCM -0.3 V, code 90, ideal 89.6, error 0.4 LSB
-    analog output: code 90, AOUT - VCM 0.703125 V, VREF 1 V, error 1.8E-05 LSB
+    analog output: code 90, AOUT - VCM 0.703491 V, VREF 1 V, error 0.046866 LSB
 
 The ideal is 128 x (VIN - VCM) / (y VREF), clipped at +-127, and the error is
 |code - ideal|. Y = 0 is refused by the sequencer, as in silicon, so the line ends in ERR
@@ -157,7 +157,7 @@ run, whatever its error. signoff's output goes to build/convert.log and the run 
 build/convert (CONVERT_OUT moves both).
 
 Every test (the sequencer's testbench, the array netlists against their generator, the
-array layouts, the error budget, pytest, and `signoff run` on every configuration):
+layouts, the error budget, pytest, and `signoff run` on every configuration):
 
     make test
 
