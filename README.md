@@ -48,8 +48,8 @@ its switch drives from the 1.2 V logic to the 3.3 V switches.
 | --- | --- | --- | --- |
 | VDDA, VSS | supply | 3.0 to 3.6 V | analog supply and the common ground |
 | VDDD | supply | 1.08 to 1.32 V | logic and level-shifter inputs |
-| VIN | in | 0 to VDDA | sensed rail, converted about VCM |
-| VCM, VREF | in | 1.5 V, 1.0 V | common mode and conversion reference |
+| VIN | in | 0 to VDDA | sensed rail, converted about VCM; driven from at most 1 kohm, as in every bench; a 10 kohm source fails the 1 LSB conversion error near full scale at x = y = 15 (seen at typical, extracted op-amps and arrays) |
+| VCM, VREF | in | 1.5 V, 1.0 V | common mode and conversion reference, each from at most 100 ohm (the benches also decouple each with 1 nF) |
 | IBIAS | in | 10 uA | bias current sunk by the IP |
 | CLK, RST_N, START | in | VDDD | 1 MHz clock, asynchronous reset, start (held high converts back to back) |
 | X_SIGN, X[3:0], Y[3:0] | in | VDDD | numerator and denominator, captured at START; Y = 0 is refused |

@@ -58,9 +58,9 @@ capacitor draws.
 | --- | --- | --- | --- |
 | VDDA, VSS | supply | 3.0 to 3.6 V | analog supply and common ground |
 | VDDD | supply | 1.08 to 1.32 V | logic and level-shifter inputs |
-| VIN | in | 0 V to VDDA | sensed rail, converted about VCM |
-| VCM | in | 1.5 V | common mode and A1/A2 reference |
-| VREF | in | 1.0 V | conversion reference |
+| VIN | in | 0 V to VDDA | sensed rail, converted about VCM; driven from at most 1 kohm, as in every bench; a 10 kohm source fails the 1 LSB conversion error near full scale at x = y = 15 (seen at typical, extracted op-amps and arrays) |
+| VCM | in | 1.5 V | common mode and A1/A2 reference, from at most 100 ohm (the benches also decouple it with 1 nF) |
+| VREF | in | 1.0 V | conversion reference, from at most 100 ohm (the benches also decouple it with 1 nF) |
 | IBIAS | in | 10 uA | bias current sunk by the IP, at most 2.0 V on the pin |
 | CLK | in | VDDD | 1 MHz clock, both edges used |
 | RST_N | in | VDDD | asynchronous reset, active low |
